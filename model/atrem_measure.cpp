@@ -16,6 +16,7 @@ const char* usage =
     "  bits   --wave F [--column C] --ui S --start S --stop S (--sent F | --prbs 7 [--seed N]) [--origin S]\n"
     "  eye    --wave F [--column C] --ui S --start S --stop S [--sent F | --prbs 7 [--seed N]] [--origin S]\n"
     "  swing  --wave F [--column C] --start S --stop S\n"
+    "  mean   --wave F [--column C] --start S --stop S\n"
     "  duty   --wave F [--column C] --start S --stop S [--level V]\n"
     "  deemph --wave F [--column C] --long-high S S --long-low S S --nyquist S S\n"
     "  steps  --values V V ...\n"
@@ -161,6 +162,11 @@ int run(int argc, char** argv)
         double start = options.number("start"), stop = options.number("stop");
         Wave wave = wave_of(options);
         print("swing_mvppd", 1e3 * swing(wave, start, stop));
+    } else if (command == "mean") {
+        Options options(argc, argv, wave_options);
+        double start = options.number("start"), stop = options.number("stop");
+        Wave wave = wave_of(options);
+        print("mean", mean_level(wave, start, stop));
     } else if (command == "duty") {
         std::set<std::string> allowed = wave_options;
         allowed.insert("level");

@@ -250,8 +250,8 @@ def lane_deck(settings, codes, words, park_time, stop, word_origin, park_held=Fa
     lines += [".options klu", f".tran {STEP} {stop} 0 {MAX_STEP}", ".control", "set num_threads=1", "run", "rusage all",
               "let far = v(rxp)-v(rxn)",
               f"wrdata {prefix}far.txt far",
-              "let energy = integ(-v(vdd)*i(vslice))*1e12",
-              f"wrdata {prefix}energy.txt energy",
+              "let power = -v(vdd)*i(vslice)",
+              f"wrdata {prefix}power.txt power",
               f"wrdata {prefix}clk200.txt v(clk200)",
               f"wrdata {prefix}wclk.txt v(wclk)",
               ".endc", ".end", ""]
@@ -259,10 +259,8 @@ def lane_deck(settings, codes, words, park_time, stop, word_origin, park_held=Fa
 
 
 def average_mw(settings, start, stop, prefix=""):
-    # the supply energy is integrated in ngspice, so swing over a window is the energy spent in it
-    wave = os.path.join(settings["dir"], prefix + "energy.txt")
-    energy = measure("swing", "--wave", wave, "--start", start, "--stop", stop)
-    return energy["swing_mvppd"] * 1e-3 * 1e-12 / (stop - start) * 1e3
+    wave = os.path.join(settings["dir"], prefix + "power.txt")
+    return measure("mean", "--wave", wave, "--start", start, "--stop", stop)["mean"] * 1e3
 
 
 def main():
@@ -310,6 +308,7 @@ def main():
     end = stop - 10e-12
     figures["idle_mw"] = average_mw(settings, end - IDLE_WINDOW, end)
     figures["idle_early_mw"] = average_mw(settings, end - IDLE_WINDOW - IDLE_EARLY, end - IDLE_EARLY)
+    figures["idle_window_pct"] = 100 * abs(figures["idle_early_mw"] - figures["idle_mw"]) / figures["idle_mw"]
 
     parked = lane_deck(settings, codes, words[:1], 0.0, PARKED_RUN, 0.0, park_held=True, prefix="parked_")
     ngspice(settings, "parked", parked, PARKED_RUN)

@@ -328,6 +328,16 @@ void test_swing()
     step.time = {0, 1e-9, 2e-9};
     step.value = {0.0, 0.0, 0.4};
     near(swing(step, 0.5e-9, 1.5e-9), 0.2, 1e-9, "swing counts the window ends");
+
+    // a 10 mW floor with a 30 mW pulse of 1 ns in a 4 ns window averages 17.5 mW
+    Wave power;
+    power.source = "power";
+    power.time = {0, 1e-9, 1e-9, 2e-9, 2e-9, 5e-9};
+    power.value = {0.010, 0.010, 0.040, 0.040, 0.010, 0.010};
+    near(mean_level(power, 0.5e-9, 4.5e-9), 0.0175, 1e-12, "mean of a pulse on a floor");
+    near(mean_level(power, 2e-9, 5e-9), 0.010, 1e-12, "mean after the pulse");
+    check(std::fabs(mean_level(power, 0, 4e-9) - 0.5 * (0.010 + 0.040)) > 1e-3,
+          "mean is time weighted, not the mean of the extremes", "");
 }
 
 void test_duty()
@@ -444,6 +454,10 @@ void test_tool()
 
     Run swing_run = run_tool("swing --wave " + wave + " --start 31.25e-9 --stop 156.25e-9");
     near(figure(swing_run, "swing_mvppd"), 400, 1e-3, "tool swing_mvppd");
+
+    std::string supply = write_file("supply.txt", "0 0.02\n1e-9 0.02\n1e-9 0.06\n3e-9 0.06\n");
+    Run mean_run = run_tool("mean --wave " + supply + " --start 0 --stop 2e-9");
+    near(figure(mean_run, "mean"), 0.04, 1e-12, "tool mean");
 
     Run steps_run = run_tool("steps --values 0 0.45 -0.2");
     near(figure(steps_run, "step_max_db"), 0.45, 1e-9, "tool step_max_db");

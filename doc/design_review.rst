@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. Each finding below is a failing case that was worked through by
+hand, and the plan was changed for every one of them. A second reading of the plan raised the
+cases D1 to D3. The last column names the run or test that covers the finding, or says plainly
+that the part it needs is not built yet; such findings also stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The odd post stream was latched on the launching phase, so po followed me into its own
+       slot and the post tap subtracted d[n+1] in every odd UI while swing and de-emphasis still
+       looked right.
+     - serious
+     - me and mo launch on opposite phases. pe is mo held by a latch on ckb, po is me held by a
+       latch on ck.
+     - ``postcursor`` bench (retime and tx_out at tap 15, a single one in an even and then an odd
+       UI). The model's two pulse responses per tap code are not built yet.
+   * - R2
+     - 32 dcc codes of at most 2 ps reach about 31 ps, exactly the 31.25 ps that the 45 % clock
+       needs, so the loop pins at the top code.
+     - serious
+     - dcc[5:0] with at least 45 ps each way of mid-scale in steps of at most 2 ps.
+     - ``make dcc-sweep CORNER=...`` prints the reach and the steps. The trained bench, which
+       prints the code the loop finds, is not built yet.
+   * - R3
+     - A loop pinned at an end code counted as converged, so the reference time-out never fired.
+     - serious
+     - A decision that asks to move past an end counts as a move.
+     - Logic bench with rext at 240 and 560 ohm. Not built yet.
+   * - R4
+     - At ss and 110 C the trim reaches a reference 40 % high and calibrates to about 70 ohm
+       without a flag.
+     - serious
+     - ZCAL checks rext against 40 x iref between vdd/3 and 5 vdd/9 before the trim loop runs.
+     - Row reference_timeout_corners on the model. Not built yet.
+   * - R5
+     - Training from reset costs about 6,000 bits, over 100 CPU minutes a lane.
+     - serious
+     - The lane starts from the operating point of DATA with trained codes and compares bits
+       from the fourth wclk on.
+     - ``lane`` prints sim_bits and cpu_seconds. The bypass case of the logic bench is not built
+       yet.
+   * - R6
+     - A 20 ns idle window still holds the line's common-mode recharge and reads about 10 mW.
+     - serious
+     - 80 ns of idle, averaged over the last 30 ns.
+     - ``lane`` prints idle_mw and idle_early_mw, 10 ns apart, and the row idle_windows holds
+       them within 5 %.
+   * - R7
+     - At ff the mid-scale trim gives a 38.5 ohm load and 10 mA gives 435 mVppd.
+     - serious
+     - Tail 12.5 mA (at least 11.5 mA), and outstage works at the trim code nearest 50 ohm at its
+       corner.
+     - ``outstage`` prints swing_mvppd beside tail_ma, zload_ohm and trim_code at every corner.
+   * - R8
+     - A replica fed by one bias current balances at vdd/I minus rext, so zout moves 5 % with
+       vdd.
+     - serious
+     - zrep is a ratiometric bridge compared with vdd/2.
+     - zrep and the trained bench are not built yet.
+   * - R9
+     - A 20 mV comparator dead zone on a 2.2 mV per 1 % replica lets zout stop anywhere from 41
+       to 59 ohm.
+     - serious
+     - 4.5 mV per 1 % bridge, and each loop settles at the mean of its straight and swapped trip
+       codes.
+     - Model with forced offsets and zout_mismatch. Not built yet.
+   * - R10
+     - About 200 clocked flip-flops, both clkrx phases and clkdiv make idle about 2.5 mW.
+     - serious
+     - A kit clock gate stops all but about 50 flip-flops, and the ckb half of clkrx and the dcc
+       park.
+     - ``lane`` idle_mw at tt. The logic and flow.idle_power_mw are not built yet.
+   * - D1
+     - The duty loop decides every 40 ns while dccsense settles in 400 ns, so the code hunts
+       (-1, 0, 1, 2, 1, 0), never holds within two codes for eight decisions and times out,
+       leaving about 62 ps of UI difference.
+     - serious
+     - The DCC state decides only 400 ns or more after each code change, with a time-out of
+       4096 wclk, and the model drives its duty decisions from simulated avgp and avgn with
+       their settling.
+     - dccsense, the logic and the model are not built yet. The rule stands in the sequencer's
+       description in the README.
+   * - D2
+     - At ff and -40 C, 50 ohm needs a trim of 1.205 of nominal, and a 20 mV comparator offset
+       pushes one trip code to 1.257, past the 1.25 of code 0, so ZCAL times out and trim falls
+       back to 39 ohm.
+     - serious
+     - zload spans 0.75 to 1.33 of nominal. The model runs ZCAL at every corner with offsets of
+       plus and minus 20 mV.
+     - The zload sweep in ``outstage`` prints the trim code found at every corner. The model
+       part is not built yet.
+   * - D3
+     - A parked TSPC stage floats its dynamic nodes for milliseconds, leakage takes them to
+       mid-rail and the gates they drive conduct, while the lane measures idle only 50 to 80 ns
+       after park.
+     - serious
+     - mux2_tspc has a park input that holds every dynamic node at a rail, retime uses static
+       latches, and idle power is also taken from an operating point solved in the parked
+       state.
+     - ``lane`` prints idle_op_mw, held by the row idle_parked.

@@ -19,6 +19,7 @@ Times are in seconds and levels in volts.
 | bits | `--wave F --ui S --start S --stop S` and either `--sent F` or `--prbs 7 [--seed N]`, optional `--origin S` (default 0) and `--column C` | errors, bits, delay_ui, sample_phase_ui |
 | eye | `--wave F --ui S --start S --stop S`, optional `--sent F` or `--prbs 7 [--seed N]`, `--origin S`, `--column C` | eye_height_mv, eye_width_ui, sample_phase_ui, crossing_phase_ui |
 | swing | `--wave F --start S --stop S [--column C]` | swing_mvppd |
+| mean | `--wave F --start S --stop S [--column C]` | mean (time average, in the unit of the waveform) |
 | duty | `--wave F --start S --stop S [--level V] [--column C]` | even_ps, odd_ps, ui_skew_ps |
 | deemph | `--wave F --long-high S S --long-low S S --nyquist S S [--column C]` | deemph_db |
 | steps | `--values V V ...` (at least two) | step_max_db, step_min_db |
