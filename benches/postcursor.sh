@@ -1,0 +1,67 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$PWD
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+corner=${SIGNOFF_CORNER:-tt}
+mkdir -p "$dir"
+
+fail() {
+  echo "postcursor: $*" >&2
+  exit 1
+}
+
+# ngspice can finish with a zero status after an aborted analysis, so its log is checked as well
+run_deck() {
+  local deck=$1 log=$2
+  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck, see $log"
+  if grep -Eiq "^error|simulation\(s\) aborted|timestep too small|singular matrix|measure.*failed" "$log"; then
+    fail "simulation error in $deck, see $log"
+  fi
+}
+
+deck() {
+  sed -e "s#@HEADER@#$header#" -e "s#@NETLIST@#$netlist#" -e "s#@ROOT@#$root#" \
+      -e "s#@DIR@#$dir#" -e "s#@TRIM@#${trim_code:-0}#" -e "s#@DCC@#${dcc_code:-0}#" \
+      -e "s#@LAUNCH@#${launch_ps:-0}#g" "$1" > "$2"
+}
+
+# dcc code near where the duty loop settles, and data timing against the ck to ckm delay
+case $corner in
+  ff*) dcc_code=41 launch_ps=180 ;;
+  ss*) dcc_code=53 launch_ps=370 ;;
+  *) dcc_code=47 launch_ps=320 ;;
+esac
+
+# trim code nearest 50 ohm
+deck "$root/benches/outstage_zload.sp" "$dir/postcursor_zload.cir"
+run_deck "$dir/postcursor_zload.cir" "$dir/postcursor_zload.log"
+grep '^zload_code ' "$dir/postcursor_zload.log" > "$dir/postcursor_codes.txt" || true
+[ "$(awk 'NF == 3 && $3 + 0 > 0' "$dir/postcursor_codes.txt" | wc -l)" -eq 32 ] \
+  || fail "zload sweep did not give 32 codes, see $dir/postcursor_zload.log"
+read -r trim_code zload_ohm < <(awk '{d = $3 - 50; if (d < 0) d = -d; if (NR == 1 || d < best) {best = d; code = $2; ohm = $3}}
+  END {print code, ohm}' "$dir/postcursor_codes.txt")
+
+# single ones in an even and an odd UI
+rm -f "$dir/postcursor_pad.txt"
+deck "$root/benches/postcursor.sp" "$dir/postcursor.cir"
+run_deck "$dir/postcursor.cir" "$dir/postcursor.log"
+[ -s "$dir/postcursor_pad.txt" ] || fail "missing waveform $dir/postcursor_pad.txt"
+
+number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
+read -r _ even_ui even_mv even_main < <(grep '^postcursor_even ' "$dir/postcursor.log") || fail "no even pulse, see $dir/postcursor.log"
+read -r _ odd_ui odd_mv odd_main < <(grep '^postcursor_odd ' "$dir/postcursor.log") || fail "no odd pulse, see $dir/postcursor.log"
+for value in "$even_ui" "$even_mv" "$even_main" "$odd_ui" "$odd_mv" "$odd_main"; do
+  [[ $value =~ $number ]] || fail "bad figure '$value', see $dir/postcursor.log"
+done
+
+printf 'post_delay_even_ui = %.3f\n' "$even_ui"
+printf 'post_delay_odd_ui = %.3f\n' "$odd_ui"
+printf 'post_cursor_even_mv = %.1f\n' "$even_mv"
+printf 'post_cursor_odd_mv = %.1f\n' "$odd_mv"
+printf 'main_cursor_even_mv = %.1f\n' "$even_main"
+printf 'main_cursor_odd_mv = %.1f\n' "$odd_main"
+echo "trim_code = $trim_code"
+echo "dcc_code = $dcc_code"

@@ -35,7 +35,9 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | Predriver crossing at 0.66 V at ff | Three inverting stages with a low PMOS ratio | PMOS to NMOS of 3.3 in predrv and stronger output drivers |
 | Master latch closed half-switched at ss | The complement inverter of de was too weak once the latches were enlarged | Masters stay small, and only the launching latches are enlarged |
 | Setup at the mux 55 ps at ss | Unequal loads on the four launching latches, with an ss to ff delay ratio of about 1.75 | Equal loads and the sizing above |
-| de and do cannot both be sampled at the lane's corners | The serializer changes de and do together, while the first retime sampled them on edges 312 ps apart, which needs a window of about 500 to 555 ps against 465 to 503 ps available | Retime samples both streams on the same ckm edge (second cut) |
+| de and do cannot both be sampled at every corner, and at tt the even latch caught the old bit only 36 to 114 ps after de moved | The serializer changes de and do together, while the first retime sampled them on edges 312 ps apart, which needs a window of about 500 to 555 ps against 465 to 503 ps available | Retime takes both streams on the rising edge of ckm, mo leaves from its flop and me through one more latch open while ck is low. Each pair now reaches the pad odd bit first, which the lane's bit order follows |
+| Latch nodes floated in idle | clkbuf parks ckm and ckmb both low, which turned the keepers of every latch off | The keepers run on local inverted copies of ck and ckb |
+| Setup at the cmlmux 29 ps at ss with the second retime (80 ps needed), while tt and ff meet it | ckm rises in about 140 ps at tt, because clkbuf was sized for 230 fF and drives about 400 fF of mux and retime clock gates | Not fixed yet. clkbuf must be resized for its real load, and the retime margins rerun |
 
 ## Output stage and bias
 
@@ -55,3 +57,12 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | Dielectric loss uneven by 30 % over the band | Three dielectric branches were too few | Four branches, within 15 % from 50 MHz to 5 GHz |
 | The ladder missed the analytic line by more than 0.5 dB | A ladder carrying 0.1 ns or more of delay needs 16 or more sections | The ladder carries 20 ps in ten sections, and a lossless line carries the rest of the delay |
 | A line such as "time 0.1" was read as a header | The header rule accepted a numeric field | A header line has no numeric field |
+
+## Lane
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 7 to 9 bit errors once the transistor cmlmux went in | The interim drivers of the mux gates could not drive about 300 fF of clock and data gate | The lane runs only with the transistor predrv and clock path |
+| About 15 ps of UI difference at the pad | dcc held at 52, a code taken from the plan | dcc at 47 at tt, the best code of the dcc sweep |
+| Parked run overwrote the waveforms of the data run | Both runs wrote the same file names | Each run writes its files under its own prefix |
+| Idle window past the end of the record | wrdata keeps 9 digits, so the last point lies just before the stop time | The idle windows end 10 ps early |
