@@ -10,8 +10,7 @@ WORD = 16 * UI
 UNIT = 0.025
 
 # pad bit k of a word comes from d<ORDER[k]>
-# retime samples de on the ckm fall only 40 to 110 ps after ser16 changes de and do together, and at tt
-# it keeps the old bit, so each pair leaves odd bit first
+# retime takes each pair on one ckm rise and sends mo ahead of me, so each pair leaves odd bit first
 ORDER = [1, 0, 3, 2, 5, 4, 7, 6, 9, 8, 11, 10, 13, 12, 15, 14]
 
 # dcc codes from the clock path sweep at the 45 % input clock
