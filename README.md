@@ -26,22 +26,25 @@ state is SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`.
 ### Lane
 
 PRBS7 at 3.2 Gb/s from the operating point of full-rate operation through the pads and the
-channel, bits compared from the fourth word clock on. The figures are from `python3 model/lane.py`
-run at each corner on the committed netlists with the corner's model header (2026-12-20). A run this short
-proves no low error rate, and ngspice's devices are silent in transient.
+channel, bits compared from the fourth word clock on. The figures are from `signoff run
+signoff/lane.toml` in `.ci/run` on a clean clone (2026-12-20, 28 minutes of wall time on 8 cores).
+A run this short proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 |
 | bits compared | 204 | 204 | 204 | at least 127 |
-| eye height at the far-end pads (mVppd) | 149.8 | 148.8 | 163.2 | at least 60 at ss, extracted |
-| eye width (UI) | 0.81 | 0.83 | 0.84 | at least 0.5 at ss, extracted |
-| energy (pJ/bit) | 12.2 | 11.2 | 13.2 | at most 30 at tt |
-| idle, last 30 ns of 80 ns (mW) | 0.68 | 0.64 | 0.71 | at most 2 at tt |
-| idle, 10 ns earlier (mW) | 0.69 | 0.65 | 0.73 | |
-| idle from an operating point solved parked (mW) | 0.65 | 0.60 | 0.70 | at most 2 at tt (project row) |
+| eye height at the far-end pads (mVppd) | 157.4 | 152.3 | 168.4 | at least 60 at ss, extracted |
+| eye width (UI) | 0.83 | 0.81 | 0.84 | at least 0.5 at ss, extracted |
+| energy (pJ/bit) | 12.5 | 11.3 | 13.4 | at most 30 at tt |
+| idle, last 30 ns of 80 ns (mW) | 0.69 | 0.65 | 0.72 | at most 2 at tt |
+| idle, 10 ns earlier (mW) | 0.70 | 0.65 | 0.73 | within 5 % (project row) |
+| idle from an operating point solved parked (mW) | 0.65 | 0.61 | 0.70 | at most 2 at tt (project row) |
 | tap, trim and dcc codes | 13, 13, 47 | 13, 23, 53 | 13, 5, 41 | |
-| bits simulated, CPU seconds | 710, 1355 | 711, 1258 | 709, 1519 | |
+| bits simulated, CPU seconds | 710, 1435 | 711, 1386 | 709, 1702 | |
+
+The far-end eye at tt is in `doc/eye_tt.png`, drawn by `model/eye_plot.py` from the far-end
+waveform of that CI run at tt.
 
 The eye rows call for an extracted output stage. tx_out is not drawn yet, so these are schematic
 figures, and the item stands in `signoff/pending`. The energy counts every block of the slice
@@ -50,8 +53,8 @@ and its clock buffers, and leaves out the kit flops and buffers that stand in fo
 ### Output stage
 
 tx_out with tapdac, bias, predrv, pads and 100 ohm, at the trim code nearest 50 ohm found by its
-own zload sweep at each corner. Figures from `signoff sim signoff/lane.toml outstage --corner C`
-(2026-12-20), schematic. The five mismatch samples at tt give de-emphasis steps from 1.571 to
+own zload sweep at each corner. Figures from the same CI run, schematic, and equal to `signoff sim signoff/lane.toml outstage
+--corner C`. The five mismatch samples at tt give de-emphasis steps from 1.571 to
 1.608 dB (largest) and 0.303 to 0.331 dB (smallest).
 
 | Figure | tt | ss | ff | Limit |
@@ -72,7 +75,7 @@ own zload sweep at each corner. Figures from `signoff sim signoff/lane.toml outs
 | dcc high-time reach from code 32, cko up and down (ps) | 55.4, 59.8 | 43.3, 45.6 | 48.9, 53.9 | at least 45 each way | `make dcc-sweep` |
 | dcc high-time reach, ckbo phase (ps) | 48.3, 55.2 | 28.0, 43.7 | 48.1, 51.4 | at least 45 each way | `make dcc-sweep` |
 | dcc largest step, cko and ckbo (ps) | 1.94, 1.96 | 1.50, 1.69 | 1.79, 1.70 | at most 2 | `make dcc-sweep` |
-| negative post cursor after a single one, even and odd UI (UI) | 0.974, 1.021 | 0.976, 1.026 | 0.994, 1.013 | one UI (project rows, 0.9 to 1.1) | `postcursor` bench |
+| negative post cursor after a single one, even and odd UI (UI) | 0.973, 1.022 | 0.975, 1.027 | 0.994, 1.012 | one UI (project rows, 0.9 to 1.1) | `postcursor` bench in CI |
 | setup and hold at the cmlmux (ps) | 96, 129 | 29, 177 | 161, 81.5 | at least 80 | a retime timing bench that is not committed |
 | ser16 and clkdiv power at full rate (mW) | 1.18 | 1.09 | 1.28 | 3 | `benches/ser16_check.sp` |
 
