@@ -94,7 +94,7 @@ figure to the specification. ngspice, g++, make and python3 with NumPy are also 
 | `make test` | builds the measurements and runs their tests and the channel check |
 
 `make outstage` runs the output-stage bench, `make dcc-sweep CORNER=tt` the dcc code sweep, and
-`make signoff` the whole sign-off (about 20 minutes on 8 cores). `.ci/run` does all of this on a
+`make signoff` the whole sign-off (about 30 minutes on 8 cores). `.ci/run` does all of this on a
 clean clone.
 
 ## Blocks
