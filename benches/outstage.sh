@@ -8,35 +8,13 @@ netlist=${SIGNOFF_NETLIST:?}
 measure=$root/build/bin/atrem_measure
 mkdir -p "$dir"
 
-fail() {
-  echo "outstage: $*" >&2
-  exit 1
-}
+bench=outstage
+source "$root/benches/bench_lib.sh"
 
 [ -x "$measure" ] || fail "$measure is missing, build it with make -C model"
 
-# ngspice can finish with a zero status after an aborted analysis, so its log is checked as well
-run_deck() {
-  local deck=$1 log=$2
-  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck, see $log"
-  if grep -Eiq "^error|simulation\(s\) aborted|timestep too small|singular matrix" "$log"; then
-    fail "simulation error in $deck, see $log"
-  fi
-}
-
-deck() {
-  sed -e "s#@HEADER@#$header#" -e "s#@NETLIST@#$netlist#" -e "s#@ROOT@#$root#" \
-      -e "s#@DIR@#$dir#" -e "s#@TRIM@#${trim_code:-0}#" "$1" > "$2"
-}
-
 # zload sweep
-deck "$root/benches/outstage_zload.sp" "$dir/outstage_zload.cir"
-run_deck "$dir/outstage_zload.cir" "$dir/outstage_zload.log"
-grep '^zload_code ' "$dir/outstage_zload.log" > "$dir/zload_codes.txt" || true
-[ "$(awk 'NF == 3 && $3 + 0 > 0' "$dir/zload_codes.txt" | wc -l)" -eq 32 ] \
-  || fail "zload sweep did not give 32 codes, see $dir/outstage_zload.log"
-read -r trim_code zload_ohm < <(awk '{d = $3 - 50; if (d < 0) d = -d; if (NR == 1 || d < best) {best = d; code = $2; ohm = $3}}
-  END {print code, ohm}' "$dir/zload_codes.txt")
+trim_search
 
 # tap sweep
 rm -f "$dir"/outstage_tap*.txt "$dir/outstage_deemph.txt"

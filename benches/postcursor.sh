@@ -8,25 +8,9 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:-tt}
 mkdir -p "$dir"
 
-fail() {
-  echo "postcursor: $*" >&2
-  exit 1
-}
-
-# ngspice can finish with a zero status after an aborted analysis, so its log is checked as well
-run_deck() {
-  local deck=$1 log=$2
-  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck, see $log"
-  if grep -Eiq "^error|simulation\(s\) aborted|timestep too small|singular matrix|measure.*failed" "$log"; then
-    fail "simulation error in $deck, see $log"
-  fi
-}
-
-deck() {
-  sed -e "s#@HEADER@#$header#" -e "s#@NETLIST@#$netlist#" -e "s#@ROOT@#$root#" \
-      -e "s#@DIR@#$dir#" -e "s#@TRIM@#${trim_code:-0}#" -e "s#@DCC@#${dcc_code:-0}#" \
-      -e "s#@LAUNCH@#${launch_ps:-0}#g" "$1" > "$2"
-}
+bench=postcursor
+deck_errors="^error|simulation\(s\) aborted|timestep too small|singular matrix|measure.*failed"
+source "$root/benches/bench_lib.sh"
 
 # dcc code near where the duty loop settles, and data timing against the ck to ckm delay
 case $corner in
@@ -36,13 +20,7 @@ case $corner in
 esac
 
 # trim code nearest 50 ohm
-deck "$root/benches/outstage_zload.sp" "$dir/postcursor_zload.cir"
-run_deck "$dir/postcursor_zload.cir" "$dir/postcursor_zload.log"
-grep '^zload_code ' "$dir/postcursor_zload.log" > "$dir/postcursor_codes.txt" || true
-[ "$(awk 'NF == 3 && $3 + 0 > 0' "$dir/postcursor_codes.txt" | wc -l)" -eq 32 ] \
-  || fail "zload sweep did not give 32 codes, see $dir/postcursor_zload.log"
-read -r trim_code zload_ohm < <(awk '{d = $3 - 50; if (d < 0) d = -d; if (NR == 1 || d < best) {best = d; code = $2; ohm = $3}}
-  END {print code, ohm}' "$dir/postcursor_codes.txt")
+trim_search
 
 # single ones in an even and an odd UI
 rm -f "$dir/postcursor_pad.txt"
