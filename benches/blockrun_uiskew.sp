@@ -23,17 +23,14 @@ vclkn clkns 0 pulse({vdd} 0 100p 50p 50p 231.25p {2*ui})
 rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 
-* logic boundary
-* static lines share two kit buffers, and their wire loads are left out because they carry no current
-xbone vdd vss vss vdd vdd one sky130_fd_sc_hd__buf_2
-xbzero vss vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
+* the blocks shared with the dcc table run (benches/dccsense_sweep.sp) come first, with the same names and in the same order:
+* the kit draws each device's mismatch in the order ngspice expands the deck, so only then is a sample the same circuit in both runs
 
 * clock path
 xclkrx clk_p clk_n zero ck ckb vdd vss clkrx
 xpark zero en vdd vss park_inv
 xdcc ck ckb @DCC_PINS@ en bdcc cko ckbo vdd vss dcc
 xclkbuf cko ckbo en ckm ckmb vdd vss clkbuf
-xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 
 * retime and predrivers
 * de and do held apart, so the pad carries 1010
@@ -48,6 +45,15 @@ xtx me meb mo mob pe peb po pob ckm ckmb @TAP_PINS@ @TRIM_PINS@
 + u1 u2 u4 u8 u25 zero txp txn vdd vss tx_out
 xtapdac btail zero u1 u2 u4 u8 u25 vdd vss tapdac
 xbias iref vdd zero btail bdcc vdd vss bias
+
+* the rest after them: the divider on ck and the duty sensor on the mux clock pins, as in the slice
+xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
+xsense ckm ckmb avgp avgn vdd vss dccsense
+
+* logic boundary
+* static lines share two kit buffers, and their wire loads are left out because they carry no current
+xbone vdd vss vss vdd vdd one sky130_fd_sc_hd__buf_2
+xbzero vss vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
 
 * wire loads, as in the slice
 cw_ck ck vss 20f

@@ -3,12 +3,39 @@ dccsense sweep, clock path into tx_out and retime, every dcc code in one transie
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/tx_out.sp
+.include @ROOT@/spice/clkdiv.sp
 
 .option klu
 .param period=625p trim=@TRIM@ tap=13
 
 * the sensor starts near the clock mean, as a start from the operating point moves the ckm duty by a few ps for hundreds of ns
 .ic v(avgp)={vdd/2} v(xsense.avgp1)={vdd/2} v(avgn)={vdd/2} v(xsense.avgn1)={vdd/2}
+
+* the blocks shared with the pad run (benches/blockrun_uiskew.sp) come first, with the same names and in the same order:
+* the kit draws each device's mismatch in the order ngspice expands the deck, so only then is a sample the same circuit in both runs
+
+* clock path as in the slice
+xclkrx clk_p clk_n park ck ckb vdd vss clkrx
+xpark park clken vdd vss park_inv
+xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 clken bdcc cko ckbo vdd vss dcc
+xclkbuf cko ckbo clken ckm ckmb vdd vss clkbuf
+
+* retime, predrivers and output stage
+xretime de do ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
+xpdme rme rmeb me meb vdd vss predrv
+xpdmo rmo rmob mo mob vdd vss predrv
+xpdpe rpe rpeb pe peb vdd vss predrv
+xpdpo rpo rpob po pob vdd vss predrv
+xtx me meb mo mob pe peb po pob ckm ckmb tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
++ u1 u2 u4 u8 u25 park txp txn vdd vss tx_out
+
+* bias, en tied high as in the slice
+xtapdac btail park u1 u2 u4 u8 u25 vdd vss tapdac
+xbias iref vdd park btail bdcc vdd vss bias
+
+* the rest after them: the divider on ck and the sensor on the mux clock pins, as in the slice
+xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
+xsense ckm ckmb avgp avgn vdd vss dccsense
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,24 +48,14 @@ vclkn clkns 0 pulse({vdd} 0 100p 50p 50p 231.25p {period})
 rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 
-* clock path as in the slice
-xrx clk_p clk_n park ck ckb vdd vss clkrx
 * wire, ck 100 um to clkdiv
 cw_ck ck vss 20f
-xenable park clken vdd vss park_inv
-xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 clken bdcc cko ckbo vdd vss dcc
-xclkbuf cko ckbo clken ckm ckmb vdd vss clkbuf
 * wire, ckm and ckmb 100 um to retime
 cw_ckm ckm vss 20f
 cw_ckmb ckmb vss 20f
-xsense ckm ckmb avgp avgn vdd vss dccsense
-
-* bias, en tied high as in the slice
-xbias iref vdd park btail bdcc vdd vss bias
-xdac btail park u1 u2 u4 u8 u25 vdd vss tapdac
 
 * logic boundary
-* code counts up, three periods a code after 5 ns of start-up, written by the script
+* code counts up, four periods a code after 5 ns of start-up, written by the script
 .include @DIR@/dccsense_codes.inc
 xbd0 dcc0s vss vss vdd vdd dcc0 sky130_fd_sc_hd__buf_2
 xbd1 dcc1s vss vss vdd vdd dcc1 sky130_fd_sc_hd__buf_2
@@ -76,12 +93,6 @@ xbdo dos vss vss vdd vdd do sky130_fd_sc_hd__buf_2
 cw_de de vss 20f
 cw_do do vss 20f
 
-* retime, predrivers and output stage
-xretime de do ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
-xpdme rme rmeb me meb vdd vss predrv
-xpdmo rmo rmob mo mob vdd vss predrv
-xpdpe rpe rpeb pe peb vdd vss predrv
-xpdpo rpo rpob po pob vdd vss predrv
 * wire, 60 um from each predrv
 cw_me me vss 12f
 cw_meb meb vss 12f
@@ -91,8 +102,6 @@ cw_pe pe vss 12f
 cw_peb peb vss 12f
 cw_po po vss 12f
 cw_pob pob vss 12f
-xout me meb mo mob pe peb po pob ckm ckmb tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
-+ u1 u2 u4 u8 u25 park txp txn vdd vss tx_out
 
 * pads and far-end termination
 cpadp txp 0 200f

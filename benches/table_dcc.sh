@@ -29,12 +29,13 @@ import sys
 
 folder, vdd = sys.argv[1], float(sys.argv[2])
 period, start, edge = 625e-12, 5e-9, 50e-12
-# three periods a code, and three more after a change of four bits or more, whose kick on the
-# starved nodes moves the dcc bias for a few ns
+# four periods a code, and four more after a change of four bits or more, whose kick on the
+# starved nodes moves the dcc bias for a few ns. An even count, because clkdiv's load on ck depends
+# on its state, so ckm's duty alternates by about 3 ps from one period to the next
 changes, time = [0.0], start
 for code in range(1, 64):
     changes.append(time)
-    time += 3 * period * (2 if code % 8 == 0 else 1)
+    time += 4 * period * (2 if code % 8 == 0 else 1)
 changes.append(time)
 # code 63 is then held for 32 ns, three times the settling of the dcc bias, to measure the sweep lag
 hold = 32e-9
@@ -67,8 +68,10 @@ folder, vdd = sys.argv[1], float(sys.argv[2])
 period = 625e-12
 changes = [float(t) for t in open(f"{folder}/dccsense_schedule.txt").read().split()]
 # a code change moves the first ckm rise 855 ps (ff) to 1264 ps (ss) after it, by 85 % of its step,
-# and the next rise within 3 % of it. The reading is that second rise, the last before 120 ps after
-# the next change, because a change of many bits kicks the starved nodes and bends ckm some 400 ps later.
+# and the next rises within 3 % of it. The reading is the mean of two periods, at the last rise before
+# 120 ps after the next change and the rise before it (the second and third after the change), because
+# a change of many bits kicks the starved nodes and bends ckm some 400 ps later, and because ckm's duty
+# alternates from one period to the next with the state of clkdiv.
 reach = 120e-12
 
 data = np.loadtxt(f"{folder}/dccsense_sweep.txt")
@@ -112,13 +115,18 @@ for k in np.nonzero((difference[:-1] > 0) != (difference[1:] > 0))[0]:
     x = roots[0] if roots else -difference[k] * h / (difference[k + 1] - difference[k])
     crossings.append((time[k] + x, difference[k + 1] > difference[k]))
 
-def reading(limit):
+def single(limit):
     rise = max(t for t, up in crossings if up and t < limit)
     fall = min(t for t, up in crossings if not up and t > rise)
     before = max(t for t, up in crossings if not up and t < rise)
     # one whole period that holds this rise and fall, and starts and ends with both pins at rest
     a = max(before + 40e-12, fall + 40e-12 - period)
-    return np.array([(period - 2 * (fall - rise)) * 1e12, mean(ckm, a, a + period), mean(ckmb, a, a + period)])
+    return rise, np.array([(period - 2 * (fall - rise)) * 1e12, mean(ckm, a, a + period), mean(ckmb, a, a + period)])
+
+
+def reading(limit):
+    rise, last = single(limit)
+    return (last + single(rise)[1]) / 2
 
 
 # at an end code a mismatch sample can leave ckm and ckmb without a crossing in the read window, so up

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 requirements and the plan alone. Each finding below is a failing case that was worked through by
 hand, and the plan was changed for every one of them. A second reading of the plan raised the
 cases D1 to D3, a review of the first lane as built raised R11 to R15, and the runs of the
-trained lane raised T1 and T2. The last column names the run or test that covers the finding, or says plainly
+trained lane raised T1 to T3. The last column names the run or test that covers the finding, or says plainly
 that the part it needs is not built yet; such findings also stand in ``signoff/pending``.
 
 .. list-table::
@@ -167,3 +167,16 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        the post mux with pe and po exchanged.
      - Run of postcursor on a patched copy at tt (not committed). The window bench is not built
        yet.
+   * - T3
+     - Under mismatch the trained UI difference at the pad read 5.7 to 106 ps over five samples at
+       tt while each sample's own dcc table read 10.4 to 13.2 ps at the code found. The kit draws
+       each device's mismatch in the order ngspice expands a deck, so the table deck and the pad
+       deck of one sample were two circuits; and the m=88 starving sources of dcc carried no
+       mult=, so 88 units shared one unit-size draw that skews ckm against ckmb where the RC sensor
+       does not see it.
+     - serious
+     - The table deck and the pad deck place the shared blocks first, with the same names and in
+       the same order, and then clkdiv and dccsense in both. Every m=N in dcc carries mult=N; the
+       layout must draw those units as separate devices.
+     - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 0.26 to 4.27 ps in
+       the run of 2026-12-20 named in the design notes.

@@ -1,4 +1,5 @@
 .subckt dcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd vss
+* every m=N carries mult=N, so the kit draws the mismatch of N separate units (sigma down by sqrt N); the layout draws the units as separate devices
 
 * enable
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static, minimum
@@ -6,11 +7,11 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * local bias
 * the starving sources copy a diode of their own short geometry, because a long device would hang its gate charge on the stack node
-xbm bn bdcc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 x the bias diode, 50 uA
+xbm bn bdcc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 x the bias diode, 50 uA
 xbs bp en bn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable, 10 mV drop
-xbpd bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, 0.8 V at 50 uA leaves the nmos mirror saturated at ss
-xbpm bl bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as bpd
-xbld bl bl bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit of the starving sources, 12.5 uA each
+xbpd bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, 0.8 V at 50 uA leaves the nmos mirror saturated at ss
+xbpm bl bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as bpd
+xbld bl bl bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit of the starving sources, 12.5 uA each
 xblq bq en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copies the stack switch, 0.1 um per unit
 xblc vss bl vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ decap, 1.7 pF holds the drain kick of the sources near 10 mV
 xbpk bp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the mirror off
@@ -22,26 +23,26 @@ xc0ap dcc0b dcc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xc0an dcc0b dcc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit per cap unit, 4 ps rc
 xc0bp dcc0t dcc0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
 xc0bn dcc0t dcc0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit per cap unit, 4 ps rc
-xc1ap dcc1b dcc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc1an dcc1b dcc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc1bp dcc1t dcc1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc1bn dcc1t dcc1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc2ap dcc2b dcc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc2an dcc2b dcc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc2bp dcc2t dcc2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc2bn dcc2t dcc2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc3ap dcc3b dcc3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc3an dcc3b dcc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc3bp dcc3t dcc3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc3bn dcc3t dcc3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc4ap dcc4b dcc4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc4an dcc4b dcc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc4bp dcc4t dcc4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc4bn dcc4t dcc4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc5ap dcc5b dcc5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc5an dcc5b dcc5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
-xc5bp dcc5t dcc5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
-xc5bn dcc5t dcc5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc1ap dcc1b dcc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc1an dcc1b dcc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc1bp dcc1t dcc1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc1bn dcc1t dcc1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc2ap dcc2b dcc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc2an dcc2b dcc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc2bp dcc2t dcc2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc2bn dcc2t dcc2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc3ap dcc3b dcc3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc3an dcc3b dcc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc3bp dcc3t dcc3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc3bn dcc3t dcc3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc4ap dcc4b dcc4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc4an dcc4b dcc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc4bp dcc4t dcc4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc4bn dcc4t dcc4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc5ap dcc5b dcc5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc5an dcc5b dcc5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
+xc5bp dcc5t dcc5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the off line
+xc5bn dcc5t dcc5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one per cap unit
 
 * cko gate
 xagpa a0 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against the stack
@@ -55,10 +56,10 @@ xaf2n af2 af1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * first starved stage
 xas1p a1 af2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast rise of up to 140 fF
-xas1i a1 bl ax1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
+xas1i a1 bl ax1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
 xas1n ax1 af2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch well below the source resistance
 xas1k a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the node low in park, when the sources are off
-xas1o vss a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units always on, moves equal UIs down 8 to 10 codes, off the top code at ss
+xas1o vss a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units always on, moves equal UIs down 8 to 10 codes, off the top code at ss
 
 * restore
 xar1p am1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as ao1p
@@ -72,7 +73,7 @@ xar4n am4 am3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * second starved stage
 xas2p a2 am4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as as1p
-xas2i a2 bl ax2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
+xas2i a2 bl ax2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
 xas2n ax2 am4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as as1n
 xas2k a2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of as1k
 
@@ -90,17 +91,17 @@ xaodn cko ao4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 
 * code caps
 xac01 dcc0b a1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xac11 dcc1b a1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xac21 dcc2b a1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xac31 dcc3b a1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xac41 dcc4b a1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xac51 dcc5b a1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xac11 dcc1b a1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xac21 dcc2b a1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xac31 dcc3b a1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xac41 dcc4b a1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xac51 dcc5b a1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 xac02 dcc0t a2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xac12 dcc1t a2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xac22 dcc2t a2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xac32 dcc3t a2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xac42 dcc4t a2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xac12 dcc1t a2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xac22 dcc2t a2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xac32 dcc3t a2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xac42 dcc4t a2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 
 * ckb load
 * ck also drives clkdiv and 100 um of wire, so ckb gets a matching load. Without it ckmb leads ckm by about 30 ps
@@ -119,10 +120,10 @@ xbf1n bf1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 
 * first starved stage
 xbs1p b1 bf1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast rise of up to 140 fF
-xbs1i b1 bl bx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
+xbs1i b1 bl bx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
 xbs1n bx1 bf1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch well below the source resistance
 xbs1k b1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of bs2k
-xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1o
+xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1o
 
 * restore
 xbr1p bm1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as bo1p
@@ -136,7 +137,7 @@ xbr4n bm4 bm3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * second starved stage
 xbs2p b2 bm4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as bs1p
-xbs2i b2 bl bx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as bs1i
+xbs2i b2 bl bx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as bs1i
 xbs2n bx2 bm4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as bs1n
 xbs2k b2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the node low in park, when the sources are off
 
@@ -156,16 +157,16 @@ xbodn ckbo bo5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 
 * code caps
 xbc01 dcc0b b1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xbc11 dcc1b b1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xbc21 dcc2b b1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xbc31 dcc3b b1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xbc41 dcc4b b1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xbc51 dcc5b b1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xbc11 dcc1b b1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xbc21 dcc2b b1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xbc31 dcc3b b1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xbc41 dcc4b b1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xbc51 dcc5b b1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 xbc02 dcc0t b2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xbc12 dcc1t b2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xbc22 dcc2t b2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xbc32 dcc3t b2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xbc42 dcc4t b2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xbc52 dcc5t b2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xbc12 dcc1t b2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xbc22 dcc2t b2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xbc32 dcc3t b2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xbc42 dcc4t b2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xbc52 dcc5t b2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 
 .ends dcc
