@@ -3,7 +3,6 @@ dccsense sweep, clock path into tx_out and retime, every dcc code in one transie
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/tx_out.sp
-.include @ROOT@/spice/clkdiv.sp
 
 .option klu
 .param period=625p trim=@TRIM@ tap=13
@@ -33,8 +32,9 @@ xtx me meb mo mob pe peb po pob ckm ckmb tap3 tap2 tap1 tap0 trim4 trim3 trim2 t
 xtapdac btail park u1 u2 u4 u8 u25 vdd vss tapdac
 xbias iref vdd park btail bdcc vdd vss bias
 
-* the rest after them: the divider on ck and the sensor on the mux clock pins, as in the slice
-xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
+* the rest after them: the first divider of clkdiv, the only load it puts on ck, and the sensor on
+* the mux clock pins, as in the slice
+xdiv800 ck ck800 ck800b vdd vss div2
 xsense ckm ckmb avgp avgn vdd vss dccsense
 
 * supplies and reference
@@ -55,7 +55,7 @@ cw_ckm ckm vss 20f
 cw_ckmb ckmb vss 20f
 
 * logic boundary
-* code counts up, four periods a code after 5 ns of start-up, written by the script
+* code counts up, three periods a code (seven after a change of four bits or more) after 5 ns of start-up, written by the script
 .include @DIR@/dccsense_codes.inc
 xbd0 dcc0s vss vss vdd vdd dcc0 sky130_fd_sc_hd__buf_2
 xbd1 dcc1s vss vss vdd vdd dcc1 sky130_fd_sc_hd__buf_2

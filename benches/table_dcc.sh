@@ -29,13 +29,14 @@ import sys
 
 folder, vdd = sys.argv[1], float(sys.argv[2])
 period, start, edge = 625e-12, 5e-9, 50e-12
-# four periods a code, and four more after a change of four bits or more, whose kick on the
-# starved nodes moves the dcc bias for a few ns. An even count, because clkdiv's load on ck depends
-# on its state, so ckm's duty alternates by about 3 ps from one period to the next
+# three periods a code, and four more after a change of four bits or more, whose kick on the
+# starved nodes moves the dcc bias for a few ns. Each count is odd, so the codes are read on periods
+# of opposite parity in turn: clkdiv's load on ck depends on its state, so ckm's duty alternates by
+# about 3 ps from one period to the next, and the readings are then filtered to the two-period mean
 changes, time = [0.0], start
 for code in range(1, 64):
     changes.append(time)
-    time += 4 * period * (2 if code % 8 == 0 else 1)
+    time += period * (7 if code % 8 == 0 else 3)
 changes.append(time)
 # code 63 is then held for 32 ns, three times the settling of the dcc bias, to measure the sweep lag
 hold = 32e-9
@@ -68,10 +69,8 @@ folder, vdd = sys.argv[1], float(sys.argv[2])
 period = 625e-12
 changes = [float(t) for t in open(f"{folder}/dccsense_schedule.txt").read().split()]
 # a code change moves the first ckm rise 855 ps (ff) to 1264 ps (ss) after it, by 85 % of its step,
-# and the next rises within 3 % of it. The reading is the mean of two periods, at the last rise before
-# 120 ps after the next change and the rise before it (the second and third after the change), because
-# a change of many bits kicks the starved nodes and bends ckm some 400 ps later, and because ckm's duty
-# alternates from one period to the next with the state of clkdiv.
+# and the next rise within 3 % of it. The reading is that second rise, the last before 120 ps after
+# the next change, because a change of many bits kicks the starved nodes and bends ckm some 400 ps later.
 reach = 120e-12
 
 data = np.loadtxt(f"{folder}/dccsense_sweep.txt")
@@ -125,6 +124,10 @@ def single(limit):
 
 
 def reading(limit):
+    return single(limit)[1]
+
+
+def mean_of_two(limit):
     rise, last = single(limit)
     return (last + single(rise)[1]) / 2
 
@@ -153,7 +156,12 @@ if missing:
                 swept[side, n] = np.polyval(fit, side)
 with open(f"{folder}/dccsense_missing.txt", "w") as out:
     out.write(" ".join(str(c) for c in missing) + "\n")
-held = reading(time[-1] - period)
+# code k is read on a period of parity k, so each reading is m(k) + (-1)^k a(k), with m the two-period
+# mean and a half the alternation. (r(k-1) + 2 r(k) + r(k+1)) / 4 removes the alternating part and
+# leaves m(k) within a quarter of its second difference (0.1 ps); the end codes are extended in line
+inner = (swept[:-2] + 2 * swept[1:-1] + swept[2:]) / 4
+swept = np.vstack((2 * inner[0] - inner[1], inner, 2 * inner[-1] - inner[-2]))
+held = mean_of_two(time[-1] - period)
 
 # the dcc bias and the tapdac gate line settle in about 10 ns, so each reading trails the held code.
 # The lag in codes comes from how far avgp - avgn moves while code 63 is held, and every column is
