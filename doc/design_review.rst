@@ -178,5 +178,5 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - The table deck and the pad deck place the shared blocks first, with the same names and in
        the same order, and then clkdiv and dccsense in both. Every m=N in dcc carries mult=N; the
        layout must draw those units as separate devices.
-     - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 0.26 to 4.27 ps in
-       the run of 2026-12-20 named in the design notes.
+     - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 3.04 to 4.27 ps, no
+       time-out, in the clean-clone CI run of commit 7247e75 (2026-12-20).

@@ -31,8 +31,8 @@ signoff/lane.toml` is signed off. The current state is SIGNOFF OPEN, and what is
 built stands in `signoff/pending`.
 
 The figures below are from `signoff run signoff/lane.toml` in `.ci/run` on a clean clone
-(2026-12-20, 27 minutes 31 seconds of wall time on 8 cores, 130 CPU minutes in all, exit 0, SIGNOFF
-OPEN with 50 of 54 spec items passed and every open item on the pending list). A run this short
+of commit 7247e75 (2026-12-20, 23 minutes 5 seconds of wall time on 8 cores, 130 CPU minutes in
+all, exit 0, SIGNOFF OPEN with 51 of 54 spec items passed and every open item on the pending list). A run this short
 proves no low error rate, and ngspice's devices are silent in transient.
 
 ### Lane
@@ -48,11 +48,11 @@ same PRBS7 stream.
 | bits compared | 192 | 192 | 192 | at least 127 | schematic |
 | eye height at the far-end pads (mVppd) | 164.7 | 155.5 | 169.9 | at least 60 at ss, extracted | schematic |
 | eye width (UI) | 0.86 | 0.85 | 0.85 | at least 0.5 at ss, extracted | schematic |
-| eye height of the model (mVppd) | 164.6 | 151.9 | 171.1 | | model |
-| model against transistors (%) | 0.1 | 2.3 | 0.7 | at most 20 | both |
+| eye height of the model (mVppd) | 164.5 | 151.6 | 171.1 | | model |
+| model against transistors (%) | 0.1 | 2.6 | 0.7 | at most 20 | both |
 | energy (pJ/bit) | 12.5 | 11.4 | 13.6 | at most 30 at tt | schematic |
 | tap, trim and dcc codes | 13, 13, 37 | 13, 23, 56 | 13, 4, 36 | | model |
-| UIs simulated, CPU seconds of the bench | 346, 720 | 347, 697 | 345, 866 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 811 | 347, 788 | 345, 959 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
@@ -68,22 +68,26 @@ boundary.
 |---|---|---|---|---|---|
 | word clocks from reset release to DATA | 1114 | 1938 | 1154 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -345 | -304 | -373 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -343 | -299 | -374 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
 | zcal_timeout, dcc_timeout at 400 ohm | 0, 0 | 0, 0 | 0, 0 | | model |
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.42 | 45 to 55 | schematic |
 | trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 37 both | 23, 56 both | 4, 36 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 2.70 | 4.29 | 0.38 | at most 10 | schematic |
-| UI difference at the mux clock pins where avgp = avgn (ps) | 0.47 | -1.95 | 1.87 | | schematic |
+| even against odd UI at the pad at the dcc code found (ps) | 1.33 | 1.93 | 2.73 | at most 10 | schematic |
+| UI difference at the mux clock pins where avgp = avgn (ps) | -3.20 | -6.00 | -1.77 | | schematic |
 
 The error-rate estimate is computed from the pulse responses over 4096 bits with the stated jitter
 and noise, and ngspice adds no noise of its own. The five mismatch samples at tt kept zout at the
-trim code found between 49.97 and 50.11 ohm, but the UI difference at the dcc code found read 5.7,
-66.0, 46.6, 11.7 and 106.2 ps, and one sample's loop timed out. That row stands in
-`signoff/pending`: every ngspice run draws its own mismatch, so the table run and the pad run of one
-sample are two different circuits, and mismatch skews ckm against ckmb, which the RC sensor does
-not see (the tables of the four samples that converged read 10.4 to 13.2 ps at the mux clock pins
-at the code found).
+trim code found between 49.97 and 50.11 ohm, and the UI difference at the pad at the dcc code found
+read 4.21, 3.12, 4.27, 3.04 and 3.15 ps (codes 38, 43, 36, 34 and 40), with no time-out, against 10
+ps (row ui_skew_mismatch, met). Two things made that so (finding T3): the table run and the pad run
+of a sample place the shared blocks first and in the same order, because the kit draws each
+device's mismatch in the order ngspice expands a deck, and every m=N in dcc carries mult=N, so its
+88 starving units draw as 88 devices and not as one. The sweep that writes the dcc table loads ck
+with clkdiv's first divider, as in the slice; its state-dependent load makes ckm's duty alternate by
+3 ps from one period to the next, and the table gives the two-period mean (`benches/table_dcc.sh`).
+That load also moved the sensor's zero at the mux clock pins to the values in the table above, while
+the UI difference at the pad stays within 3 ps.
 The training trace at tt is in `doc/training_tt.png`, drawn by `benches/trace_plot.py` from the
 model run at tt of this CI run (`make plots` draws it from a local run).
 
@@ -131,8 +135,8 @@ Schematic, from the benches comparator, zrep and dccsense of the same run.
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.27 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 192, 102 | 151, 83 | 184, 65 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.79 | 2.64 | 2.95 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 119 | 0.06, 139 | 0.21, 87 | at most 2, at most 400 (project rows) |
+| sensor slope (mV per ps of UI difference) | 2.80 | 2.62 | 2.96 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 120 | 0.06, 142 | 0.21, 83 | at most 2, at most 400 (project rows) |
 | dcc code where avgp = avgn | 37.2 | 56.1 | 36.4 | |
 
 The comparator's offset over 20 mismatch samples at tt and the bridge's balance error over 10 are
@@ -163,7 +167,7 @@ python3 with NumPy and the SKY130 kit under $PDK_ROOT are also needed. Plots nee
 |---|---|
 | `make test` | builds the measurements, the link model and the Verilated logic, runs their tests, the logic's lint, synthesis, Icarus reset and smoke tests, and the channel check |
 | `make lane` | runs the lane at the typical corner (`CORNER=ss` or `ff` for others) |
-| `make signoff` | the whole sign-off, about 30 minutes on 8 cores |
+| `make signoff` | the whole sign-off, about 25 minutes on 8 cores |
 | `make tables` | block-run tables at tt for the logic bench, written to `tests/cases/tt` |
 | `make plots` | the training trace from the last model run at tt |
 
