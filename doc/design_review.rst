@@ -175,8 +175,9 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        mult=, so 88 units shared one unit-size draw that skews ckm against ckmb where the RC sensor
        does not see it.
      - serious
-     - The table deck and the pad deck place the shared blocks first, with the same names and in
-       the same order, and then clkdiv and dccsense in both. Every m=N in dcc carries mult=N; the
+     - The table deck and the pad deck place one shared subcircuit first (``benches/clocked_tx.sp``:
+       the clock path, retime, predrivers, tx_out, tapdac and bias), and the divider load and
+       dccsense after it. Every m=N in dcc carries mult=N; the
        layout must draw those units as separate devices.
      - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 3.04 to 4.27 ps, no
        time-out, in the clean-clone CI run of commit 7247e75 (2026-12-20).

@@ -81,8 +81,8 @@ and noise, and ngspice adds no noise of its own. The five mismatch samples at tt
 trim code found between 49.97 and 50.11 ohm, and the UI difference at the pad at the dcc code found
 read 4.21, 3.12, 4.27, 3.04 and 3.15 ps (codes 38, 43, 36, 34 and 40), with no time-out, against 10
 ps (row ui_skew_mismatch, met). Two things made that so (finding T3): the table run and the pad run
-of a sample place the shared blocks first and in the same order, because the kit draws each
-device's mismatch in the order ngspice expands a deck, and every m=N in dcc carries mult=N, so its
+of a sample place the shared blocks first, as one subcircuit (`benches/clocked_tx.sp`), because the
+kit draws each device's mismatch in the order ngspice expands a deck, and every m=N in dcc carries mult=N, so its
 88 starving units draw as 88 devices and not as one. The sweep that writes the dcc table loads ck
 with clkdiv's first divider, as in the slice; its state-dependent load makes ckm's duty alternate by
 3 ps from one period to the next, and the table gives the two-period mean (`benches/table_dcc.sh`).
