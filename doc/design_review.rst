@@ -180,4 +180,4 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        dccsense after it. Every m=N in dcc carries mult=N; the
        layout must draw those units as separate devices.
      - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 3.04 to 4.27 ps, no
-       time-out, in the clean-clone CI run of commit 7247e75 (2026-12-20).
+       time-out, in the clean-clone CI runs of commits 7247e75 and 071cffd (2026-12-20).

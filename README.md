@@ -31,7 +31,7 @@ signoff/lane.toml` is signed off. The current state is SIGNOFF OPEN, and what is
 built stands in `signoff/pending`.
 
 The figures below are from `signoff run signoff/lane.toml` in `.ci/run` on a clean clone
-of commit 7247e75 (2026-12-20, 23 minutes 5 seconds of wall time on 8 cores, 130 CPU minutes in
+of commit 071cffd (2026-12-20, 24 minutes 36 seconds of wall time on 8 cores, 136 CPU minutes in
 all, exit 0, SIGNOFF OPEN with 51 of 54 spec items passed and every open item on the pending list). A run this short
 proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -52,7 +52,7 @@ same PRBS7 stream.
 | model against transistors (%) | 0.1 | 2.6 | 0.7 | at most 20 | both |
 | energy (pJ/bit) | 12.5 | 11.4 | 13.6 | at most 30 at tt | schematic |
 | tap, trim and dcc codes | 13, 13, 37 | 13, 23, 56 | 13, 4, 36 | | model |
-| UIs simulated, CPU seconds of the bench | 346, 811 | 347, 788 | 345, 959 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 871 | 347, 825 | 345, 1031 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),

@@ -103,7 +103,7 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | A mismatch sample gave no crossing of ckm and ckmb at code 0 and the table run stopped | At the end codes one phase is nearly lost | Up to four end codes are extrapolated from the eight next to them and listed in dcc.txt |
 | The table differs with the order in which codes are swept (1.5 codes at tt, 2.8 at ss) | Not found | Stated in benches/table_dcc.sh |
 | A mismatch sample stopped the table with a sweep lag of -0.05 codes | The lag reading scatters about zero | Lags down to -0.5 codes are read as zero |
-| The sweep deck loads ck with 20 fF of wire but not with clkdiv, while the slice and the pad run have clkdiv there | The deck was written before the ckb load was matched | First left, as the ckb load lies between the two, about 2 ps of UI either way. Then clkdiv placed on ck in benches/dccsense_sweep.sp with the deck-order fix below; the codes found stayed 37, 56 and 36, and the sensor's zero at the mux clock pins moved from 0.47, -1.95 and 1.87 ps to -3.20, -6.00 and -1.77 ps (tt, ss, ff), while the UI difference at the pad reads 1.33, 1.93 and 2.73 ps (dccsense and trained in the clean-clone CI run of commit 7247e75) |
+| The sweep deck loads ck with 20 fF of wire but not with clkdiv, while the slice and the pad run have clkdiv there | The deck was written before the ckb load was matched | First left, as the ckb load lies between the two, about 2 ps of UI either way. Then clkdiv placed on ck in benches/dccsense_sweep.sp with the deck-order fix below; the codes found stayed 37, 56 and 36, and the sensor's zero at the mux clock pins moved from 0.47, -1.95 and 1.87 ps to -3.20, -6.00 and -1.77 ps (tt, ss, ff), while the UI difference at the pad reads 1.33, 1.93 and 2.73 ps (dccsense and trained in the clean-clone CI runs of commits 7247e75 and 071cffd) |
 | Mismatch samples of trained read 5.7 to 106 ps at the pad while their own dcc tables read 10.4 to 13.2 ps at the code found | The kit draws each device's mismatch in the order ngspice expands the deck, so the table deck and the pad deck of one sample are two circuits (op runs of sample 1 gave the starving source xas1i -73.0 mV of threshold shift in the table deck and +49.9 mV in the pad deck). Mismatch also skews ckm against ckmb, which the RC sensor does not see | Attempt 1: the matched ckb load, which fixed the nominal row only. Attempt 2 with the next row: benches/dccsense_sweep.sp and benches/blockrun_uiskew.sp place the shared blocks first, with the same names and in the same order (clkrx, park_inv, dcc, clkbuf, retime, four predrv, tx_out, tapdac, bias), then the divider load (all of clkdiv in the pad deck, its first divider in the table deck) and dccsense, then the kit buffers. The shared blocks were then moved into one subcircuit, benches/clocked_tx.sp, that both decks place first, so the order holds by construction and not by a comment |
 | The skew left after the loop comes mostly from the starving sources of dcc: with mismatch on them alone, seeds 1 to 3 left -1.2, 9.4 and -14.9 ps that the sensor cannot see, and clkrx, clkbuf and the code capacitors 2 ps or less | The m=88 lines carry no mult=, and the kit scales each mismatch draw by 1/sqrt(l w mult), so the 88 units share one unit-size draw of about 55 mV | mult=N beside every m=N in spice/dcc.sp (only dcc uses m=; the other blocks give nf= with the whole width). With the deck order above and the filtered reading of the next row, trained at tt read 1.33 ps nominal and 4.21, 3.12, 4.27, 3.04 and 3.15 ps over the five samples (dcc codes 38, 43, 36, 34, 40), no time-out, and 1.93 ps (ss) and 2.73 ps (ff) nominal (signoff sim trained --corner tt, then --corner ss,ff --samples 0, 2026-12-20, session 3; 220 to 360 CPU s a run). With the one-period reading the samples read 0.26 to 6.15 ps, with the four-period reading 0.26 to 4.27 ps, and a first try in a clone 0.47 to 5.82 ps. Neither change was run alone end to end. mult= holds only if the layout draws the units as separate devices, which the layout of dcc must keep |
 | With clkdiv on ck in the sweep deck, the dcc table's steps alternated 2.4 and 8.0 ps (tt) | ckm's duty alternates by 3.0 ps from one period to the next (-100.4 and -97.4 ps of UI difference at code 63), because clkdiv's load on ck depends on its state, and the sweep read one period of three, so odd and even codes read opposite periods | First the sweep held each code four periods and read the mean of two (steps 3.5 to 5.7 ps), which cost a third more sweep time in every table, and the clean-clone CI run of f55607b then took 186 CPU minutes. Now every code is held an odd count of periods (3, or 7 after a change of four bits or more), so the codes are read on alternate periods, and the readings are filtered by (r(k-1) + 2 r(k) + r(k+1)) / 4, which removes the alternation and leaves the two-period mean within 0.1 ps; the two ways agree within 0.2 ps at code 32 and 0.04 codes at the sensor's zero (dccsense at tt). The sweep also carries only the first divider of clkdiv, the only load on ck. The alternation itself stays: 1.5 ps each way of the mean is a small part of the UI budget, and a buffer between ck and clkdiv would remove it |
