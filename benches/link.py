@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import fcntl
-import glob
-import hashlib
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
@@ -54,7 +50,6 @@ ROOT = os.getcwd()
 MEASURE = os.path.join(ROOT, "build", "bin", "atrem_measure")
 LINK = os.path.join(ROOT, "build", "bin", "atrem_link")
 # tables shared by the benches of one corner and sample, keyed by every input that writes them
-TABLE_STORE = os.path.join(ROOT, "build", "table_store")
 PARENTS = ["spice/tx_out.sp", "spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
 
 simulated = [0.0]
@@ -221,59 +216,6 @@ def table_writers(settings, folder):
 
 def wait_all(jobs):
     return [job.wait() for job in jobs]
-
-
-def table_key(settings):
-    """A digest of what the tables depend on: corner, supply, kit header, netlist lines, benches, blocks and
-    the measurement program."""
-    digest = hashlib.sha256(f"{settings['corner']} {settings['vdd']}\n".encode())
-    with open(settings["header"], "rb") as file:
-        digest.update(file.read())
-    # the netlist's first line names the bench, and no comment changes a simulation
-    with open(settings["netlist"]) as file:
-        digest.update("".join(line for line in file if not line.startswith("*")).encode())
-    paths = glob.glob(os.path.join(ROOT, "benches", "*")) + glob.glob(os.path.join(ROOT, "spice", "*.sp")) + [MEASURE]
-    for path in sorted(paths):
-        if os.path.isfile(path):
-            digest.update(os.path.relpath(path, ROOT).encode())
-            with open(path, "rb") as file:
-                digest.update(file.read())
-    return digest.hexdigest()[:24]
-
-
-class Tables:
-    """The calibration tables of this corner and sample. lane, model and trained need the same ones, so
-    the first of them to take the lock writes them and stores a copy, and the others copy that in.
-    A writer that fails stores nothing, and the next bench writes them again."""
-
-    def __init__(self, settings, folder):
-        self.folder = folder
-        os.makedirs(TABLE_STORE, exist_ok=True)
-        self.store = os.path.join(TABLE_STORE, table_key(settings))
-        self.lock = open(self.store + ".lock", "w")
-        fcntl.flock(self.lock, fcntl.LOCK_EX)
-        self.jobs = []
-        if os.path.isdir(self.store):
-            shutil.copytree(self.store, folder, dirs_exist_ok=True)
-            with open(output_path(settings, "tables_source.txt"), "w") as file:
-                file.write(f"tables copied from {self.store}, written by an earlier bench of this corner\n")
-            self.release()
-        else:
-            self.jobs = table_writers(settings, folder)
-
-    def release(self):
-        fcntl.flock(self.lock, fcntl.LOCK_UN)
-        self.lock.close()
-        self.lock = None
-
-    def wait(self):
-        wait_all(self.jobs)
-        if self.lock:
-            partial = self.store + ".partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            shutil.copytree(self.folder, partial)
-            os.rename(partial, self.store)
-            self.release()
 
 
 def link_model(folder, *options):
@@ -578,9 +520,9 @@ def bitorder(settings):
 def lane_bench(settings, arguments):
     settings["prerun"] = Prerun(settings, "channel")
     folder = output_path(settings, "tables")
-    tables = Tables(settings, folder)
+    tables = table_writers(settings, folder)
     settings["channel_delay"] = channel_delay(settings)
-    tables.wait()
+    wait_all(tables)
 
     codes, _ = trained_codes(folder)
     block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
@@ -598,7 +540,7 @@ def lane_bench(settings, arguments):
 
 def model_bench(settings, arguments):
     folder = output_path(settings, "tables")
-    Tables(settings, folder).wait()
+    wait_all(table_writers(settings, folder))
     codes, _ = trained_codes(folder)
     block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
               "--taps", codes["tap"]).wait()
@@ -624,7 +566,7 @@ def model_bench(settings, arguments):
 
 def trained_bench(settings, arguments):
     folder = output_path(settings, "tables")
-    Tables(settings, folder).wait()
+    wait_all(table_writers(settings, folder))
     codes, model = trained_codes(folder)
     skew = block_run(settings, "uiskew", "uiskew", "--trim", codes["trim"], "--dcc", codes["dcc"])
     figures = {"zout_ohm": block_run(settings, "zout", "zout", "--trim", codes["trim"]).wait()["zout_ohm"]}

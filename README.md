@@ -259,12 +259,8 @@ input, seeds itself from it and counts every bit that differs.
 
 The benches lane, model, trained, idle and bitorder are one script, `benches/link.py`. The block
 runs are in `benches/blockruns.py` (pulse responses, bias settling, zload, zout, UI difference) and
-the table writers `benches/table_strongarm.sh`, `table_zrep.sh` and `table_dcc.sh`. lane, model and
-trained need the same tables at a corner, so the first of them to start writes them and stores a
-copy under `build/table_store`, keyed by a digest of the corner, the supply, the kit header, the
-netlist, every file under `benches/` and `spice/` and the measurement program, and the other two copy that in (a bench that
-does so says it in its `tables_source.txt`). A mismatch sample has a header of its own, so it writes
-its own. Every other bench makes the block runs it needs. The lane and model benches take the pulse pair of
+the table writers `benches/table_strongarm.sh`, `table_zrep.sh` and `table_dcc.sh`. Benches share no
+results, so lane, model and trained each write the tables of their corner and sample again. Every other bench also makes the block runs it needs. The lane and model benches take the pulse pair of
 the tap code in use only, because the 16 codes cost about 500 CPU s a corner. The tap register is
 13 for the bench channel, the best far-end eye of the model over the 16 codes on the tables at tt
 (32 mV at tap 0, 155 mV at tap 13, 122 mV at tap 15).
