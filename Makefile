@@ -1,8 +1,8 @@
 CORNER ?= tt
 
-.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables plots clean
+.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots layout layout-png clean
 
-all: model
+all: model layout
 
 model:
 	$(MAKE) -C model
@@ -35,9 +35,22 @@ dcc-sweep:
 tables: model
 	signoff sim tests/cases/tables.toml tables --corner tt
 
+# shortest bench of each block at the crossed corners, outside CI, written up in doc/crossed_corners.md
+crossed: model
+	python3 benches/crossed.py
+
 # training trace and far-end eye plots from the last model and lane runs at tt
 plots:
 	python3 benches/trace_plot.py build/signoff/lane.sim.model/spec/model/tt/trace.txt doc/training_tt.png
+
+# drawn tx_out from the kit's magic device generators, into build/layout
+layout:
+	rm -f build/layout/tx_out.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_out.tcl < /dev/null
+	test -s build/layout/tx_out.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tx_out.gds doc/tx_out_layout.png
 
 clean:
 	rm -rf build

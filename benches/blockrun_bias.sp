@@ -2,7 +2,6 @@ block run, tail settling after park falls, tx_out as the load of tapdac
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/benches/channel.sp
 
 * supplies

@@ -2,7 +2,6 @@ block run, far-end pulse response of each tap code through the clock path, retim
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/spice/clkdiv.sp
 .include @ROOT@/benches/channel.sp
 

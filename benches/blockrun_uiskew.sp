@@ -2,7 +2,6 @@ block run, even and odd UIs at the pad through the clock path, retime and tx_out
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/benches/clocked_tx.sp
 .include @ROOT@/spice/clkdiv.sp
 .include @ROOT@/benches/channel.sp

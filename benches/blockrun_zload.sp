@@ -2,7 +2,6 @@ block run, small-signal impedance at each pad with the tail on, every trim code
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/benches/channel.sp
 
 * supplies

@@ -2,7 +2,6 @@ dccsense sweep, clock path into tx_out and retime, every dcc code in one transie
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/benches/clocked_tx.sp
 
 .option klu

@@ -50,7 +50,7 @@ ROOT = os.getcwd()
 MEASURE = os.path.join(ROOT, "build", "bin", "atrem_measure")
 LINK = os.path.join(ROOT, "build", "bin", "atrem_link")
 # tables shared by the benches of one corner and sample, keyed by every input that writes them
-PARENTS = ["spice/tx_out.sp", "spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
+PARENTS = ["spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
 
 simulated = [0.0]
 running = []

@@ -2,7 +2,6 @@ outstage tran, tx_out with tapdac and bias into pads and 100 ohm, every tap code
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 
 .param ui=312.5p trim=@TRIM@
 

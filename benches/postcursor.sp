@@ -2,7 +2,6 @@ postcursor tran, retime and tx_out at tap 15, single ones in an even and an odd 
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 
 .param ui=312.5p trim=@TRIM@ duty_code=@DCC@
 * de and do move this long after a clk_p rise, about half a period away from the ckm rise that takes them

@@ -27,12 +27,9 @@ name = "predrv"
 schematic = "spice/predrv.sp"
 
 [[cell]]
-name = "cmlmux"
-schematic = "spice/cmlmux.sp"
-
-[[cell]]
-name = "tapsw"
-schematic = "spice/tapsw.sp"
+name = "tx_out"
+layout = "build/layout/tx_out.gds"
+schematic = ["spice/tx_out.sp", "spice/cmlmux.sp", "spice/tapsw.sp", "spice/zload.sp"]
 
 [[cell]]
 name = "tapdac"
@@ -75,5 +72,5 @@ schematic = "spice/dccsense.sp"
 [[bench]]
 name = "tables"
 command = "bash tests/cases/generate.sh"
-cell = ["clkrx", "dcc", "clkbuf", "div2", "retime", "predrv", "cmlmux", "tapsw", "tapdac", "zload", "bias", "park_inv", "sky130_fd_sc_hd__buf_2", "strongarm", "cmpmux", "sky130_fd_sc_hd__dfxtp_1", "zrep", "dccsense"]
+cell = ["clkrx", "dcc", "clkbuf", "div2", "retime", "predrv", "tx_out", "tapdac", "zload", "bias", "park_inv", "sky130_fd_sc_hd__buf_2", "strongarm", "cmpmux", "sky130_fd_sc_hd__dfxtp_1", "zrep", "dccsense"]
 minutes = 60

@@ -1,0 +1,477 @@
+# tx_out layout from the kit's magic device generators, written to build/layout
+
+set out [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $out
+cd $out
+file delete -force {*}[glob -nocomplain *.mag]
+drc off
+load tx_out
+
+# drawing helpers, um
+proc q {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+  box [q [expr {min($x0, $x1)}]]um [q [expr {min($y0, $y1)}]]um \
+      [q [expr {max($x0, $x1)}]]um [q [expr {max($y0, $y1)}]]um
+  paint $layer
+}
+
+# cut with its metals, grown along y for the directional enclosure
+proc via {cut x0 y0 x1 y1} {
+  lassign [dict get {via1 {metal1 0 0.03 metal2 0 0.03} via2 {metal2 0 0.05 metal3 0.03 0.05}
+                     via3 {metal3 0.06 0.04 metal4 0.06 0.06}} $cut] lo lx ly hi hx hy
+  rect $lo [expr {$x0 - $lx}] [expr {$y0 - $ly}] [expr {$x1 + $lx}] [expr {$y1 + $ly}]
+  rect $hi [expr {$x0 - $hx}] [expr {$y0 - $hy}] [expr {$x1 + $hx}] [expr {$y1 + $hy}]
+  rect $cut $x0 $y0 $x1 $y1
+}
+
+proc tag {net layer x y} {
+  box [q $x]um [q $y]um [q $x]um [q $y]um
+  label $net c $layer
+}
+
+# generator transistor centred at (cx, cy)
+# the offsets below are where the generator puts the strips and poly pads for l = 0.15 and l = 1.
+# Metal1 bars join the gate pads at both ends, because fingers alternate top and bottom contacts.
+proc mos {inst kind W nf L cx cy {side left}} {
+  global geo cache
+  set wf [expr {double($W) / $nf}]
+  set gen [dict get {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
+  set key "$gen $wf $L $nf"
+  if {![info exists cache($key)]} {
+    set cache($key) [magic::gencell_makecell sky130::$gen w $wf l $L nf $nf guard 1]
+    load tx_out
+  }
+  select cell [getcell $cache($key) child 0 0 parent [q $cx]um [q $cy]um]
+  identify $inst
+  select clear
+
+  set xs {}
+  if {$nf == 1} {
+    set d [expr {$L / 2.0 + 0.145}]
+    set xs [list [expr {$cx - $d}] [expr {$cx + $d}]]
+  } else {
+    for {set k 0} {$k <= $nf} {incr k} {
+      lappend xs [expr {$cx + ($k - $nf / 2.0) * ($L + 0.33)}]
+    }
+  }
+  set h [expr {$wf / 2.0}]
+  if {$kind eq "p"} {lassign {0.205 0.435} gy0 gy1} {lassign {0.16 0.39} gy0 gy1}
+  set xl [expr {[lindex $xs 0] - 0.115}]
+  set xr [expr {[lindex $xs end] + 0.115}]
+  if {$side eq "left"} {
+    set b0 [expr {$xl - 0.6}]; set b1 [expr {$xl - 0.34}]; set e0 $b0; set e1 $xr
+  } else {
+    set b0 [expr {$xr + 0.34}]; set b1 [expr {$xr + 0.6}]; set e0 $xl; set e1 $b1
+  }
+  rect metal1 $e0 [expr {$cy - $h - $gy1}] $e1 [expr {$cy - $h - $gy0}]
+  rect metal1 $e0 [expr {$cy + $h + $gy0}] $e1 [expr {$cy + $h + $gy1}]
+  rect metal1 $b0 [expr {$cy - $h - $gy1}] $b1 [expr {$cy + $h + $gy1}]
+  set geo($inst) [dict create xs $xs cy $cy h $h gy1 $gy1 gx [expr {($b0 + $b1) / 2.0}]]
+}
+
+proc g {inst key} {global geo; dict get $geo($inst) $key}
+
+# pin points for a channel above (up) or below (down)
+proc gpin {inst dir} {
+  set y [expr {$dir eq "up" ? [g $inst cy] + [g $inst h] + [g $inst gy1] - 0.13 : [g $inst cy] - [g $inst h] - [g $inst gy1] + 0.13}]
+  list [g $inst gx] $y
+}
+proc spin {inst k dir} {
+  set y [expr {$dir eq "up" ? [g $inst cy] + [g $inst h] - 0.2 : [g $inst cy] - [g $inst h] + 0.2}]
+  list [lindex [g $inst xs] $k] $y
+}
+
+# source or drain plate, metal2 over the strips of one parity and via2 up to metal3
+proc plate {inst parity a b} {
+  set y0 [expr {min($a, $b)}]
+  set y1 [expr {max($a, $b)}]
+  set xs [g $inst xs]
+  rect metal2 [expr {[lindex $xs 0] - 0.15}] $y0 [expr {[lindex $xs end] + 0.15}] $y1
+  set k 0
+  foreach x $xs {
+    if {$k % 2 == $parity} {via via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]}
+    incr k
+  }
+  via via2 [expr {[lindex $xs 0] - 0.1}] [expr {$y0 + 0.2}] [expr {[lindex $xs end] + 0.1}] [expr {$y1 - 0.2}]
+}
+
+# guard ring tie along a row
+proc rail {x0 x1 y} {
+  rect mcon $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+  rect metal1 [expr {$x0 - 0.06}] [expr {$y - 0.145}] [expr {$x1 + 0.06}] [expr {$y + 0.145}]
+}
+
+# res_high_po drawn at the schematic's width
+# the generator's fixed-width variants stop at 5.73 um, so its drawing proc is called with w directly
+proc res {inst W L cx cy} {
+  global geo cache
+  set key "res $W $L"
+  if {![info exists cache($key)]} {
+    set cache($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w $W l $L guard 1]
+    load tx_out
+  }
+  select cell [getcell $cache($key) child 0 0 parent [q $cx]um [q $cy]um]
+  identify $inst
+  select clear
+  set geo($inst) [dict create head [expr {$cy + $L / 2.0}] foot [expr {$cy - $L / 2.0}]]
+}
+
+# channel wiring, one metal3 track per net and a metal2 drop from each pin
+# the script stops where two drops of different nets would touch
+proc pin {ch net x y {layer m1}} {
+  global pins
+  lappend pins($ch) [list $net $x $y $layer]
+}
+
+proc channel {ch ytop slots} {
+  global pins track
+  set i 0
+  foreach slot $slots {
+    foreach net $slot {set ty($net) [expr {$ytop - 0.35 - $i * 0.7}]}
+    incr i
+  }
+  set stubs {}
+  foreach p $pins($ch) {
+    lassign $p net x y layer
+    if {![info exists ty($net)]} {error "channel $ch has no track for $net"}
+    set t $ty($net)
+    set y0 [expr {min($y, $t) - 0.2}]
+    set y1 [expr {max($y, $t) + 0.2}]
+    foreach s $stubs {
+      lassign $s n2 x2 a2 b2
+      if {$n2 ne $net && abs($x2 - $x) < 0.42 && $y0 < $b2 + 0.14 && $a2 < $y1 + 0.14} {
+        error "channel $ch: $net at $x clashes with $n2 at $x2"
+      }
+    }
+    lappend stubs [list $net $x $y0 $y1]
+    rect metal2 [expr {$x - 0.14}] $y0 [expr {$x + 0.14}] $y1
+    if {$layer eq "m1"} {via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+    if {$layer eq "m3"} {via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+    via via2 [expr {$x - 0.14}] [expr {$t - 0.14}] [expr {$x + 0.14}] [expr {$t + 0.14}]
+    if {![info exists x0($net)] || $x < $x0($net)} {set x0($net) $x}
+    if {![info exists x1($net)] || $x > $x1($net)} {set x1($net) $x}
+  }
+  foreach net [array names ty] {
+    if {![info exists x0($net)]} {error "channel $ch: track $net has no pin"}
+    rect metal3 [expr {$x0($net) - 0.3}] [expr {$ty($net) - 0.2}] [expr {$x1($net) + 0.3}] [expr {$ty($net) + 0.2}]
+    set track($ch,$net) [list $ty($net) [expr {$x0($net) - 0.3}] [expr {$x1($net) + 0.3}]]
+  }
+}
+
+# track extension to x
+proc reach {ch net x} {
+  global track
+  lassign $track($ch,$net) ty a b
+  rect metal3 [expr {min($a, $x - 0.3)}] [expr {$ty - 0.2}] [expr {max($b, $x + 0.3)}] [expr {$ty + 0.2}]
+}
+
+# metal4 link from a track to y
+proc link4 {ch net x y} {
+  global track
+  lassign $track($ch,$net) ty
+  reach $ch $net $x
+  via via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+  rect metal4 [expr {$x - 0.25}] [expr {$ty - 0.22}] [expr {$x + 0.25}] $y
+}
+
+# metal5 supply link between two channels
+proc link5 {net a b x} {
+  global track
+  foreach ch [list $a $b] {
+    lassign $track($ch,$net) ty
+    reach $ch $net $x
+    via via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    rect metal4 [expr {$x - 0.8}] [expr {$ty - 0.8}] [expr {$x + 0.8}] [expr {$ty + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$ty - 0.59}] [expr {$x + 0.59}] [expr {$ty + 0.59}]
+  }
+  rect metal5 [expr {$x - 0.8}] [expr {[lindex $track($a,$net) 0] + 0.8}] [expr {$x + 0.8}] [expr {[lindex $track($b,$net) 0] - 0.8}]
+}
+
+# Electromigration follows the kit's technology LEF (average current at Tj 90 C): 2.8 mA/um on
+# metal1 and metal2, 6.8 mA/um on metal3 and metal4, 0.29 mA per via1 cut and 0.48 mA per via2
+# or via3 cut. Every path that carries the whole 12.5 mA tail (mux tails and drains, tmain, tpost,
+# txp, txn) is 2 um or more of metal3 or metal4 and crosses each via level through 36 or more cuts.
+# Each switch, leg and finger has cuts for its own share.
+
+set xm 94.0
+set width [expr {2 * $xm}]
+
+# zload pair, txp load on the left, txn load mirrored on the right
+set legs {{4 16 6.06 192 32} {3 8 6.07 96 16} {2 4 6.09 48 8} {1 2 6.13 24 4} {0 1 6.2 12 2}
+          {f1 10 6.07 120 20} {f2 10 6.07 120 20} {f3 10 6.07 120 20} {f4 10 6.07 120 20}}
+set ysw -17.8
+set yres -28.9
+foreach side {p n} sign {-1 1} {
+  set x 6.0
+  foreach leg $legs {
+    lassign $leg id rw rl pw pnf
+    set cw [expr {$rw + 1.13}]
+    set cx [expr {$xm + $sign * ($xm - $x - $cw / 2.0)}]
+    set sw $side.s$id
+    set r $side.r$id
+    mos $sw p $pw $pnf 0.15 $cx $ysw [expr {$sign < 0 ? "left" : "right"}]
+    res $r $rw $rl $cx $yres
+    set h [g $sw h]
+
+    # source to vdd above, drain down to the resistor head
+    plate $sw 0 [expr {$ysw + 0.15}] [expr {$ysw + $h}]
+    set xs [g $sw xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {[g $r head] + 0.05}] [expr {[lindex $xs end] + 0.15}] [expr {$ysw - 0.15}]
+    set k 0
+    foreach xx $xs {
+      if {$k % 2 == 1} {via via1 [expr {$xx - 0.13}] [expr {$ysw - $h + 0.1}] [expr {$xx + 0.13}] [expr {$ysw - 0.2}]}
+      incr k
+    }
+    set hx [expr {$rw / 2.0 - 0.1}]
+    via via1 [expr {$cx - $hx}] [expr {[g $r head] + 0.15}] [expr {$cx + $hx}] [expr {[g $r head] + 1.85}]
+    via via1 [expr {$cx - $hx}] [expr {[g $r foot] - 1.85}] [expr {$cx + $hx}] [expr {[g $r foot] - 0.15}]
+    via via2 [expr {$cx - $hx}] [expr {[g $r foot] - 1.85}] [expr {$cx + $hx}] [expr {[g $r foot] - 0.15}]
+
+    pin z [expr {$id in {f1 f2 f3 f4} ? "vss" : "$side.trimb$id"}] {*}[gpin $sw up]
+    if {$id == 3} {pin z vdd $cx [expr {$ysw + $h - 0.05}] m2}
+    set x [expr {$x + $cw + 0.6}]
+  }
+
+  # vdd band over the sources and the pad band under the resistor feet
+  set a [expr {$xm + $sign * ($xm - 6.0)}]
+  rect metal3 $a [expr {$ysw + 0.3}] $xm [expr {$ysw + 3.0}]
+  set foot [expr {$yres - 3.1}]
+  rect metal3 [expr {$xm + $sign * ($xm - 0.5)}] [expr {$foot - 2.6}] [expr {$xm + $sign * 0.5}] [expr {$foot - 0.1}]
+  rect nwell $a [expr {$ysw - 4.1}] $xm [expr {$ysw + 4.1}]
+
+  # nwell tie along the top of the switch row
+  rail [expr {min($a, $xm)}] [expr {max($a, $xm)}] [expr {$ysw + 3.83}]
+  pin z vdd [expr {$xm + $sign * 2.0}] [expr {$ysw + 3.83}]
+
+  # trim inverters, pmos over the trim legs and nmos over the first fixed leg
+  set bar [expr {$sign < 0 ? "left" : "right"}]
+  for {set k 0} {$k < 5} {incr k} {
+    set cx [expr {$xm + $sign * ($xm - 8.4 - $k * 2.2)}]
+    mos $side.ip$k p 1 1 0.15 $cx -4.33 $bar
+    set cx [expr {$xm + $sign * ($xm - 47.6 - $k * 2.2)}]
+    mos $side.in$k n 0.5 1 0.15 $cx -4.035 $bar
+    foreach inv [list $side.ip$k $side.in$k] supply {vdd vss} {
+      pin z trim$k {*}[gpin $inv down]
+      pin z $supply {*}[spin $inv [expr {$sign < 0 ? 0 : 1}] down]
+      pin z $side.trimb$k {*}[spin $inv [expr {$sign < 0 ? 1 : 0}] down]
+    }
+  }
+  foreach x0 {7.0 46.2} x1 {18.0 57.4} supply {vdd vss} {
+    set a [expr {$xm + $sign * ($xm - $x0 + 0.5)}]
+    set b [expr {$xm + $sign * ($xm - $x1)}]
+    rail [expr {min($a, $b)}] [expr {max($a, $b)}] -3.0
+    pin z $supply [expr {$xm + $sign * ($xm - $x0 + 0.2)}] -3.0
+  }
+  set a [expr {$xm + $sign * ($xm - 7.2)}]
+  set b [expr {$xm + $sign * ($xm - 18.1)}]
+  rect nwell $a -2.7 $b -5.95
+}
+channel z -6.0 {vdd vss trim0 trim1 trim2 trim3 trim4 {p.trimb0 n.trimb0} {p.trimb1 n.trimb1}
+  {p.trimb2 n.trimb2} {p.trimb3 n.trimb3} {p.trimb4 n.trimb4}}
+
+# cmlmux row, main below the loads and post mirrored at the bottom
+# Sources face the tapsw. The row runs a, ab, the ckb dummy and ck, then its mirror image.
+proc mux {m ch cy dir gates} {
+  global xm
+  lassign $gates a ab b bb ck ckb
+  set row [list xa nl 64 8 $a left  xab nl 64 8 $ab left  xna nl 80 8 $ckb left  xck nl 160 16 $ck left \
+                xckb nl 160 16 $ckb right  xnb nl 80 8 $ck right  xbb nl 64 8 $bb right  xb nl 64 8 $b right]
+  set x [expr {$xm - 25.86}]
+  foreach {id kind W nf gate side} $row {
+    set bw [expr {$nf * 0.48 + 1.14}]
+    mos $m.$id $kind $W $nf 0.15 [expr {$x + $bw / 2.0}] $cy $side
+    pin $ch $gate {*}[gpin $m.$id $dir]
+    set x [expr {$x + $bw + 0.6}]
+  }
+
+  # sources on the tapsw side, drains on the pad side
+  set s [expr {$dir eq "down" ? -1 : 1}]
+  foreach id {xa xab xna xck xckb xnb xbb xb} {
+    set h [g $m.$id h]
+    plate $m.$id 0 [expr {$cy + $s * 0.15}] [expr {$cy + $s * $h}]
+    plate $m.$id 1 [expr {$cy - $s * 0.15}] [expr {$cy - $s * $h}]
+  }
+  set x0 [expr {[lindex [g $m.xa xs] 0] - 0.15}]
+  set band {{xa xna} {xck xckb} {xnb xb}}
+  foreach group $band {
+    lassign $group first last
+    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy + $s * 0.3}] \
+        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy + $s * 4.0}]
+  }
+  foreach group {{xna xck} {xckb xnb}} dummy {xna xnb} {
+    lassign $group first last
+    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy - $s * 0.3}] \
+        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy - $s * 4.0}]
+    rect metal3 [expr {[lindex [g $m.$dummy xs] 0] - 0.15}] [expr {$cy - $s * 4.0}] \
+        [expr {[lindex [g $m.$dummy xs] end] + 0.15}] [expr {$cy + $s * 4.0}]
+  }
+
+  # drains to two metal4 tracks, op near the row and on beyond it
+  foreach id {xa xab xbb xb} {
+    set xs [g $m.$id xs]
+    set l [expr {[lindex $xs 0] - 0.15}]
+    set r [expr {[lindex $xs end] + 0.15}]
+    if {$id in {xa xb}} {
+      rect metal3 $l [expr {$cy - $s * 0.3}] $r [expr {$cy - $s * 5.6}]
+      via via3 [expr {$l + 0.1}] [expr {$cy - $s * 2.9}] [expr {$r - 0.1}] [expr {$cy - $s * 5.5}]
+    } else {
+      via via3 [expr {$l + 0.1}] [expr {$cy - $s * 0.4}] [expr {$r - 0.1}] [expr {$cy - $s * 2.3}]
+    }
+  }
+  set x1 [expr {[lindex [g $m.xb xs] end] + 0.15}]
+  dict create op [list [expr {$cy - $s * 0.3}] [expr {$cy - $s * 2.4}]] on [list [expr {$cy - $s * 2.8}] [expr {$cy - $s * 5.6}]] \
+      x0 $x0 x1 $x1 tail [list [expr {$cy + $s * 0.3}] [expr {$cy + $s * 3.9}]]
+}
+
+set ymain -41.2
+set mm [mux main cm $ymain down {me meb mo mob ckm ckmb}]
+channel cm [expr {$ymain - 6.3}] {me meb mo mob ckm ckmb}
+
+# tapsw steering switches, pairs sharing their unit net
+set ysw2 -57.5
+set row {xsm1 1 main0 u1  xsp1 1 post0 u1  xsm2 2 main1 u2  xsp2 2 post1 u2  xsm4 4 main2 u4  xsp4 4 post2 u4
+         xsm8 8 main3 u8  xsp8 8 post3 u8  xsm25 25 parkb u25}
+set x [expr {$xm - 20.69}]
+foreach {id nf gate unit} $row {
+  set bw [expr {$nf == 1 ? 1.58 : $nf * 0.48 + 1.14}]
+  set cx [expr {$x + $bw / 2.0}]
+  mos sw.$id n [expr {10 * $nf}] $nf 0.15 $cx $ysw2
+  pin s $gate {*}[gpin sw.$id down]
+  plate sw.$id 0 [expr {$ysw2 - 0.15}] [expr {$ysw2 - 5.0}]
+  plate sw.$id 1 [expr {$ysw2 + 0.15}] [expr {$ysw2 + 5.0}]
+  set xs [g sw.$id xs]
+  set l [expr {[lindex $xs 0] - 0.15}]
+  set r [expr {[lindex $xs end] + 0.15}]
+  if {[string match xsm* $id]} {
+    via via3 [expr {$l + 0.1}] [expr {$ysw2 + 3.0}] [expr {$r - 0.1}] [expr {$ysw2 + 4.9}]
+  } else {
+    via via3 [expr {$l + 0.1}] [expr {$ysw2 + 0.4}] [expr {$r - 0.1}] [expr {$ysw2 + 2.4}]
+  }
+  if {![info exists ul($unit)]} {
+    set ul($unit) $l
+    pin s $unit $cx [expr {$ysw2 - 4.95}] m2
+  }
+  set ur($unit) $r
+  set x [expr {$x + $bw + 0.6}]
+}
+foreach unit {u1 u2 u4 u8 u25} {
+  rect metal3 $ul($unit) [expr {$ysw2 - 0.3}] $ur($unit) [expr {$ysw2 - 5.0}]
+  tag $unit metal3 [expr {($ul($unit) + $ur($unit)) / 2.0}] [expr {$ysw2 - 2.5}]
+}
+set sl [expr {$xm - 20.69}]
+set sr [expr {$xm + 20.69}]
+rect metal4 [expr {$sl - 3.0}] [expr {$ysw2 + 0.3}] $sr [expr {$ysw2 + 2.5}]
+rect metal4 $sl [expr {$ysw2 + 2.9}] [expr {$sr + 3.0}] [expr {$ysw2 + 5.5}]
+
+# main tail down to its switch track
+lassign [dict get $mm tail] t0 t1
+via via3 [expr {$xm - 1.0}] [expr {min($t0, $t1)}] [expr {$xm + 1.0}] [expr {max($t0, $t1)}]
+rect metal4 [expr {$xm - 1.1}] [expr {$ysw2 + 2.9}] [expr {$xm + 1.1}] [expr {max($t0, $t1)}]
+
+# tapsw logic row, pmos left and nmos right of the switches, pins up
+set ytop -83.3
+set x 6.0
+proc cell {inst kind W L pins {side left}} {
+  global x ytop
+  set bh [expr {$kind eq "p" ? $W + 1.66 : $W + 1.57}]
+  set bw [expr {$L == 1 ? 2.43 : 1.58}]
+  mos $inst $kind $W 1 $L [expr {$x + $bw / 2.0}] [expr {$ytop - $bh / 2.0}] $side
+  lassign $pins gate src drn
+  pin s $gate {*}[gpin $inst up]
+  if {$src ne ""} {pin s $src {*}[spin $inst 0 up]}
+  if {$drn ne ""} {pin s $drn {*}[spin $inst 1 up]}
+  set x [expr {$x + $bw + 0.62}]
+}
+set pl $x
+cell parkp p 1 0.15 {park vdd parkb}
+for {set k 0} {$k < 4} {incr k} {cell tap${k}p p 1 0.15 [list tap$k vdd tapb$k]}
+foreach bank {main post} {
+  for {set k 0} {$k < 4} {incr k} {
+    set in [expr {$bank eq "main" ? "tap$k" : "tapb$k"}]
+    cell ${bank}${k}p1 p 2 0.15 {park vdd {}}
+    cell ${bank}${k}p2 p 2 0.15 [list $in {} $bank$k] right
+    set a [lindex [g ${bank}${k}p1 xs] 1]
+    set b [lindex [g ${bank}${k}p2 xs] 0]
+    set y [g ${bank}${k}p2 cy]
+    rect metal1 [expr {$a - 0.115}] [expr {$y - 0.15}] [expr {$b + 0.115}] [expr {$y + 0.15}]
+  }
+}
+foreach node {main post u1 u2 u4 u8 u25} {cell hold_$node p 0.42 1 [list parkb vdd $node]}
+set pr [expr {$x - 0.62}]
+rect nwell [expr {$pl - 0.3}] [expr {$ytop + 0.3}] [expr {$pr + 0.3}] [expr {$ytop - 3.66 - 0.3}]
+rail [expr {$pl - 1.0}] $pr $ytop
+pin s vdd [expr {$pl - 0.6}] $ytop
+set x [expr {$sr + 1.8}]
+set nl $x
+cell parkn n 0.5 0.15 {park vss parkb}
+for {set k 0} {$k < 4} {incr k} {cell tap${k}n n 0.5 0.15 [list tap$k vss tapb$k]}
+foreach bank {main post} {
+  for {set k 0} {$k < 4} {incr k} {
+    set in [expr {$bank eq "main" ? "tap$k" : "tapb$k"}]
+    cell ${bank}${k}n1 n 0.5 0.15 [list park vss $bank$k]
+    cell ${bank}${k}n2 n 0.5 0.15 [list $in vss $bank$k]
+  }
+}
+set nr [expr {$x - 0.62}]
+rail [expr {$nl - 1.0}] $nr $ytop
+pin s vss [expr {$nl - 0.6}] $ytop
+
+channel s [expr {$ysw2 - 6.2}] {u1 u2 u4 u8 u25 parkb main0 post0 main1 post1 main2 post2 main3 post3
+  park tap0 tap1 tap2 tap3 tapb0 tapb1 tapb2 tapb3 main post vdd vss}
+
+# hold links up to the switch tracks, outside the switch row
+link4 s main [expr {$sr + 2.0}] [expr {$ysw2 + 3.2}]
+link4 s post [expr {$sl - 2.0}] [expr {$ysw2 + 0.6}]
+
+# post mux and its channel
+set ypost [expr {$ytop - 3.66 - 0.5 - 4.2 - 6.1}]
+set pm [mux post cp $ypost up {pe peb po pob ckm ckmb}]
+channel cp [expr {$ytop - 3.66 - 0.5}] {ckm ckmb pe peb po pob}
+
+# post tail up to its switch track
+lassign [dict get $pm tail] t0 t1
+via via3 [expr {$xm - 1.0}] [expr {min($t0, $t1)}] [expr {$xm + 1.0}] [expr {max($t0, $t1)}]
+rect metal4 [expr {$xm - 1.1}] [expr {min($t0, $t1)}] [expr {$xm + 1.1}] [expr {$ysw2 + 2.5}]
+
+# drain tracks to the pad trunks, crossed for the post mux
+proc drain {mx name pad} {
+  global width
+  lassign [dict get $mx $name] y0 y1
+  if {$pad eq "txp"} {set a 0.5; set b [dict get $mx x1]; set t 0.5} {set a [dict get $mx x0]; set b [expr {$width - 0.5}]; set t [expr {$width - 4.5}]}
+  rect metal4 $a $y0 $b $y1
+  via via3 [expr {$t + 0.2}] [expr {min($y0, $y1) + 0.1}] [expr {$t + 3.8}] [expr {max($y0, $y1) - 0.1}]
+}
+drain $mm op txp
+drain $mm on txn
+drain $pm op txn
+drain $pm on txp
+set ylow [expr {$ypost - 5.6}]
+set yfoot [expr {$yres - 3.1 - 0.1}]
+rect metal3 0.5 $ylow 4.5 $yfoot
+rect metal3 [expr {$width - 4.5}] $ylow [expr {$width - 0.5}] $yfoot
+tag txp metal3 2.5 [expr {$yfoot - 1.0}]
+tag txn metal3 [expr {$width - 2.5}] [expr {$yfoot - 1.0}]
+tag vdd metal3 $xm [expr {$ysw + 1.5}]
+
+# clock links between the two mux channels, supply links between the load and tapsw channels
+link4 cm ckm 28.0 [lindex $track(cp,ckm) 0]
+link4 cp ckm 28.0 [lindex $track(cm,ckm) 0]
+link4 cm ckmb 29.5 [lindex $track(cp,ckmb) 0]
+link4 cp ckmb 29.5 [lindex $track(cm,ckmb) 0]
+link5 vdd z s 172.0
+link5 vss z s 176.0
+
+# ports
+foreach {ch nets} {cm {me meb mo mob ckm ckmb} cp {pe peb po pob} s {tap3 tap2 tap1 tap0 park}
+                   z {trim4 trim3 trim2 trim1 trim0 vss}} {
+  foreach net $nets {
+    lassign $track($ch,$net) ty a b
+    tag $net metal3 [expr {$a + 0.3}] $ty
+  }
+}
+
+select top cell
+writeall force
+gds write tx_out.gds
+quit -noprompt
