@@ -1,6 +1,6 @@
 CORNER ?= tt
 
-.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots layout layout-png clean
+.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots gds layout layout-png clean
 
 all: model layout
 
@@ -44,10 +44,15 @@ plots:
 	python3 benches/trace_plot.py build/signoff/lane.sim.model/spec/model/tt/trace.txt doc/training_tt.png
 
 # drawn tx_out from the kit's magic device generators, into build/layout
-layout:
+gds:
 	rm -f build/layout/tx_out.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_out.tcl < /dev/null
 	test -s build/layout/tx_out.gds
+
+# its extraction, matched against the schematic, with the fingers of each transistor merged for the lane's benches
+layout: gds
+	signoff extract signoff/tx_out.toml tx_out
+	python3 layout/merge_fingers.py build/extracted/tx_out.spice spice/tx_out.sp build/extracted/tx_out_merged.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tx_out.gds doc/tx_out_layout.png

@@ -29,6 +29,7 @@ schematic = "spice/predrv.sp"
 [[cell]]
 name = "tx_out"
 layout = "build/layout/tx_out.gds"
+extracted = "build/extracted/tx_out_merged.spice"
 schematic = ["spice/tx_out.sp", "spice/cmlmux.sp", "spice/tapsw.sp", "spice/zload.sp"]
 
 [[cell]]
