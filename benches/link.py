@@ -482,7 +482,7 @@ def idle(settings, codes, data16_words):
 # bitorder: a lone one on data16 bit 0, then on bit 1, found at the pad
 
 def bitorder(settings):
-    codes = {"tap": 0, "trim": 16, "dcc": BITORDER_DCC[settings["corner"]]}
+    codes = {"tap": 0, "trim": 16, "dcc": BITORDER_DCC[settings["corner"][:2]]}
     first_clk200, _ = Prerun(settings, "termination", BITORDER_PRERUN).clocks()
     launches = [first_clk200 + w * WORD + CLOCK_TO_Q for w in range(len(BITORDER_WORDS) - 1)]
     # the last word is launched on the edge that takes the bit 1 word, which leaves the pad 8 to 13 ns later

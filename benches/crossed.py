@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import datetime
+import glob
+import hashlib
+import os
+import subprocess
+import sys
+import tomllib
+
+CONFIG = "tests/cases/crossed.toml"
+DOC = "doc/crossed_corners.md"
+OUT = "build/crossed"
+
+# the shortest bench of each block, and what it shows at the crossed corners
+BENCHES = {
+    "comparator": "strongarm and cmpmux: trip points, decision time and routing at four common modes",
+    "zrep": "zrep with zload and bias: bridge balance, sensitivity, range check and off current",
+    "dccsense": "dccsense with clkrx, park_inv, dcc, clkbuf and the first div2: sweep, ripple and settling",
+    "outstage": "predrv, tx_out, tapdac, zload and bias: swing and de-emphasis over the tap codes",
+    "postcursor": "retime and predrv behind the clock path, into tx_out: post cursor timing",
+    "bitorder": "div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad",
+}
+
+
+class CrossedError(Exception):
+    pass
+
+
+def load(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def merged(path):
+    """The lists of the configuration and its includes, as signoff adds them up."""
+    config = load(path)
+    combined = {"corner": [], "cell": [], "bench": [], "spec": []}
+    include = config.get("include", [])
+    for part in [include] if isinstance(include, str) else include:
+        for key, entries in merged(part).items():
+            combined[key] += entries
+    for key in combined:
+        combined[key] += config.get(key, [])
+    return combined
+
+
+def bench_rows(config, bench):
+    return [row for row in config["spec"] if row["figure"].split(".")[0] == bench and not row.get("samples")]
+
+
+def check_config(config):
+    """Every bench must exist and feed a row, every cell must be in one of them, and no two rows of a bench
+    may share the text by which table.md names them."""
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    for name in BENCHES:
+        if name not in benches:
+            raise CrossedError(f"{CONFIG} has no bench {name}")
+        abouts = [row["about"] for row in bench_rows(config, name)]
+        if not abouts:
+            raise CrossedError(f"no row of {CONFIG} takes a figure of {name}")
+        if len(set(abouts)) != len(abouts):
+            raise CrossedError(f"two rows of {name} share their text")
+    cells = set(cell["name"] for cell in config["cell"])
+    covered = set(cell for name in BENCHES for cell in benches[name].get("cell", []))
+    if cells - covered:
+        raise CrossedError(f"no crossed bench holds {', '.join(sorted(cells - covered))}")
+    if not config["own_corners"]:
+        raise CrossedError(f"{CONFIG} names no corner of its own")
+
+
+# the files that the benches above read besides spice/, signoff/ and the layouts
+BENCH_FILES = ["bench_lib.sh", "comparator.*", "zrep*", "dccsense*", "outstage*", "postcursor*",
+               "link.py", "blockrun*", "channel.sp", "table_*.sh"]
+
+
+def design_state():
+    """A digest of every file that the runs read, so a change while they are going can be found."""
+    paths = glob.glob("spice/*.sp") + glob.glob("signoff/*.toml") + glob.glob("build/layout/*.gds") + [CONFIG]
+    for pattern in BENCH_FILES:
+        paths += glob.glob(os.path.join("benches", pattern))
+    paths = sorted(set(paths))
+    state = {}
+    for path in paths:
+        if os.path.isfile(path):
+            with open(path, "rb") as file:
+                state[path] = hashlib.sha256(file.read()).hexdigest()[:16]
+    return state
+
+
+def command(bench, corner, folder):
+    return ["signoff", "sim", "-j", "1", "--samples", "0", "--corner", corner, "--out", folder, CONFIG, bench]
+
+
+# runs, two at a time by default; CPU seconds come from each signoff process and all it waited for
+
+def run_all(config, out, jobs, only):
+    pending = [(bench, corner["name"]) for bench in BENCHES for corner in config["own_corners"]
+               if not only or bench in only]
+    running = {}
+    while pending or running:
+        while pending and len(running) < jobs:
+            bench, corner = pending.pop(0)
+            base = os.path.join(out, bench, corner)
+            os.makedirs(os.path.dirname(base), exist_ok=True)
+            log = open(base + ".log", "w")
+            process = subprocess.Popen(command(bench, corner, base), stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (process, log, base)
+            print(f"started {bench} at {corner}", flush=True)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        process, log, base = running.pop(pid)
+        log.close()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with open(base + ".cpu", "w") as file:
+            file.write(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f} {process.returncode}\n")
+        print(f"finished {os.path.relpath(base, out)} with exit {process.returncode}, "
+              f"{usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
+
+
+# results
+
+def read_run(out, bench, corner, rows):
+    base = os.path.join(out, bench, corner)
+    run = {"bench": bench, "corner": corner, "folder": base, "rows": {}}
+    if not os.path.isfile(base + ".cpu"):
+        raise CrossedError(f"{bench} was not run at {corner}: {base}.cpu is missing")
+    with open(base + ".cpu") as file:
+        lines = file.read().strip().splitlines()
+    fields = lines[-1].split() if lines else []
+    if len(fields) != 3:
+        raise CrossedError(f"{base}.cpu does not hold user, system and exit status")
+    run["cpu"] = float(fields[0]) + float(fields[1])
+    run["status"] = int(fields[2])
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(base + ".cpu"), datetime.timezone.utc)
+    run["date"] = stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+    # a bench that failed says why on the line that starts with its name and corner, and a row on its own line
+    run["error"] = ""
+    notes = {}
+    with open(base + ".log") as file:
+        for line in file:
+            text = line.split("; see ")[0].replace(os.getcwd() + "/", "").strip()
+            if line.startswith(f"{bench} {corner}: the command"):
+                run["error"] = text.split(": ", 1)[1]
+            elif line.startswith("row ") and ", " in line and ": " in line:
+                notes[text[4:].split(",", 1)[0]] = text.split(": ", 1)[1]
+
+    table = os.path.join(base, "spec", "table.md")
+    values = os.path.join(base, "spec", "values.csv")
+    for path in (table, values):
+        if not os.path.isfile(path):
+            raise CrossedError(f"{path} is missing, see {base}.log")
+    by_about = {row["about"]: row["name"] for row in rows}
+    with open(table) as file:
+        lines = [line.strip() for line in file if line.startswith("|")]
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+        name = by_about.get(cells["Row"])
+        if name is None:
+            raise CrossedError(f"{table}: row '{cells['Row']}' is not a row of {bench}")
+        run["rows"][name] = {"limit": cells["Limit"], "status": cells["Status"], "value": "",
+                             "note": notes.get(name, "")}
+    with open(values) as file:
+        for entry in csv.DictReader(file):
+            if entry["where"] != corner or entry["row"] not in run["rows"]:
+                raise CrossedError(f"{values}: unexpected entry {entry}")
+            run["rows"][entry["row"]]["value"] = entry["value"]
+    missing = [row["name"] for row in rows if row["name"] not in run["rows"]]
+    if missing:
+        raise CrossedError(f"{table} lacks rows {', '.join(missing)}")
+    return run
+
+
+def corner_text(corner):
+    parts = [f"{corner['process']} transistors", f"{corner['vdd']} V", f"{corner['temp']} C"]
+    if "res" in corner:
+        parts.append(f"resistors {corner['res']}, capacitors {corner['cap']}")
+    return ", ".join(parts)
+
+
+def write_doc(config, runs, path, out, changed):
+    corners = config["own_corners"]
+    lines = [
+        "# Crossed corners",
+        "",
+        "This file is generated by `make crossed` (`python3 benches/crossed.py`) from the runs in "
+        f"{out}. Do not edit it by hand.",
+        "",
+        "The three locked corners pair slow transistors with heat, low supply and high resistance and "
+        "capacitance, and fast transistors with cold, high supply and low resistance and capacitance. "
+        "The specification's ranges allow the crossings as well. Each block's shortest bench is run once at "
+        f"the crossed corners below, nominal only, under signoff with {CONFIG}. That configuration includes "
+        "signoff/lane.toml, so the cells, benches, rows and limits are those of the lane, and every verdict "
+        "below is signoff's. A row that the lane holds at fewer corners is judged at each crossed corner. "
+        "The runs are not part of CI.",
+        "",
+        "## Corners",
+        "",
+        "| Corner | Transistors | Supply | Temperature | Resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C "
+                     f"| {corner.get('res', 'typical')} |")
+    lines += ["", "## Benches", "",
+              "Every cell of signoff/lane.toml is in at least one of these benches.", "",
+              "| Bench | Blocks and figures |", "|---|---|"]
+    for bench, purpose in BENCHES.items():
+        lines.append(f"| {bench} | {purpose} |")
+    lines += ["",
+              "The benches set their fixed dcc and trim codes and their data launch by the first two letters of "
+              "the corner name, so every crossed corner is named after its transistors. These codes were chosen "
+              "for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from "
+              "where the loop settles at a crossed corner (compare zero_code in the dccsense run)."]
+
+    missed = [(run, name) for run in runs for name, row in run["rows"].items()
+              if not row["status"].startswith("met")]
+    # signoff sim also exits 1 on a missed row, so a run failed only if its bench did or no row was missed
+    failed = [run for run in runs if run["error"] or (run["status"] != 0 and
+                                                      all(row["status"].startswith("met")
+                                                          for row in run["rows"].values()))]
+    lines += ["", "## Summary", ""]
+    if not failed and not missed and not changed:
+        lines.append("Every row is met at every crossed corner.")
+    else:
+        lines.append(f"{len(missed)} of {sum(len(run['rows']) for run in runs)} row results are not met or "
+                     f"not measured, and {len(failed)} of {len(runs)} runs failed.")
+        if missed:
+            lines += ["", "| Corner | Row | Figure | Status | Signoff's words |", "|---|---|---|---|---|"]
+            for run, name in missed:
+                row = run["rows"][name]
+                note = row["note"] if not run["error"] else "the bench failed, see Runs"
+                lines.append(f"| {run['corner']} | {name} | {row['value'] or 'none'} | {row['status']} "
+                             f"| {note.replace('|', '/')} |")
+
+    lines += ["", "## Rows", ""]
+    for corner in corners:
+        lines += [f"### {corner['name']}", "", corner_text(corner) + ".", "",
+                  "| Row | Figure | Unit | Limit | Status | Bench |", "|---|---|---|---|---|---|"]
+        for run in (run for run in runs if run["corner"] == corner["name"]):
+            for row in bench_rows(config, run["bench"]):
+                result = run["rows"][row["name"]]
+                lines.append(f"| {row['name']} | {result['value'] or 'none'} | {row.get('unit', '')} "
+                             f"| {result['limit']} | {result['status']} | {run['bench']} |")
+        lines.append("")
+
+    lines += ["## Runs", "",
+              f"Each run is `signoff sim -j 1 --samples 0 --corner CORNER --out {out}/BENCH/CORNER "
+              f"{CONFIG} BENCH`. CPU seconds include signoff's own share.", "",
+              "| Bench | Corner | Date | CPU s | Exit | Failure |", "|---|---|---|---|---|---|"]
+    for run in runs:
+        lines.append(f"| {run['bench']} | {run['corner']} | {run['date']} | {run['cpu']:.0f} | {run['status']} "
+                     f"| {run['error'].replace('|', '/')} |")
+    lines += ["", f"The runs took {sum(run['cpu'] for run in runs):.0f} CPU seconds in all."]
+    if changed:
+        lines += ["", f"These files changed while the runs were going, so the runs do not share one design: "
+                      f"{', '.join(changed)}."]
+    lines.append("")
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
+    return failed, missed
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--doc", default=DOC)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bench", action="append", help="run this bench only; the document needs them all")
+    parser.add_argument("--report-only", action="store_true", help="write the document from the last runs")
+    arguments = parser.parse_args()
+
+    config = merged(CONFIG)
+    config["own_corners"] = load(CONFIG).get("corner", [])
+    check_config(config)
+    if arguments.bench and not set(arguments.bench) <= set(BENCHES):
+        raise CrossedError(f"choose benches from {', '.join(BENCHES)}")
+    changed_path = os.path.join(arguments.out, "changed.txt")
+    if not arguments.report_only:
+        before = design_state()
+        run_all(config, arguments.out, arguments.jobs, arguments.bench)
+        after = design_state()
+        changed = sorted(path for path in set(before) | set(after) if before.get(path) != after.get(path))
+        if not arguments.bench:
+            with open(changed_path, "w") as file:
+                file.write("".join(path + "\n" for path in changed))
+    if arguments.bench:
+        return 0
+
+    if not os.path.isfile(changed_path):
+        raise CrossedError(f"{changed_path} is missing, so the runs cannot be shown to share one design")
+    with open(changed_path) as file:
+        changed = file.read().split()
+    runs = [read_run(arguments.out, bench, corner["name"], bench_rows(config, bench))
+            for bench in BENCHES for corner in config["own_corners"]]
+    failed, missed = write_doc(config, runs, arguments.doc, arguments.out, changed)
+    print(f"wrote {arguments.doc}: {len(missed)} row results not met or not measured, {len(failed)} runs failed")
+    if changed:
+        print(f"crossed: {', '.join(changed)} changed while the runs were going", file=sys.stderr)
+    return 1 if failed or missed or changed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CrossedError, OSError, KeyError, ValueError) as error:
+        print(f"crossed: {error}", file=sys.stderr)
+        sys.exit(1)
