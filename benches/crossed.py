@@ -20,6 +20,7 @@ BENCHES = {
     "dccsense": "dccsense with clkrx, park_inv, dcc, clkbuf and the first div2: sweep, ripple and settling",
     "outstage": "predrv, tx_out, tapdac, zload and bias: swing and de-emphasis over the tap codes",
     "postcursor": "retime and predrv behind the clock path, into tx_out: post cursor timing",
+    "window": "clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach",
     "bitorder": "div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad",
 }
 

@@ -21,7 +21,7 @@ MAX_STEP = 10e-12
 TAP_CODE = 13
 
 # dcc codes near where the loop settles, for the bit-order run only
-BITORDER_DCC = {"tt": 37, "ss": 56, "ff": 36}
+BITORDER_DCC = {"tt": 39, "ss": 41, "ff": 40}
 
 # idle holds the reset values of the codes, because no parked block depends on them
 IDLE_CODES = {"tap": TAP_CODE, "trim": 16, "dcc": 32}

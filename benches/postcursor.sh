@@ -14,9 +14,9 @@ source "$root/benches/bench_lib.sh"
 
 # dcc code near where the duty loop settles, and data timing against the ck to ckm delay
 case $corner in
-  ff*) dcc_code=36 launch_ps=180 ;;
-  ss*) dcc_code=56 launch_ps=370 ;;
-  *) dcc_code=37 launch_ps=320 ;;
+  ff*) dcc_code=40 launch_ps=180 ;;
+  ss*) dcc_code=41 launch_ps=370 ;;
+  *) dcc_code=39 launch_ps=320 ;;
 esac
 
 # trim code nearest 50 ohm

@@ -13,7 +13,7 @@ xbpd bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.3
 xbpm bl bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as bpd
 xbld bl bl bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit of the starving sources, 12.5 uA each
 xblq bq en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copies the stack switch, 0.1 um per unit
-xblc vss bl vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ decap, 1.7 pF holds the drain kick of the sources near 10 mV
+xblc vss bl vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ decap, 1.7 pF. The kick of the sources still swings bl 80 mV a period (tt, ss), and 5 pF changed the reach by under 3 %
 xbpk bp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the mirror off
 xblk bl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the sources off
 
@@ -55,11 +55,10 @@ xaf2p af2 af1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xaf2n af2 af1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as ar2n
 
 * first starved stage
-xas1p a1 af2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast rise of up to 140 fF
-xas1i a1 bl ax1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
+xas1p a1 af2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ full rise with every cap on inside the short clock phase at ss
+xas1i a1 bl ax1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 100 x 12.5 uA, sets the step
 xas1n ax1 af2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch well below the source resistance
 xas1k a1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the node low in park, when the sources are off
-xas1o vss a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units always on, moves equal UIs down 8 to 10 codes, off the top code at ss
 
 * restore
 xar1p am1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as ao1p
@@ -72,8 +71,8 @@ xar4p am4 am3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xar4n am4 am3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edge into the next stack, so its delay does not follow the ramp
 
 * second starved stage
-xas2p a2 am4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as as1p
-xas2i a2 bl ax2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
+xas2p a2 am4 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as as1p
+xas2i a2 bl ax2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
 xas2n ax2 am4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as as1n
 xas2k a2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of as1k
 
@@ -90,18 +89,20 @@ xaodp cko ao4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xaodn cko ao4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the clkbuf gate
 
 * code caps
-xac01 dcc0b a1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xac11 dcc1b a1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xac21 dcc2b a1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xac31 dcc3b a1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xac41 dcc4b a1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xac51 dcc5b a1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
-xac02 dcc0t a2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xac12 dcc1t a2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xac22 dcc2t a2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xac32 dcc3t a2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xac42 dcc4t a2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+* a little shorter than the ckbo path's units, which gain 6 and 14 % less delay each at tt and ss, so cko and
+* ckbo both keep steps under 2 ps and 45 ps of reach at every corner
+xac01 dcc0b a1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.1 fF from off to on
+xac11 dcc1b a1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xac21 dcc2b a1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xac31 dcc3b a1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xac41 dcc4b a1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xac51 dcc5b a1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xac02 dcc0t a2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as ac01
+xac12 dcc1t a2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xac22 dcc2t a2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xac32 dcc3t a2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xac42 dcc4t a2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 
 * ckb load
 * ck also drives clkdiv and 100 um of wire, so ckb gets a matching load. Without it ckmb leads ckm by about 30 ps
@@ -114,16 +115,18 @@ xbgpa b0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xbgpb b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as bgpa
 xbgna b0 ckb xbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on ckb
 xbgnb xbg en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as bgna
-xbf1p bf1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as br1p
-xbf1n bf1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as br1n
+xbf1p bf1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as af2p, drives the pull-up of b1
+xbf1n bf1 b0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as af2n
 * one stage less here and one more at the output, so each starved node sees the same phase as in the other path
 
 * first starved stage
-xbs1p b1 bf1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast rise of up to 140 fF
-xbs1i b1 bl bx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 88 x 12.5 uA, sets the step
+xbs1p b1 bf1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as as1p
+xbs1i b1 bl bx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
 xbs1n bx1 bf1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch well below the source resistance
 xbs1k b1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of bs2k
-xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1o
+* 16 units always on at b1 move equal UIs down about 6 codes. a1 gets none, because its ramp at ss already
+* ends close to its pull-up, and a later end bends the top codes
+xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, about 30 fF
 
 * restore
 xbr1p bm1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as bo1p
@@ -136,8 +139,8 @@ xbr4p bm4 bm3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xbr4n bm4 bm3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edge into the next stack, so its delay does not follow the ramp
 
 * second starved stage
-xbs2p b2 bm4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as bs1p
-xbs2i b2 bl bx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=88 mult=88 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as bs1i
+xbs2p b2 bm4 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as bs1p
+xbs2i b2 bl bx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as bs1i
 xbs2n bx2 bm4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as bs1n
 xbs2k b2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the node low in park, when the sources are off
 
@@ -156,17 +159,17 @@ xbodp ckbo bo5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xbodn ckbo bo5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the clkbuf gate
 
 * code caps
-xbc01 dcc0b b1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xbc11 dcc1b b1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xbc21 dcc2b b1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xbc31 dcc3b b1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xbc41 dcc4b b1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xbc51 dcc5b b1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
-xbc02 dcc0t b2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
-xbc12 dcc1t b2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
-xbc22 dcc2t b2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
-xbc32 dcc3t b2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
-xbc42 dcc4t b2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
-xbc52 dcc5t b2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xbc01 dcc0b b1 dcc0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.2 fF from off to on
+xbc11 dcc1b b1 dcc1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xbc21 dcc2b b1 dcc2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xbc31 dcc3b b1 dcc3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xbc41 dcc4b b1 dcc4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xbc51 dcc5b b1 dcc5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
+xbc02 dcc0t b2 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as bc01
+xbc12 dcc1t b2 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
+xbc22 dcc2t b2 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
+xbc32 dcc3t b2 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
+xbc42 dcc4t b2 dcc4t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units
+xbc52 dcc5t b2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.49 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 32 units
 
 .ends dcc
