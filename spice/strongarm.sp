@@ -27,9 +27,9 @@ xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * kickback lands on two matched hold nodes and not on sources of unequal impedance, where it showed
 * as tens of mV of offset that swapping the inputs does not cancel.
 xtpn gp track inp vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, because its charge at the hold edge splits by source impedance, and it carries only low common modes with a volt of overdrive
-xtpp gp hold inp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries the tracking near 1.2 V where the nmos is weak
+xtpp gp hold inp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the tracking near 1.2 V where the nmos is weak, and no wider, because its charge at the hold edge splits by source impedance (lvt is not made shorter than 0.35)
 xtnn gn track inn vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to xtpn
-xtnp gn hold inn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xtpp
+xtnp gn hold inn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xtpp
 xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 fF beside 90 fF of gate, so the kick moves the common mode by tens of mV
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcgp
 
