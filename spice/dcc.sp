@@ -107,8 +107,8 @@ xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=32 mult=32 ad=0
 * ckb load
 * ck also drives clkdiv and 100 um of wire, so ckb gets a matching load. Without it ckmb leads ckm by about 30 ps
 * at tt, and the sensor reads zero some 10 ps away from equal UIs because the late crossing is pinned near a rail.
-xbln vss ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with blp about 13 fF, the size that evens the two overlaps at tt
-xblp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as bln, covers the low half of the swing
+xbln vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with blp about 7 fF, puts the sensor zero within 0.5 ps of equal UIs at tt
+xblp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as bln, covers the low half of the swing
 
 * ckbo gate
 xbgpa b0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against the stack
