@@ -167,9 +167,13 @@ def read_run(out, bench, corner, rows):
                              "note": notes.get(name, "")}
     with open(values) as file:
         for entry in csv.DictReader(file):
-            if entry["where"] != corner or entry["row"] not in run["rows"]:
+            # a row with its own temperature or supply is run there, moved from this corner
+            where = entry["where"].split(" ", 1)
+            if where[0] != corner or entry["row"] not in run["rows"]:
                 raise CrossedError(f"{values}: unexpected entry {entry}")
-            run["rows"][entry["row"]]["value"] = entry["value"]
+            value = entry["value"] if len(where) == 1 else f"{entry['value']} at {where[1]}"
+            row = run["rows"][entry["row"]]
+            row["value"] = f"{row['value']}, {value}" if row["value"] else value
     missing = [row["name"] for row in rows if row["name"] not in run["rows"]]
     if missing:
         raise CrossedError(f"{table} lacks rows {', '.join(missing)}")

@@ -32,9 +32,10 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        needs, so the loop pins at the top code.
      - serious
      - dcc[5:0] with at least 45 ps each way of mid-scale in steps of at most 2 ps.
-     - ``make dcc-sweep CORNER=...`` prints the reach and the steps. ``trained`` prints the code
-       the loop finds (37, 56 and 36 at tt, ss and ff). The reach at ss is still short (pending
-       ``dcc_reach``).
+     - The window bench holds the reach at the mux clock pins at every corner (rows
+       ``dcc_reach_*``), and ``make dcc-sweep CORNER=...`` prints the reach and the steps.
+       ``trained`` prints the code the loop finds (39, 41 and 40 at tt, ss and ff). The steps at
+       the mux pins are up to 2.20 ps (pending ``dcc_step``).
    * - R3
      - A loop pinned at an end code counted as converged, so the reference time-out never fired.
      - serious
@@ -126,9 +127,17 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
    * - R12
      - Speeding the retime launch trades ss setup for ff hold, so 80 ps of both cannot be had.
      - serious
-     - Widen the window before centring it, and commit a window bench.
-     - Not built yet. The window bench and its rows stand in ``signoff/pending`` as
-       ``cmlmux_setup``.
+     - Widen the window before centring it: clkbuf sized for its real load (output 64/32 um),
+       predrv sized for the drawn mux gates, lvt launch devices with a cross-coupled pull-up and
+       skew pairs on the retime outputs. Removing the inverting stage between the launching latch
+       and the mux was tried and dropped, because the latch cannot drive predrv (ff hold fell to
+       44 ps). The window is 246 to 265 ps wide over the corners.
+     - ``window`` bench (``benches/window.sh``): setup and hold at the mux data gates at the
+       trained dcc code, found by the bench from the sensor's zero, and at that code moved by the
+       comparator's 20 mV each way; rows ``window_setup`` and ``window_hold`` at every corner.
+       Hold is met at every corner. Setup fell to 76.1 ps at ss after the dcc redesign (80.9 ps
+       at the trained code), and with three attempts recorded it stands in
+       ``signoff/pending``.
    * - R13
      - The pad sent each bit pair swapped, which only the lane's bit table undid.
      - serious
@@ -147,7 +156,10 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - minor
      - Block runs use the bias block and each block's real next stage.
      - The dcc table comes from the clock path with the bias block, retime and tx_out as its load
-       (``benches/table_dcc.sh``). The reach in place waits for the window bench.
+       (``benches/table_dcc.sh``). The window bench prints the reach at the mux clock pins, with
+       rows ``dcc_reach_ckm_up``, ``_ckm_down``, ``_ckmb_up`` and ``_ckmb_down`` of at least
+       45 ps at every corner, and ``make dcc-sweep`` runs the whole code range in place. The
+       steps at the mux pins reach 2.20 ps against 2 ps (pending ``dcc_step``).
    * - T1
      - The duty sensor's balance point was not the point of equal UIs. ck drives clkdiv and its
        wire and ckb does not, so ckmb led ckm by about 30 ps, the overlaps of the two phases were

@@ -123,6 +123,28 @@ own zload sweep at each corner, schematic.
 | tail (mA) | 13.15 | 12.19 | 13.55 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
 
+### Layout of tx_out
+
+tx_out is drawn by `layout/tx_out.tcl` from Magic's SKY130 device generators, 188 by 106 um
+(18,897 um2), with 130 devices after parallel fingers are merged. The two zload sit at the top,
+mirrored about the centre line, with the main cmlmux, the tapsw switches and their logic, and the
+post cmlmux below. The post mux is the main mux mirrored. txp and txn run down both sides on 4 um
+of metal3. Every path that carries the 12.5 mA tail is at least 2 um of metal3 or metal4 with 36 or
+more cuts per via level, against the kit's limits at 90 C of 6.8 mA per um of metal3 and metal4 and
+0.48 mA per via2 or via3 cut. `signoff run signoff/tx_out.toml` finds no DRC violation (KLayout's
+deck and Magic's full rules, antenna rules not run), matches the layout to its schematic, and holds
+the locked row swing_drawn on the extraction. The picture is `doc/tx_out_layout.png`. The
+capacitances below are from `signoff extract signoff/tx_out.toml tx_out` (2026-12-20).
+
+| Net | Extracted (fF) | To vss (fF) | Estimated before (fF) |
+|---|---|---|---|
+| txp, txn | 151.9, 152.7 | 54.3, 54.3 | 40, 40 |
+| tmain, tpost | 211.7, 151.6 | 13.3, 11.3 | 20, 20 |
+| ckm, ckmb | 69.2, 69.4 | 18.8, 19.4 | 12, 12 |
+
+Most of tmain's capacitance couples inside the switch and clock-pair devices (50.8 fF to u25 and
+33 fF each to the mux sources), and txp carries 19 fF to txn.
+
 ### Calibration blocks
 
 Schematic, from the benches comparator, zrep and dccsense of the same run.
@@ -170,9 +192,14 @@ python3 with NumPy and the SKY130 kit under $PDK_ROOT are also needed. Plots nee
 | `make signoff` | the whole sign-off, about 25 minutes on 8 cores |
 | `make tables` | block-run tables at tt for the logic bench, written to `tests/cases/tt` |
 | `make plots` | the training trace from the last model run at tt |
+| `make layout` | draws tx_out in Magic (`make gds` alone), extracts it through `signoff extract` and merges the fingers of each transistor for the benches |
+| `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
 
-`make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep.
-`.ci/run` builds and tests everything and runs the sign-off on a clean clone.
+`make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep in
+place. `.ci/run` builds and tests everything and runs both sign-off configurations,
+`signoff/lane.toml` and `signoff/tx_out.toml`, on a clean clone. Magic, Netgen and KLayout with its
+Python module are needed for the layout.
 
 ## Blocks
 
@@ -256,6 +283,14 @@ input, seeds itself from it and counts every bit that differs.
 | comparator, strongarm_offset | cmpmux and strongarm: trip points both ways, decision time at 1 mV at 0.5, 0.525, 0.85 and 1.2 V of common mode, offset over 20 mismatch samples | tt, ss, ff |
 | zrep | bridge voltage per trim code against zload per code, balance at 1.71 and 1.89 V, range check at 240, 400 and 560 ohm | tt, ss, ff, 10 mismatch samples |
 | dccsense | the clock path with its real loads: sensor slope, ripple, settling and zero | tt, ss, ff |
+| window | the clock path, retime, predrivers and tx_out with their real loads and the bias block: the trained dcc code found from the sensor's zero, setup and hold at the mux data gates at that code and at it moved by the comparator's 20 mV each way, and the dcc reach at the mux clock pins | tt, ss, ff |
+| outstage (`signoff/tx_out.toml`) | the drawn tx_out alone on its extraction, driven by the predrivers, tapdac and bias, tap 0 at the trim code nearest 50 ohm on the drawn load | tt, ss, ff |
+
+Every bench that holds tx_out simulates its extraction (capacitance only, `parasitics = "c"`) in
+place of its schematic and estimated wire loads. Magic lists every finger as a transistor (568 for
+130 in the schematic), which doubled the run time of those benches, so `layout/merge_fingers.py`
+merges the fingers of each transistor into one instance with `m` and `mult`, keeping one mismatch
+draw per finger. The postcursor bench gave the same pulse within 1 mV on both netlists.
 
 The benches lane, model, trained, idle and bitorder are one script, `benches/link.py`. The block
 runs are in `benches/blockruns.py` (pulse responses, bias settling, zload, zout, UI difference) and
@@ -281,6 +316,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| post_streams_swapped | the post mux takes po where pe belongs and pe where po belongs | postcursor, post cursor 1.99 UI after the main one at tt |
+| post_streams_swapped | retime's post output drivers take the wrong latches, pe from the po latch and po from the pe latch | postcursor, post cursor 1.99 UI after the main one at tt |
 | pinned_loop_converges | a calibration loop pinned at an end counts its held decisions as converged (finding R3) | logic, case dcc_pinned |
-| replica_leg_off | the replica leg of trim bit 4 is never switched on | trained, zout 55.2 ohm at ss after ZCAL times out |
+| replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | zrep, the bridge never balances at ss |
+| post_mux_uncrossed (`signoff/tx_out.toml`) | in the layout, the post mux's drain tracks run to the pads uncrossed, so the post tap adds | lvs |

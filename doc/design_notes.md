@@ -15,7 +15,16 @@ Figures are from the block's own bench at the corner named.
 | The starving bias moved by about 70 mV at each edge | Drain kick of the starving sources into a bare bias node | 1.7 pF of decoupling on the local bias |
 | ckbo steps up to 2.4 ps | The heavy ckb node fell during the short 45 % phase | One inverter moved from the front to the output of the ckb path. This fix is partial, since the ckbo steps still run from 1.96 down to 1.5 ps |
 
-The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo phase, against 45 ps each way), from `benches/dcc_sweep.sh ss`. It stands on the pending list.
+| The dcc sweep misread the reach, and in place the steps ran 1.09 to 3.59 ps at ss | The old clkbuf was too weak for its load at ss (ckm peaked at 1.55 V, ckmb bottomed at 0.48 V), so it magnified high-time changes 1.5 to 2 times and bent the end codes | The sweep runs in place on benches/clocked_tx.sp with the bias block and the real loads, and the resized clkbuf cuts that gain to about 1.1 |
+| The ckbo phase lost reach at ss (b1 moved 16 ps against 50 ps on a1) | The 4/1.5 um bf1 drove a 16 um pull-up, which left b1 short of the rail within the 249 ps it has to rise | bf1 8/4 um and 32 um pull-ups on every starved stage |
+| The cko steps grew toward the top code at ss | a1's ramp window is only 292 ps, and with the 16 fixed units a1 stopped 0.24 V above ground | The fixed units stay on b1 only |
+| The ckbo path gains 6 % (tt) and 14 % (ss) less delay per cap unit than cko | Not found. Separate code lines and three times the bias decoupling changed it by under 3 % | The cap units are l=0.46 on the cko path and 0.49 on the ckbo path |
+| The starving bias bl swings 70 to 80 mV each period, not 10 mV as its comment said | Gate and drain kick of the starving sources | Comment corrected. More decoupling would slow the wake from idle |
+| 8 ps steps in the sweep moved the code-to-code differences by 0.4 ps | Numerical | The design sweep takes 4 ps steps |
+| Steps up to 2.10 ps (tt, ckmb), 2.14 ps (ss, ckm) and 2.20 ps (ss, ckmb) at the mux clock pins against 2 ps, while cko and ckbo meet it | The reach at ff and the end-code steps at tt and ss pull against each other by about 10 % | Attempts: faster bf1 and 32 um pull-ups (ss cko 67.2/63.4 ps, ckbo 49.8/53.2 ps), no fixed units on a1, 100 starving units, the cap lengths per path. The row stands as dcc_step on the pending list |
+| The sensor's zero at the mux clock pins moved from -3.2 to +4.2 ps at tt, and the trained UI difference at the pad rose to 4.4 (tt), 4.5 (ss) and 7.1 ps (ff), with 3.7 to 8.0 ps over the five samples | The dcc change, not the new clkbuf (with the old clkbuf the zero sits at +3.9 ps). A larger ckb load moved it further (w=1.6 to +9.2 ps) | The ckb load (xbln, xblp) shrinks from w=1 to 0.5, which puts the zero at -0.42 ps at tt (dccsense at tt), with the window setup at ss within 0.4 ps of before |
+
+The dcc reaches 60.1/62.1 ps (ckm) and 61.1/64.0 ps (ckmb) at tt, 59.6/59.3 and 51.9/61.6 ps at ss, and 48.6/52.7 and 53.1/55.8 ps at ff, up and down from code 32 at the mux clock pins (make dcc-sweep, 2026-12-20). Fast and hot at 1.71 V it reaches 53.7/55.7 and 55.2/56.6 ps. Slow and cold, ckmb nearly loses its low pulse at code 1, a 16 ps step, and every step exceeds 2 ps, while the loop settles near mid-scale.
 
 ## Divider and serializer (div2, mux2_tspc)
 
@@ -37,7 +46,17 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | Setup at the mux 55 ps at ss | Unequal loads on the four launching latches, with an ss to ff delay ratio of about 1.75 | Equal loads and the sizing above |
 | de and do cannot both be sampled at every corner, and at tt the even latch caught the old bit only 36 to 114 ps after de moved | The serializer changes de and do together, while the first retime sampled them on edges 312 ps apart, which needs a window of about 500 to 555 ps against 465 to 503 ps available | Retime takes both streams on the rising edge of ckm, mo leaves from its flop and me through one more latch open while ck is low. Each pair now reaches the pad odd bit first, which the lane's bit order follows |
 | Latch nodes floated in idle | clkbuf parks ckm and ckmb both low, which turned the keepers of every latch off | The keepers run on local inverted copies of ck and ckb |
-| Setup at the cmlmux 29 ps at ss with the second retime (80 ps needed), while tt and ff meet it | ckm rises in about 140 ps at tt, because clkbuf was sized for 230 fF and drives about 400 fF of mux and retime clock gates | Not fixed yet. clkbuf must be resized for its real load, and the retime margins rerun |
+| Setup at the cmlmux 29 ps at ss with the second retime (80 ps needed), while tt and ff meet it | ckm rises in about 140 ps at tt, because clkbuf was sized for 230 fF and drives about 400 fF of mux and retime clock gates | See the window rows below |
+| Setup -84 ps at ss in the window bench on the drawn tx_out (-2 ps on the schematic) | predrv was sized for 40 fF and drives the 64 um data gates of the drawn mux, and ckm rose in 180 ps at ss | Attempt 1: clkbuf 2.5 times, predrv 3 times, retime drivers 2 times, launch stacks 2 times. ss setup 69.4 ps, ff hold 83.9 ps on the drawn tx_out |
+| Removing the retime output inverter, so the latch nodes drive predrv, narrowed the ss window to 52 to 168 ps and cut ff hold to 44 to 72 ps | A two-device stack cannot drive about 100 fF of predrv gate | Not kept. The path still has two inverting stages between the launching latch and the mux, so the stage that finding R12 asks to remove is still there |
+| Larger launch stacks gave mo a setup of -94 ps at ss | Their gates kicked the closed master and slave, which hold only on minimum keepers | The launch stacks take es and om through inverters |
+| ss hold about 2.05 times the ff hold | The launch latch's n side took 65 ps at ss against 15.5 ps at ff, and led by 20 ps at ff | Attempt 2: lvt launch nfets, a 2 um cross-coupled pull-up on each launch latch, skew pairs on the outputs, clkbuf output 64/32 um (twice), predrv wn 15.75 and wp 52 um (3.5 times), retime drivers 3.5 times. Setup and hold 132.9 and 124.4 ps at tt, 82.7 and 163.3 ps at ss, 180.5 and 84.6 ps at ff (window bench, worst of the trained code and the two offset codes) |
+| clkbuf 2.5 to 3.5 times cut ff hold more than it raised ss setup (3.5 times: ff hold 84 to 68 ps) | The clock's arrival moved ahead of the data at ff | clkbuf twice kept |
+| The window bench first launched de only 165 ps before the ckm rise, and the master half-switched | A 40 ps delay of the kit buffer was assumed | The bench measures the buffer delay in a short first run |
+
+| After the dcc redesign, setup at ss fell to 76.1 ps at the trained code moved down by the comparator offset (80.9 ps at the trained code itself) | The trained codes and the duty at the mux pins moved with the new dcc | Attempt 3: predrv 15 % wider gave 74.4 ps, and 15 % narrower 76.4 ps with ff hold 85.4 ps (window bench at ss and ff, 2026-12-20), so predrv is not the lever, and it stays at wn 15.75 and wp 52 um. The row window_setup stands on the pending list |
+
+The window (setup plus hold at the mux data gates, worst of the three codes) was 257 ps at tt, 246 ps at ss and 265 ps at ff, out of 312.5 ps of UI, before the dcc redesign.
 
 ## Output stage and bias
 
@@ -49,6 +68,18 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | 180 mV dip at every clock crossing and 0.96 dB at code 0 | Rail-to-rail clocks cross at vdd/2 while the tail sat at 0.6 to 0.75 V, so both clock devices turned off together | Data devices cut to 64 um (tail near 0.35 V at ss), sinks at l=0.35, wider tapsw switches. About a 150 mV dip of 30 ps remains |
 | Step from code 0 to 1 only 0.06 dB | Clock charge through the 160 um clock pair swamped the post mux's 0.31 mA | Dummy devices on the opposite clock phase cancel the injected charge, and the step is now 0.31 dB |
 | Nyquist peak misread by up to 0.08 dB | A 5 ps transient step | A 2 ps step and a Nyquist run of 8 UIs |
+
+## Layout of tx_out
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: tail shorted to sb | The metal3 bridge meant for the xnb dummy was drawn over xckb | The dummy is named in the script |
+| DRC: met2.3b and met3.3d | Source and drain plates 0.2 um apart | Plates 0.3 um apart, and the metal3 bands start 0.3 um from the centre line |
+| DRC: metal3 enclosure of via2 | No band covered some via2 | Metal3 is grown around every via2 |
+| DRC: gate drops too close to the plates | | The gate bar sits 0.14 um further out |
+| DRC: track spacing at the supply links | | The metal3 pad of via3 is trimmed to the track height |
+| Benches holding tx_out ran 2 to 8 times longer on its extraction (postcursor at tt 120 against 54 CPU s) | Magic lists each finger as a transistor, 568 of them for 130 in the schematic | layout/merge_fingers.py merges the fingers of each transistor with m and mult, so the kit still draws one mismatch value per finger. The postcursor pulse moved by less than 1 mV |
+| The extracted wiring is 3 to 10 times the estimated loads (txp 152 fF against 40, tmain 212 against 20, ckm 69 against 12) | Coupling inside the switch and clock-pair devices, and the drain tracks | None needed: the lane, outstage, postcursor and window benches run on the extraction |
 
 ## Channel and measurements
 
@@ -79,6 +110,9 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | Offset sigma 6.7 mV | pfet_01v8_lvt mismatch on a w=8 l=0.5 pair | Pair w=32 l=0.5, sigma 3.0 to 3.6 mV from runs of 10 to 20 samples |
 | Trip points off by 1 to 21 mV in simulation | A maximum step of 100 ps or more misintegrates the start of a 1 mV decision | 50 ps maximum step, within 0.08 mV of 20 ps |
 
+| trip mean 1.52 mV fast, hot and at 1.71 V (1 mV allowed), the same sign straight and swapped | The channel charge of the track switches at the hold edge splits by source impedance, most at high common mode and low threshold | xtpp and xtnp at w=3 (was 6). l=0.15 was tried first, but the lvt PMOS has no bin below l=0.35. 0.20 mV |
+| No decision at 1.2 V of common mode slow and cold (3.29 ns at 1.0 V, none at 1.15 V) | The PMOS lvt pair has no headroom at 1.71 V and -40 C (vsg 0.456 V against a threshold of 0.668 V) | Not fixed after three attempts: MIM level shift of the hold nodes (decided in 1.4 to 1.8 ns, but the 50 ps trip search gave random answers at ff and 0.5 V), NMOS-gate shift capacitors with a narrower tail (1.84 ns, every comparator row met at five corners, but the offset rose to 23.9 mV 3 sigma), larger capacitors and a later tail (worst seeds still near 10 mV). An NMOS pair in parallel is the next step. The row comparator_decide_cold stands on the pending list |
+
 ## Impedance replica (zrep)
 
 | Failure | Cause | Fix |
@@ -88,6 +122,8 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 | Range-check current 3.5 to 6 % low, 560 ohm only 7.7 mV above vhi at ff | Regular-threshold PMOS mirror with a large vsg and unequal vds in the copy | Low-threshold PMOS mirror at l=1, copy 8x and mirror 5x, 1.99 to 2.03 mA |
 | Bridge took 13 ns (tt) and 23 ns (ss) to settle after the strongarm gained its hold capacitors | The 8 kohm ref source recharged the hold capacitor through the mux | ref arms cut to 4.2 kohm, 6.8 and 11.4 ns |
 | The range check overshoots about 2.5 % and settles to 1 % in 13 to 18 ns | The 8x copy kicks the shared iref node as it turns on | Not fixed. The error lies in the safe direction at 240 and 560 ohm, and the logic waits before its first strobe |
+
+| Off current 7.97 uA fast, hot and at 1.71 V (1 uA allowed) | Subthreshold leakage into rext while en is low, from the leg switches (xsf 3.90, xs4 1.56, xs3 0.78 uA) and the lvt check mirror (1.24 uA) | Every leg switch is two pfets in series at 1 % under twice the width (exactly twice shifted zcal by 0.11 %), and hvt cut devices sit in the mirror sources. 0.75 uA |
 
 ## Duty sensor (dccsense)
 
@@ -135,5 +171,7 @@ The dcc still misses its reach at ss (43.3 ps on cko and 28.0 ps on the ckbo pha
 
 | Failure | Cause | Fix |
 |---|---|---|
+| lane, model and trained copied one set of tables through a store under build/, against the rule that benches share no results | The store saved about 27 CPU minutes a CI run | The store is gone, and each bench writes its own tables again |
+| The post-stream fault in spice/tx_out.sp no longer reached the lane once tx_out was drawn, and the same slip in the layout script could not be extracted, because extraction refuses a layout that does not match | The lane simulates tx_out's extraction | The fault swaps the post output drivers in retime, and the postcursor bench puts the post cursor 1.99 UI late. The layout carries a fault of its own, caught by LVS |
 | The pad sent each bit pair swapped (finding R13) | ser16 puts d0 on de and retime sends its do input first | atrem_tx crosses de and do. The bitorder bench finds bit 0 in UI 0 and bit 1 in UI 1, and the uncrossed netlist gave 1 and 0 |
 | The first planned circuit fault, po latched on the launching phase (finding R1), moved the post cursor only from 0.973 to 0.940 UI at tt, so postcursor did not catch it | Since the second retime, me changes late in the ck-low half, so a po latch open in that half follows it only in its last 60 ps | The fault planted is the post mux with pe and po exchanged, which the postcursor bench puts at 1.99 UI. A po latch on the wrong phase is left to the window bench's timing rows |
