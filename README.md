@@ -25,15 +25,17 @@ txp/txn -> pads 200 fF -> FR-4 stripline model, 14 dB at 1.6 GHz -> pads 200 fF 
 ## Results
 
 Every figure is marked as it was made: schematic (transistor netlists with junction areas and
-estimated wire loads) or model (the link model on block-run tables of the same corner). No figure
-comes from an extracted layout yet. Only a last line of SIGNOFF PASS from `signoff run
-signoff/lane.toml` is signed off. The current state is SIGNOFF OPEN, and what is not met or not
-built stands in `signoff/pending`.
+estimated wire loads), extracted tx_out (the same, with tx_out's capacitance extraction in place of
+its schematic and its estimated wire loads) or model (the link model on block-run tables of the same
+corner). tx_out is the only block drawn, and every bench that holds it simulates its extraction,
+so the lane, the model's pulse responses, outstage, postcursor and window are all of the second
+kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
+current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `signoff run signoff/lane.toml` in `.ci/run` on a clean clone
-of commit 071cffd (2026-12-20, 24 minutes 36 seconds of wall time on 8 cores, 136 CPU minutes in
-all, exit 0, SIGNOFF OPEN with 51 of 54 spec items passed and every open item on the pending list). A run this short
-proves no low error rate, and ngspice's devices are silent in transient.
+The figures below are from `.ci/run` on a clean clone of commit @COMMIT@ (2026-12-20, @WALL@ of wall
+time on 8 cores, @CPU@ CPU minutes in all, exit 0). `signoff run signoff/lane.toml` ended SIGNOFF
+OPEN with every open item on the pending list, and `signoff run signoff/tx_out.toml` ended SIGNOFF
+PASS. A run this short proves no low error rate, and ngspice's devices are silent in transient.
 
 ### Lane
 
@@ -44,52 +46,70 @@ same PRBS7 stream.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 | schematic |
-| bits compared | 192 | 192 | 192 | at least 127 | schematic |
-| eye height at the far-end pads (mVppd) | 164.7 | 155.5 | 169.9 | at least 60 at ss, extracted | schematic |
-| eye width (UI) | 0.86 | 0.85 | 0.85 | at least 0.5 at ss, extracted | schematic |
-| eye height of the model (mVppd) | 164.5 | 151.6 | 171.1 | | model |
-| model against transistors (%) | 0.1 | 2.6 | 0.7 | at most 20 | both |
-| energy (pJ/bit) | 12.5 | 11.4 | 13.6 | at most 30 at tt | schematic |
-| tap, trim and dcc codes | 13, 13, 37 | 13, 23, 56 | 13, 4, 36 | | model |
-| UIs simulated, CPU seconds of the bench | 346, 871 | 347, 825 | 345, 1031 | at most 450 UIs (project row) | |
+| bit errors | 0 | 0 | 0 | 0 | extracted tx_out |
+| bits compared | 192 | 192 | 192 | at least 127 | extracted tx_out |
+| eye height at the far-end pads (mVppd) | 162.2 | 155.1 | 165.3 | at least 60 at ss, extracted | extracted tx_out |
+| eye width (UI) | 0.84 | 0.85 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
+| eye height of the model (mVppd) | 161.7 | 151.9 | 162.0 | | model |
+| model against transistors (%) | 0.3 | 2.1 | 2.0 | at most 20 | both |
+| energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt | extracted tx_out |
+| tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
+| UIs simulated, CPU seconds of the bench | 346, 815 | 347, 757 | 345, 1020 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
-so the 10 ps step stays. The far-end eyes are in `doc/eye_tt.png` and `doc/eye_ss.png`, drawn by
-`benches/eye_plot.py` from the far-end waveforms of this run. The eye rows call for an extracted
-output stage, and tx_out is not drawn yet, so the item stands in `signoff/pending`. The energy
-counts every block of the slice and its clock buffers, and leaves out the kit buffers at the logic
-boundary.
+so the 10 ps step stays. The far-end eyes at ss and tt are in `doc/eye_ss.png` and `doc/eye_tt.png`,
+drawn by `benches/eye_plot.py` from the far-end waveforms of this run, on the extracted tx_out. The
+energy counts every block of the slice and its clock buffers, and leaves out the kit buffers at the
+logic boundary. It rose from 12.5 pJ/bit at tt when clkbuf, the predrivers and the retime drivers
+were sized for the retime window.
 
 ### Training, wake and calibrated codes
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| word clocks from reset release to DATA | 1114 | 1938 | 1154 | | model |
+| word clocks from reset release to DATA | 1196 | 1323 | 1318 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -343 | -299 | -374 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -326 | -301 | -334 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
-| zcal_timeout, dcc_timeout at 400 ohm | 0, 0 | 0, 0 | 0, 0 | | model |
-| output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.42 | 45 to 55 | schematic |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 37 both | 23, 56 both | 4, 36 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 1.33 | 1.93 | 2.73 | at most 10 | schematic |
-| UI difference at the mux clock pins where avgp = avgn (ps) | -3.20 | -6.00 | -1.77 | | schematic |
+| output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
+| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 41 both | 4, 41 both | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 2.97 | 2.09 | 2.02 | at most 10 | extracted tx_out |
+| UI difference at the mux clock pins where avgp = avgn (ps) | -0.42 | -2.33 | 1.16 | | extracted tx_out |
 
 The error-rate estimate is computed from the pulse responses over 4096 bits with the stated jitter
 and noise, and ngspice adds no noise of its own. The five mismatch samples at tt kept zout at the
-trim code found between 49.97 and 50.11 ohm, and the UI difference at the pad at the dcc code found
-read 4.21, 3.12, 4.27, 3.04 and 3.15 ps (codes 38, 43, 36, 34 and 40), with no time-out, against 10
-ps (row ui_skew_mismatch, met). Two things made that so (finding T3): the table run and the pad run
-of a sample place the shared blocks first, as one subcircuit (`benches/clocked_tx.sp`), because the
-kit draws each device's mismatch in the order ngspice expands a deck, and every m=N in dcc carries mult=N, so its
-88 starving units draw as 88 devices and not as one. The sweep that writes the dcc table loads ck
-with clkdiv's first divider, as in the slice; its state-dependent load makes ckm's duty alternate by
-3 ps from one period to the next, and the table gives the two-period mean (`benches/table_dcc.sh`).
-That load also moved the sensor's zero at the mux clock pins to the values in the table above, while
-the UI difference at the pad stays within 3 ps.
-The training trace at tt is in `doc/training_tt.png`, drawn by `benches/trace_plot.py` from the
-model run at tt of this CI run (`make plots` draws it from a local run).
+trim code found between 49.87 and 50.12 ohm, and the UI difference at the pad at the dcc code found
+read 3.50, 2.84, 3.07, 4.47 and 1.53 ps (codes 39, 40, 40, 40 and 44), with no time-out, against 10
+ps (row ui_skew_mismatch, met). The table run and the pad run of a sample place the shared blocks
+first, as one subcircuit (`benches/clocked_tx.sp`), because the kit draws each device's mismatch in
+the order ngspice expands a deck (finding T3). The sweep that writes the dcc table loads ck with
+clkdiv's first divider, as in the slice, and gives the two-period mean of ckm's alternating duty
+(`benches/table_dcc.sh`). The training trace at tt is in `doc/training_tt.png`, drawn by
+`benches/trace_plot.py` from the model run at tt of this CI run (`make plots` draws it from a
+local run).
+
+### Retime window and duty reach
+
+The window bench finds the code where the duty loop settles, from the mean of ckm - ckmb at the
+mux clock pins, and moves it by the comparator's 20 mV each way through the sensor's gain. Setup is
+the time from the data pair's difference entering 10 % of its final value to the clock crossing
+that selects it, and hold the time from the crossing that deselects it to the data leaving that
+band, the worst of both muxes, both pairs and both directions at the three codes.
+
+| Figure | tt | ss | ff | Limit | Kind |
+|---|---|---|---|---|---|
+| dcc code found, offset in codes | 40, 1.84 | 42, 2.12 | 41, 2.06 | | extracted tx_out |
+| setup at the mux data gates (ps) | 132.7 | 75.7 | 179.4 | at least 80 (project row) | extracted tx_out |
+| hold at the mux data gates (ps) | 130.6 | 170.7 | 90.6 | at least 80 (project row) | extracted tx_out |
+| window width at the three codes (ps) | 269, 266, 263 | 251, 246, 251 | 275, 270, 273 | | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 58.0, 59.5 | 57.7, 55.5 | 47.0, 50.1 | at least 45 (project rows) | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 63.3, 59.4 | 65.6, 51.7 | 53.7, 51.1 | at least 45 (project rows) | extracted tx_out |
+
+Setup at ss misses by 4.3 ps at the code moved down by the offset (80.9 ps at the trained code in a
+run of the same day) and stands in `signoff/pending` with its three attempts in
+`doc/design_notes.md`. `make dcc-sweep` runs every code in place, and there the largest step of a
+high time at the mux pins is 2.10 ps at tt and 2.20 ps at ss against 2 ps (pending `dcc_step`).
 
 ### Logic
 
@@ -104,24 +124,27 @@ Yosys in `make test` (no latch but the kit clock gate). The OpenROAD flow is not
 
 ### Idle
 
-Idle from the idle bench at tt, schematic: 0.68 mW over the last 30 ns of 80 ns of idle, 0.69 mW
-10 ns earlier (1.3 % apart), and 0.64 mW from an operating point solved parked, against 2 mW. Full
-rate in the same run is 39.4 mW.
+Idle from the idle bench at tt, extracted tx_out: 0.69 mW over the last 30 ns of 80 ns of idle,
+0.69 mW 10 ns earlier (1.4 % apart), and 0.64 mW from an operating point solved parked, against
+2 mW. Full rate in the same run is 45.1 mW.
 
 ### Output stage
 
 tx_out with tapdac, bias, predrv, pads and 100 ohm, at the trim code nearest 50 ohm found by its
-own zload sweep at each corner, schematic.
+own zload sweep at each corner, extracted tx_out. The drawn block's own configuration,
+`signoff/tx_out.toml`, gives the locked row swing_drawn at tap 0 as 777.0, 714.2 and 809.0 mVppd
+at tt, ss and ff against at least 500, in the same CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 752.9 | 689.5 | 782.1 | at least 500 |
-| de-emphasis at code 0 (dB) | 0.16 | 0.04 | 0.24 | within 0.5 of 0 |
-| de-emphasis at code 15 (dB) | 12.60 | 12.80 | 12.54 | at least 10 |
-| largest step (dB) | 1.608 | 1.609 | 1.610 | at most 2 |
-| smallest step (dB) | 0.321 | 0.371 | 0.308 | at least 0.1 (monotonic) |
-| tail (mA) | 13.15 | 12.19 | 13.55 | at least 11.5 |
+| peak swing, tap 0 (mVppd) | 777.1 | 714.1 | 809.1 | at least 500 |
+| de-emphasis at code 0 (dB) | -0.12 | -0.15 | -0.06 | within 0.5 of 0 |
+| de-emphasis at code 15 (dB) | 12.30 | 12.51 | 12.21 | at least 10 |
+| largest step (dB) | 1.611 | 1.611 | 1.613 | at most 2 |
+| smallest step (dB) | 0.420 | 0.416 | 0.436 | at least 0.1 (monotonic) |
+| tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
+| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.996 | 1.006, 0.999 | 1.010, 0.998 | 0.9 to 1.1 (project rows) |
 
 ### Layout of tx_out
 
@@ -147,37 +170,36 @@ Most of tmain's capacitance couples inside the switch and clock-pair devices (50
 
 ### Calibration blocks
 
-Schematic, from the benches comparator, zrep and dccsense of the same run.
+Schematic, from the benches comparator, zrep and dccsense of the same run (dccsense holds the
+extracted tx_out as its load).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| strongarm decision at 1 mV, worst of 0.5, 0.525, 0.85 and 1.2 V of common mode (ns) | 1.94 | 2.80 | 1.26 | at most 5 |
-| mean of the straight and swapped trip points, worst common mode (mV) | 0.47 | 0.43 | 0.51 | within 1 (project row) |
+| strongarm decision at 1 mV, worst of 0.5, 0.525, 0.85 and 1.2 V of common mode (ns) | 1.68 | 2.42 | 1.12 | at most 5 |
+| mean of the straight and swapped trip points, worst common mode (mV) | -0.04 | -0.04 | -0.20 | within 1 (project row) |
 | bridge balance code against zload's 50 ohm code | 0 | 0 | 0 | within 1 code (project row) |
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
-| bridge sensitivity (mV per 1 %) | 4.50 | 4.27 | 4.73 | at least 4 (project row) |
-| range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 192, 102 | 151, 83 | 184, 65 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.80 | 2.62 | 2.96 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 120 | 0.06, 142 | 0.21, 83 | at most 2, at most 400 (project rows) |
-| dcc code where avgp = avgn | 37.2 | 56.1 | 36.4 | |
+| bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
+| range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
+| sensor slope (mV per ps of UI difference) | 2.86 | 2.73 | 3.01 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 126 | 0.06, 158 | 0.21, 91 | at most 2, at most 400 (project rows) |
+| dcc code where avgp = avgn | 39.5 | 41.4 | 40.8 | |
 
 The comparator's offset over 20 mismatch samples at tt and the bridge's balance error over 10 are
-held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met.
+held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met (10.6 mV and
+0.93 %).
 
-### Blocks from earlier runs
+### Crossed corners
 
-| Figure | tt | ss | ff | Budget | Run |
-|---|---|---|---|---|---|
-| dcc high-time reach from code 32, cko up and down (ps) | 58.4, 58.9 | 44.7, 44.4 | 48.7, 52.7 | at least 45 each way | `make dcc-sweep` |
-| dcc high-time reach, ckbo phase (ps) | 47.1, 52.9 | 24.4, 37.5 | 47.8, 51.2 | at least 45 each way | `make dcc-sweep` |
-| negative post cursor after a single one, even and odd UI (UI) | 0.998, 0.996 | 0.999, 1.005 | 1.004, 0.995 | one UI (project rows, 0.9 to 1.1) | `postcursor` in this CI run |
-| setup and hold at the cmlmux (ps) | 96, 129 | 29, 177 | 161, 81.5 | at least 80 | a retime timing bench that is not committed |
-
-The dcc reach figures are from `benches/dcc_sweep.sh` on the present dcc (2026-12-20), outside CI.
-The dcc misses its reach at ss, though the loop settles at code 56 there, and the cmlmux setup
-misses at ss because clkbuf was sized for 230 fF and drives about 400 fF. Both stand in
-`signoff/pending`. The setup and hold figures are from the first lane's dcc codes and were not run
-again.
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow: slow transistors at -40 C, fast transistors at 110 C and 1.71 V, and typical
+transistors with resistors and capacitors high and then low (`make crossed`, results in
+`doc/crossed_corners.md`, 2026-12-20). Three blocks missed rows there. The comparator's trip mean
+fast and hot (1.52 mV) and zrep's off current fast and hot (7.97 uA) were mended, and both cases are
+rows of the lane on the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA in this CI run).
+Slow and cold, the strongarm does not decide at 1.2 V of common mode, and ckmb loses its pulse at
+dcc code 0, so the window bench stops there. Both stand in `signoff/pending`, the first also as the
+lane row comparator_decide_cold on the ss corner moved to -40 C.
 
 ## Using it
 
@@ -318,5 +340,5 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | post_streams_swapped | retime's post output drivers take the wrong latches, pe from the po latch and po from the pe latch | postcursor, post cursor 1.99 UI after the main one at tt |
 | pinned_loop_converges | a calibration loop pinned at an end counts its held decisions as converged (finding R3) | logic, case dcc_pinned |
-| replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | zrep, the bridge never balances at ss |
+| replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | trained, zout 55.16 ohm at ss after ZCAL times out |
 | post_mux_uncrossed (`signoff/tx_out.toml`) | in the layout, the post mux's drain tracks run to the pads uncrossed, so the post tap adds | lvs |

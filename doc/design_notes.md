@@ -172,6 +172,7 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | Failure | Cause | Fix |
 |---|---|---|
 | lane, model and trained copied one set of tables through a store under build/, against the rule that benches share no results | The store saved about 27 CPU minutes a CI run | The store is gone, and each bench writes its own tables again |
+| The replica fault, aimed at the zrep bench to spare three trained runs, was not counted as caught, although the bench stopped at ss because the bridge never crossed zero | signoff counts a row that goes from pass to fail with a figure, and a bench that stops gives none | The fault is aimed at the trained bench again (zout 55.16 ohm at ss) |
 | The post-stream fault in spice/tx_out.sp no longer reached the lane once tx_out was drawn, and the same slip in the layout script could not be extracted, because extraction refuses a layout that does not match | The lane simulates tx_out's extraction | The fault swaps the post output drivers in retime, and the postcursor bench puts the post cursor 1.99 UI late. The layout carries a fault of its own, caught by LVS |
 | The pad sent each bit pair swapped (finding R13) | ser16 puts d0 on de and retime sends its do input first | atrem_tx crosses de and do. The bitorder bench finds bit 0 in UI 0 and bit 1 in UI 1, and the uncrossed netlist gave 1 and 0 |
 | The first planned circuit fault, po latched on the launching phase (finding R1), moved the post cursor only from 0.973 to 0.940 UI at tt, so postcursor did not catch it | Since the second retime, me changes late in the ck-low half, so a po latch open in that half follows it only in its last 60 ps | The fault planted is the post mux with pe and po exchanged, which the postcursor bench puts at 1.99 UI. A po latch on the wrong phase is left to the window bench's timing rows |
