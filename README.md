@@ -32,8 +32,10 @@ so the lane, the model's pulse responses, outstage, postcursor and window are al
 kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
 current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `.ci/run` on a clean clone of commit @COMMIT@ (2026-12-20, @WALL@ of wall
-time on 8 cores, @CPU@ CPU minutes in all, exit 0). `signoff run signoff/lane.toml` ended SIGNOFF
+The figures below are from `.ci/run` on a clean clone of commit f17618d (2026-12-20, 34 minutes
+32 seconds of wall time on 8 cores, 199 CPU minutes in all, exit 0). The run of the commit before,
+f526f5a, gave every figure the same to the last digit in 150 CPU minutes, and failed only because
+the replica fault was then aimed at a bench that stops rather than misses. `signoff run signoff/lane.toml` ended SIGNOFF
 OPEN with every open item on the pending list, and `signoff run signoff/tx_out.toml` ended SIGNOFF
 PASS. A run this short proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -54,12 +56,13 @@ same PRBS7 stream.
 | model against transistors (%) | 0.3 | 2.1 | 2.0 | at most 20 | both |
 | energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt | extracted tx_out |
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
-| UIs simulated, CPU seconds of the bench | 346, 815 | 347, 757 | 345, 1020 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench in the run of f526f5a | 346, 815 | 347, 757 | 345, 1020 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
 so the 10 ps step stays. The far-end eyes at ss and tt are in `doc/eye_ss.png` and `doc/eye_tt.png`,
-drawn by `benches/eye_plot.py` from the far-end waveforms of this run, on the extracted tx_out. The
+drawn by `benches/eye_plot.py` from the far-end waveforms of the run of f526f5a, on the extracted
+tx_out. The
 energy counts every block of the slice and its clock buffers, and leaves out the kit buffers at the
 logic boundary. It rose from 12.5 pJ/bit at tt when clkbuf, the predrivers and the retime drivers
 were sized for the retime window.
@@ -86,8 +89,8 @@ first, as one subcircuit (`benches/clocked_tx.sp`), because the kit draws each d
 the order ngspice expands a deck (finding T3). The sweep that writes the dcc table loads ck with
 clkdiv's first divider, as in the slice, and gives the two-period mean of ckm's alternating duty
 (`benches/table_dcc.sh`). The training trace at tt is in `doc/training_tt.png`, drawn by
-`benches/trace_plot.py` from the model run at tt of this CI run (`make plots` draws it from a
-local run).
+`benches/trace_plot.py` from the model run at tt of the run of f526f5a (`make plots` draws it
+from a local run).
 
 ### Retime window and duty reach
 
