@@ -228,9 +228,10 @@ Python module are needed for the layout.
 
 ## Blocks
 
-Each block is one subcircuit under `spice/`. The leaf blocks are listed as cells in
-`signoff/lane.toml`, and the parents (`tx_out`, `clkdiv`, `ser16`, `atrem_tx`) are included by the
-bench scripts.
+Each block is one subcircuit under `spice/`. The leaf blocks and the drawn tx_out are listed as
+cells in `signoff/lane.toml`, and the parents (`clkdiv`, `ser16`, `atrem_tx`) are included by the
+bench scripts. tx_out is simulated from its layout's extraction, and its schematic with cmlmux,
+tapsw and zload serves LVS.
 
 | Block | Function |
 |---|---|
@@ -249,7 +250,7 @@ bench scripts.
 | dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins |
 | cmpmux | transmission gates choosing duty, bridge, range low or range high, straight or swapped |
 | strongarm | StrongARM comparator with a track-and-hold front and an SR latch, PMOS input pair for 0.5 V of common mode |
-| tx_out | both cmlmux, tapsw and both zload |
+| tx_out | both cmlmux, tapsw and both zload, drawn in `layout/tx_out.tcl` |
 | atrem_tx | the transistor slice; it crosses de and do between ser16 and retime, so data16 bit 0 leaves first |
 
 ## Logic
