@@ -1,4 +1,5 @@
 CORNER ?= tt
+EXTRACTED = build/extracted/tx_out_merged.spice
 
 .PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots gds layout layout-png clean
 
@@ -19,29 +20,33 @@ test: model
 channel-check:
 	python3 benches/channel_check.py
 
-lane: model
+# every target that simulates needs tx_out's extraction, so a fresh clone draws it first
+$(EXTRACTED): layout/tx_out.tcl layout/merge_fingers.py spice/tx_out.sp spice/cmlmux.sp spice/tapsw.sp spice/zload.sp
+	$(MAKE) layout
+
+lane: model $(EXTRACTED)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-outstage: model
+outstage: model $(EXTRACTED)
 	signoff sim signoff/lane.toml outstage --corner $(CORNER)
 
-signoff: model
+signoff: model $(EXTRACTED)
 	signoff run signoff/lane.toml
 
-dcc-sweep:
+dcc-sweep: $(EXTRACTED)
 	bash benches/dcc_sweep.sh $(CORNER)
 
 # block-run tables at tt that the logic bench reads, committed in tests/cases/tt
-tables: model
+tables: model $(EXTRACTED)
 	signoff sim tests/cases/tables.toml tables --corner tt
 
 # shortest bench of each block at the crossed corners, outside CI, written up in doc/crossed_corners.md
-crossed: model
+crossed: model $(EXTRACTED)
 	python3 benches/crossed.py
 
-# training trace and far-end eye plots from the last model and lane runs at tt
+# training trace from the last trained run at tt
 plots:
-	python3 benches/trace_plot.py build/signoff/lane.sim.model/spec/model/tt/trace.txt doc/training_tt.png
+	python3 benches/trace_plot.py build/signoff/lane.sim.trained/spec/trained/tt/trace.txt doc/training_tt.png
 
 # drawn tx_out from the kit's magic device generators, into build/layout
 gds:

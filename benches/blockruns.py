@@ -429,6 +429,7 @@ def main():
     command.add_argument("folder")
     command = commands.add_parser("zout")
     command.add_argument("--trim", type=int, required=True)
+    command.add_argument("--prefix", default="zout")
     command = commands.add_parser("uiskew")
     command.add_argument("--trim", type=int, required=True)
     command.add_argument("--dcc", type=int, required=True)
@@ -445,7 +446,7 @@ def main():
     elif arguments.command == "zload":
         figures = zload(settings, arguments.folder)
     elif arguments.command == "zout":
-        figures = zout(settings, arguments.trim)
+        figures = zout(settings, arguments.trim, arguments.prefix)
     else:
         figures = uiskew(settings, arguments.trim, arguments.dcc, arguments.tap, arguments.max_step)
     figures["cpu_seconds"] = cpu_seconds()

@@ -17,7 +17,8 @@ OUT = "build/crossed"
 BENCHES = {
     "comparator": "strongarm and cmpmux: trip points, decision time and routing at four common modes",
     "zrep": "zrep with zload and bias: bridge balance, sensitivity, range check and off current",
-    "dccsense": "dccsense with clkrx, park_inv, dcc, clkbuf and the first div2: sweep, ripple and settling",
+    "trained": "every block's table run, the model trained on them, zout and the UI difference at the pad at the "
+               "codes found, and the duty sensor's ripple and settling from the sweep",
     "outstage": "predrv, tx_out, tapdac, zload and bias: swing and de-emphasis over the tap codes",
     "postcursor": "retime and predrv behind the clock path, into tx_out: post cursor timing",
     "window": "clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach",
@@ -72,7 +73,7 @@ def check_config(config):
 
 
 # the files that the benches above read besides spice/, signoff/ and the layouts
-BENCH_FILES = ["bench_lib.sh", "comparator.*", "zrep*", "dccsense*", "outstage*", "postcursor*",
+BENCH_FILES = ["bench_lib.sh", "comparator.*", "zrep*", "dccsense*", "clocked_tx.sp", "outstage*", "postcursor*",
                "link.py", "blockrun*", "channel.sp", "table_*.sh"]
 
 
@@ -220,7 +221,7 @@ def write_doc(config, runs, path, out, changed):
               "The benches set their fixed dcc and trim codes and their data launch by the first two letters of "
               "the corner name, so every crossed corner is named after its transistors. These codes were chosen "
               "for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from "
-              "where the loop settles at a crossed corner (compare zero_code in the dccsense run)."]
+              "where the loop settles at a crossed corner (compare zero_code and dcc_code in the trained run)."]
 
     missed = [(run, name) for run in runs for name, row in run["rows"].items()
               if not row["status"].startswith("met")]

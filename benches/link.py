@@ -49,7 +49,6 @@ BITORDER_TAIL = 16e-9
 ROOT = os.getcwd()
 MEASURE = os.path.join(ROOT, "build", "bin", "atrem_measure")
 LINK = os.path.join(ROOT, "build", "bin", "atrem_link")
-# tables shared by the benches of one corner and sample, keyed by every input that writes them
 PARENTS = ["spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
 
 simulated = [0.0]
@@ -198,20 +197,40 @@ class Job(Process):
 
 
 def block_run(settings, name, *arguments):
-    return Job(settings, name, ["python3", "benches/blockruns.py"] + [str(a) for a in arguments])
+    # the run's own ngspice log takes the plain name
+    return Job(settings, name + "_run", ["python3", "benches/blockruns.py"] + [str(a) for a in arguments])
 
 
 def table_writers(settings, folder):
-    """The calibration tables of this corner and sample, started together."""
+    """The calibration tables of this corner and sample, started together but for the duty sweep,
+    which takes its trim code from the zload table and so starts once that is written."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "corner.txt"), "w") as file:
         file.write(f"corner = {settings['corner']}\nvdd = {settings['vdd']}\n")
-    jobs = [Job(settings, "table_dcc", ["bash", "benches/table_dcc.sh", folder]),
+    jobs = [block_run(settings, "table_zload", "zload", folder),
             Job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]),
             Job(settings, "table_zrep", ["bash", "benches/table_zrep.sh", folder]),
-            block_run(settings, "table_bias", "bias", folder),
-            block_run(settings, "table_zload", "zload", folder)]
-    return jobs
+            block_run(settings, "table_bias", "bias", folder)]
+    jobs[0].wait()
+    return jobs[1:] + [Job(settings, "table_dcc", ["bash", "benches/table_dcc.sh", folder])]
+
+
+def mismatch(settings):
+    """True in a mismatch sample, where the kit's mismatch switch is set in the header."""
+    with open(settings["header"]) as file:
+        return re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", file.read(), re.I | re.M) is not None
+
+
+def sensor_figures(folder):
+    """Slope, zero, ripple and settling of the duty sensor, written by the duty sweep."""
+    figures = {}
+    for name in ("dccsense_figures.txt", "sense.txt", "dccsense_lag.txt"):
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            raise BenchError(f"the duty sweep wrote no {path}")
+        with open(path) as file:
+            figures.update(figures_of(file.read()))
+    return figures
 
 
 def wait_all(jobs):
@@ -538,51 +557,48 @@ def lane_bench(settings, arguments):
     return figures
 
 
-def model_bench(settings, arguments):
-    folder = output_path(settings, "tables")
-    wait_all(table_writers(settings, folder))
-    codes, _ = trained_codes(folder)
-    block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
-              "--taps", codes["tap"]).wait()
-    trace = output_path(settings, "trace.txt")
-    model = link_model(folder, "--tap", codes["tap"], "--pulses", "tap", "--trace", trace)
-
-    figures = {name: model[name] for name in ("wake_clocks", "ber_log10", "eye_height_mv", "eye_width_ui",
-                                              "train_clocks", "zcal_timeout", "dcc_timeout", "jitter_ps",
-                                              "noise_mv")}
-    figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
-
-    # a reference 40 % low or high must end in the time-out with trim back at mid-scale
-    timeouts = 0
-    for rext in (REXT_LOW, REXT_HIGH):
-        _, result = trained_codes(folder, "--rext", rext)
-        caught = result["zcal_timeout"] == 1 and result["trim_code"] == MID_TRIM
-        figures[f"rext{rext}_trim_code"] = int(result["trim_code"])
-        figures[f"rext{rext}_zcal_timeout"] = int(result["zcal_timeout"])
-        timeouts += caught
-    figures["reference_timeouts"] = timeouts
-    return figures
-
-
 def trained_bench(settings, arguments):
     folder = output_path(settings, "tables")
     wait_all(table_writers(settings, folder))
     codes, model = trained_codes(folder)
     skew = block_run(settings, "uiskew", "uiskew", "--trim", codes["trim"], "--dcc", codes["dcc"])
-    figures = {"zout_ohm": block_run(settings, "zout", "zout", "--trim", codes["trim"]).wait()["zout_ohm"]}
-    figures["ui_skew_ps"] = skew.wait()["ui_skew_ps"]
-    figures["trim_code"], figures["dcc_code"] = codes["trim"], codes["dcc"]
-    figures["zcal_timeout"], figures["dcc_timeout"] = int(model["zcal_timeout"]), int(model["dcc_timeout"])
+    zout = block_run(settings, "zout", "zout", "--trim", codes["trim"])
+    figures = {"trim_code": codes["trim"], "dcc_code": codes["dcc"], "train_clocks": int(model["train_clocks"]),
+               "zcal_timeout": int(model["zcal_timeout"]), "dcc_timeout": int(model["dcc_timeout"])}
+
+    # a reference 40 % low or high must end in the time-out with trim back at mid-scale
+    timeouts = 0
+    for rext in (REXT_LOW, REXT_HIGH):
+        _, result = trained_codes(folder, "--rext", rext)
+        figures[f"rext{rext}_trim_code"] = int(result["trim_code"])
+        figures[f"rext{rext}_zcal_timeout"] = int(result["zcal_timeout"])
+        timeouts += result["zcal_timeout"] == 1 and result["trim_code"] == MID_TRIM
+    figures["reference_timeouts"] = timeouts
 
     # the loops with the comparator offset forced to either end of its budget (finding R9)
-    zout = []
+    offset_runs = []
     for sign, name in ((1, "plus"), (-1, "minus")):
         offset_codes, _ = trained_codes(folder, "--offset-mv", sign * OFFSET_MV)
         figures[f"trim_code_{name}{OFFSET_MV}"] = offset_codes["trim"]
         figures[f"dcc_code_{name}{OFFSET_MV}"] = offset_codes["dcc"]
-        zout.append(block_run(settings, f"zout_{name}", "zout", "--trim", offset_codes["trim"]).wait()["zout_ohm"])
-    figures["zout_offset_min_ohm"] = min(zout)
-    figures["zout_offset_max_ohm"] = max(zout)
+        offset_runs.append(block_run(settings, f"zout_{name}", "zout", "--trim", offset_codes["trim"],
+                                     "--prefix", f"zout_{name}"))
+
+    # wake and the error-rate estimate need the pulse pair of the tap code, which no sampled row reads
+    if not mismatch(settings):
+        block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
+                  "--taps", TAP_CODE).wait()
+        data = link_model(folder, "--tap", TAP_CODE, "--pulses", "tap", "--trace", output_path(settings, "trace.txt"))
+        figures.update({name: data[name] for name in ("wake_clocks", "ber_log10", "jitter_ps", "noise_mv")})
+        figures["model_eye_height_mv"] = data["eye_height_mv"]
+        figures["model_eye_width_ui"] = data["eye_width_ui"]
+
+    figures.update(sensor_figures(folder))
+    figures["zout_ohm"] = zout.wait()["zout_ohm"]
+    figures["ui_skew_ps"] = skew.wait()["ui_skew_ps"]
+    offset_zout = [run.wait()["zout_ohm"] for run in offset_runs]
+    figures["zout_offset_min_ohm"] = min(offset_zout)
+    figures["zout_offset_max_ohm"] = max(offset_zout)
     return figures
 
 
@@ -595,7 +611,7 @@ def bitorder_bench(settings, arguments):
     return bitorder(settings)
 
 
-BENCHES = {"lane": lane_bench, "model": model_bench, "trained": trained_bench, "idle": idle_bench,
+BENCHES = {"lane": lane_bench, "trained": trained_bench, "idle": idle_bench,
            "bitorder": bitorder_bench}
 
 
