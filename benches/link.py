@@ -16,6 +16,10 @@ CLOCK_TO_Q = 300e-12
 RAMP = 60e-12
 STEP = 2e-12
 MAX_STEP = 10e-12
+# idle power reads within 0.2 % of a 10 ps run at tt with the clock still running, at a sixth less CPU
+IDLE_MAX_STEP = 25e-12
+# the lone ones land in the same UIs as with 10 ps, and the edges move by under a tenth of a UI
+BITORDER_MAX_STEP = 25e-12
 
 # the tap register as the host sets it for the bench channel, from the model's eye over all 16 codes at tt
 TAP_CODE = 13
@@ -464,9 +468,9 @@ def prbs7_words(count, seed=0x7F):
     return [sum(bit << k for k, bit in enumerate(bits[16 * w: 16 * w + 16])) for w in range(count)]
 
 
-def idle(settings, codes, data16_words):
+def idle(settings, codes, data16_words, max_step=MAX_STEP):
     parked = slice_deck(settings, "ATREM idle, operating point solved parked", codes, [0], [], "held", "channel",
-                        PARKED_RUN, "parked_")
+                        PARKED_RUN, "parked_", max_step)
     parked_run = Simulation(settings, "parked", parked, PARKED_RUN)
 
     first_clk200, first_wclk = settings["prerun"].clocks()
@@ -483,7 +487,7 @@ def idle(settings, codes, data16_words):
     stop = park + IDLE
 
     deck = slice_deck(settings, "ATREM idle, full rate into park", codes, words, launches, park, "channel", stop,
-                      "")
+                      "", max_step)
     ngspice(settings, "idle", deck, stop)
     check_phase(settings, "", first_clk200, stop)
     parked_run.wait()
@@ -507,7 +511,7 @@ def bitorder(settings):
     # the last word is launched on the edge that takes the bit 1 word, which leaves the pad 8 to 13 ns later
     stop = launches[-1] + BITORDER_TAIL
     deck = slice_deck(settings, "ATREM bit order, lone ones at the pad", codes, BITORDER_WORDS, launches, "low",
-                      "termination", stop, "")
+                      "termination", stop, "", BITORDER_MAX_STEP)
     ngspice(settings, "bitorder", deck, stop)
     check_phase(settings, "", first_clk200, stop)
 
@@ -550,7 +554,7 @@ def lane_bench(settings, arguments):
     model = link_model(folder, "--tap", codes["tap"], "--pulses", "tap", "--trim", codes["trim"], "--dcc",
                        codes["dcc"], "--bits", COMPARED_BITS, "--data16", data16)
 
-    figures = lane(settings, codes, read_data16(data16), arguments.max_step)
+    figures = lane(settings, codes, read_data16(data16), arguments.max_step or MAX_STEP)
     figures["model_eye_height_mv"] = model["eye_height_mv"]
     figures["model_error_pct"] = 100 * abs(model["eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
     figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
@@ -604,7 +608,7 @@ def trained_bench(settings, arguments):
 
 def idle_bench(settings, arguments):
     settings["prerun"] = Prerun(settings, "channel")
-    return idle(settings, IDLE_CODES, prbs7_words(IDLE_WORDS + 4))
+    return idle(settings, IDLE_CODES, prbs7_words(IDLE_WORDS + 4), arguments.max_step or IDLE_MAX_STEP)
 
 
 def bitorder_bench(settings, arguments):
@@ -618,7 +622,7 @@ BENCHES = {"lane": lane_bench, "trained": trained_bench, "idle": idle_bench,
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--max-step", type=float)
     arguments = parser.parse_args()
 
     settings = environment()

@@ -90,7 +90,7 @@ while code < 16
   alter vtap1 dc = $&bit1
   alter vtap2 dc = $&bit2
   alter vtap3 dc = $&bit3
-  tran 2p 8.65n
+  tran 4p 8.65n
   set tap = $&code
   wrdata @DIR@/outstage_tap{$tap}.txt v(txp)-v(txn)
   let tail = i(vsense1) + i(vsense2) + i(vsense4) + i(vsense8) + i(vsense25)
