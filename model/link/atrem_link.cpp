@@ -126,6 +126,8 @@ int run(const std::map<std::string, std::string>& options)
         throw UsageError("--pulses takes all or tap");
     Tables tables = read_tables(options.at("tables"), !train_only, pulses == "tap" ? settings.tap : -1);
     settings.offset_mv = std::isnan(forced) ? tables.offset_mv : forced;
+    if (settings.trained)
+        tables.dcc(settings.dcc);
 
     Link link(tables, settings);
     LinkRun result = train(link);
@@ -148,7 +150,7 @@ int run(const std::map<std::string, std::string>& options)
     std::printf("rext_fault = %d\n", (trained.status & status_rext_fault) ? 1 : 0);
     std::printf("train_clocks = %ld\n", result.train_clocks);
     print("zload_ohm", tables.zload[trained.trim], 2);
-    print("ui_diff_ps", tables.dcc[trained.dcc].ui_diff_ps, 2);
+    print("ui_diff_ps", tables.dcc(trained.dcc).ui_diff_ps, 2);
     print("offset_mv", settings.offset_mv, 2);
     std::printf("handshake_violations = %d\n", link.handshake.violations);
     if (link.handshake.violations)

@@ -115,7 +115,7 @@ void test_tables(const std::string& folder)
     checks.near(tables.vdd, 1.8, 1e-12, "vdd");
     checks.near(tables.zload[0], 50 / 0.75, 1e-3, "zload code 0");
     checks.near(tables.rep[13], 1.8 * 400 / (400 + 8 * zload_ohm(13)), 1e-6, "bridge rep");
-    checks.near(tables.dcc[32].ui_diff_ps, -62.5, 1e-9, "dcc ui difference");
+    checks.near(tables.dcc(32).ui_diff_ps, -62.5, 1e-9, "dcc ui difference");
     checks.near(tables.range[2].v_rext, 1.12, 1e-12, "range sorted by rext");
     checks.near(tables.sense_tau_ns, 80, 1e-12, "sense tau");
     checks.near(tables.decide_ns, 2.5, 1e-12, "decide time");
@@ -144,8 +144,14 @@ void test_tables(const std::string& folder)
     checks.refused([&] { read_tables(bad); }, "codes out of order", {"zload.txt:8:", "code 8"});
 
     bad = copy_of(folder, "count");
-    write(bad, "dcc.txt", "0 1 0.9 0.9\n");
-    checks.refused([&] { read_tables(bad); }, "too few codes", {"dcc.txt", "1 lines"});
+    write(bad, "zload.txt", "0 66.6\n");
+    checks.refused([&] { read_tables(bad); }, "too few codes", {"zload.txt", "1 lines"});
+
+    bad = copy_of(folder, "gap");
+    write(bad, "dcc.txt", "24 -78.5 0.8 1.0\n25 -74.5 0.8 1.0\n27 -66.5 0.8 1.0\n");
+    checks.refused([&] { read_tables(bad); }, "gap in the dcc codes", {"dcc.txt:3:", "code 27"});
+    write(bad, "dcc.txt", "60 -14.5 0.8 1.0\n61 -10.5 0.8 1.0\n62 -6.5 0.8 1.0\n63 -2.5 0.8 1.0\n64 1.5 0.8 1.0\n");
+    checks.refused([&] { read_tables(bad); }, "dcc code past 63", {"dcc.txt:5:", "63"});
 
     bad = copy_of(folder, "key");
     write(bad, "strongarm.txt", "offset_mv = 3\n");
@@ -171,6 +177,38 @@ void test_tables(const std::string& folder)
     bad = copy_of(folder, "grid");
     write(bad, "pulse_3_odd.txt", "0 0\n1e-12 0.1\n2.5e-12 0.1\n");
     checks.refused([&] { read_tables(bad); }, "pulse off its grid", {"pulse_3_odd.txt:3:", "grid"});
+}
+
+// a sweep of codes 24 to 56 only, as the table writer makes by default
+std::string window_of(const std::string& from)
+{
+    std::string folder = copy_of(from, "window");
+    std::string dcc = "# code ui_diff_ps avgp_v avgn_v\n";
+    char line[128];
+    for (int code = 24; code <= 56; ++code) {
+        double high = high_time_ps(code);
+        double difference = 3.6 * (high / 625 - 0.5);
+        std::snprintf(line, sizeof line, "%d %.3f %.6f %.6f\n", code, 2 * high - 625, 0.9 + difference / 2,
+                      0.9 - difference / 2);
+        dcc += line;
+    }
+    write(folder, "dcc.txt", dcc);
+    return folder;
+}
+
+void test_window(const std::string& folder)
+{
+    Tables tables = read_tables(folder, false);
+    checks.check(tables.dcc_first == 24 && tables.dcc_last == 56, "window of codes 24 to 56");
+    checks.near(tables.dcc(40).ui_diff_ps, 2 * high_time_ps(40) - 625, 1e-9, "code inside the window");
+    checks.refused<TableError>([&] { tables.dcc(60); }, "code above the window",
+                               {"dcc code 60 lies outside the swept table, codes 24 to 56"});
+    checks.refused<TableError>([&] { tables.dcc(23); }, "code below the window", {"dcc code 23", "24 to 56"});
+
+    Plant plant(tables, 400, 0);
+    plant.set_dcc(56, 1e-6);
+    checks.refused<TableError>([&] { plant.set_dcc(57, 2e-6); }, "loop stepping out of the window",
+                               {"dcc code 57", "24 to 56"});
 }
 
 void test_plant(const Tables& tables)
@@ -207,8 +245,8 @@ void test_plant(const Tables& tables)
     // duty sensor: one time constant after a change it is 63 % of the way there
     Plant sensor(tables, 400, 0);
     sensor.set_dcc(60, 1e-6);
-    double before = tables.dcc[32].avgp - tables.dcc[32].avgn;
-    double after = tables.dcc[60].avgp - tables.dcc[60].avgn;
+    double before = tables.dcc(32).avgp - tables.dcc(32).avgn;
+    double after = tables.dcc(60).avgp - tables.dcc(60).avgn;
     double tau = tables.sense_tau_ns * 1e-9;
     checks.near(sensor.avgp(1e-6 + tau) - sensor.avgn(1e-6 + tau), after + (before - after) * std::exp(-1.0), 1e-9,
          "sensor after one time constant");
@@ -304,6 +342,7 @@ int main(int, char** argv)
     std::vector<std::pair<const char*, std::function<void()>>> groups{
         {"tables", [&] { test_tables(folder); }},
         {"plant", [&] { test_plant(read_tables(folder)); }},
+        {"window", [&] { test_window(window_of(folder)); }},
         {"farend", [&] { test_farend(read_tables(folder)); }},
         {"estimate", test_estimate}};
     for (auto& group : groups) {

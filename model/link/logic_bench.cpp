@@ -80,10 +80,10 @@ public:
 
     int duty_trip() const
     {
-        for (int code = 0; code + 1 < dcc_codes; ++code)
-            if (tables.dcc[code + 1].avgp > tables.dcc[code + 1].avgn)
+        for (int code = tables.dcc_first; code < tables.dcc_last; ++code)
+            if (tables.dcc(code + 1).avgp > tables.dcc(code + 1).avgn)
                 return code;
-        return dcc_codes - 1;
+        return tables.dcc_last;
     }
 
     const Clock& zero_offset()
@@ -148,8 +148,8 @@ public:
     std::string dcc_pinned()
     {
         Tables pinned = tables;
-        for (DccPoint& point : pinned.dcc)
-            point.avgp = point.avgn + 0.05;
+        for (int code = pinned.dcc_first; code <= pinned.dcc_last; ++code)
+            pinned.dcc(code).avgp = pinned.dcc(code).avgn + 0.05;
         Link link(pinned, base(tables.offset_mv));
         const Clock clock = train(link).trained;
         expect(clock.status & status_dcc_timeout, "dcc_timeout clear: " + codes(clock));

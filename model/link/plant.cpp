@@ -53,12 +53,13 @@ void Plant::set_dcc(int code, double now)
 {
     if (code == dcc_code)
         return;
+    const DccPoint& point = tables.dcc(code);
     if (dcc_code >= 0) {
         avgp_start = avgp(now);
         avgn_start = avgn(now);
     } else {
-        avgp_start = tables.dcc[code].avgp;
-        avgn_start = tables.dcc[code].avgn;
+        avgp_start = point.avgp;
+        avgn_start = point.avgn;
     }
     dcc_code = code;
     dcc_changed = now;
@@ -66,12 +67,12 @@ void Plant::set_dcc(int code, double now)
 
 double Plant::avgp(double now) const
 {
-    return settle(avgp_start, tables.dcc[dcc_code].avgp, now - dcc_changed);
+    return settle(avgp_start, tables.dcc(dcc_code).avgp, now - dcc_changed);
 }
 
 double Plant::avgn(double now) const
 {
-    return settle(avgn_start, tables.dcc[dcc_code].avgn, now - dcc_changed);
+    return settle(avgn_start, tables.dcc(dcc_code).avgn, now - dcc_changed);
 }
 
 void Plant::set_park(bool park, double now)

@@ -40,7 +40,7 @@ void run_data(Link& link, LinkRun& run, long bits, const Noise& noise)
     const Tables& tables = link.tables;
     int tap = link.last().tap;
     int dcc = link.last().dcc;
-    run.ui_diff = tables.dcc[dcc].ui_diff_ps * 1e-12;
+    run.ui_diff = tables.dcc(dcc).ui_diff_ps * 1e-12;
     FarEnd far(tables, tap, run.ui_diff);
     run.zero_level = far.zero_level();
 

@@ -99,6 +99,22 @@ public:
         return result;
     }
 
+    // one code per line from any first code up, which the first line gives
+    std::vector<std::vector<double>> run_of_codes(size_t columns, int count, int& first) const
+    {
+        std::vector<std::vector<double>> result = rows(columns);
+        const Line& top = lines.front();
+        double value = number(top, top.fields[0]);
+        if (value != std::floor(value) || value < 0 || value >= count)
+            throw error(top, "code " + top.fields[0] + " is not one of 0 to " + std::to_string(count - 1));
+        first = int(value);
+        if (first + int(result.size()) > count)
+            throw error(lines[count - first], "more lines than codes up to " + std::to_string(count - 1));
+        for (size_t row = 1; row < result.size(); ++row)
+            code(lines[row], lines[row].fields[0], first + int(row));
+        return result;
+    }
+
     // name = value lines
     std::map<std::string, std::string> pairs(const std::set<std::string>& required,
                                              const std::set<std::string>& optional = {}) const
@@ -151,6 +167,20 @@ void require(bool ok, const File& file, const std::string& message)
         throw file.error(message);
 }
 
+}
+
+const DccPoint& Tables::dcc(int code) const
+{
+    if (code < dcc_first || code > dcc_last)
+        throw TableError(join(folder, "dcc.txt") + ": dcc code " + std::to_string(code) +
+                         " lies outside the swept table, codes " + std::to_string(dcc_first) + " to " +
+                         std::to_string(dcc_last));
+    return dcc_points[code];
+}
+
+DccPoint& Tables::dcc(int code)
+{
+    return const_cast<DccPoint&>(static_cast<const Tables&>(*this).dcc(code));
 }
 
 double Pulse::at(double t) const
@@ -262,9 +292,10 @@ Tables read_tables(const std::string& folder, bool pulses, int only_tap)
               [](const RangePoint& a, const RangePoint& b) { return a.rext < b.rext; });
 
     File dcc(join(folder, "dcc.txt"));
-    auto dcc_rows = dcc.coded(4, dcc_codes);
-    for (int code = 0; code < dcc_codes; ++code)
-        tables.dcc[code] = {dcc_rows[code][1], dcc_rows[code][2], dcc_rows[code][3]};
+    auto dcc_rows = dcc.run_of_codes(4, dcc_codes, tables.dcc_first);
+    tables.dcc_last = tables.dcc_first + int(dcc_rows.size()) - 1;
+    for (size_t row = 0; row < dcc_rows.size(); ++row)
+        tables.dcc_points[tables.dcc_first + row] = {dcc_rows[row][1], dcc_rows[row][2], dcc_rows[row][3]};
 
     File sense(join(folder, "sense.txt"));
     auto sense_pairs = sense.pairs({"tau_ns"}, {"settle_ns"});

@@ -53,7 +53,13 @@ struct Tables {
     std::array<double, trim_codes> rep{};
     std::array<double, trim_codes> ref{};
     std::vector<RangePoint> range;
-    std::array<DccPoint, dcc_codes> dcc{};
+
+    // dcc.txt may hold a window of codes, and every read of a code outside it throws
+    std::array<DccPoint, dcc_codes> dcc_points{};
+    int dcc_first = 0;
+    int dcc_last = -1;
+    const DccPoint& dcc(int code) const;
+    DccPoint& dcc(int code);
 
     double sense_tau_ns = 0;
     double sense_settle_ns = -1;
