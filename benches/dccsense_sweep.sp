@@ -31,7 +31,8 @@ rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 
 * logic boundary
-* code counts up, three periods a code (seven after a change of four bits or more) after 5 ns of start-up, written by the script
+* code counts up through the window from two or three codes below it, three periods a code (seven after a change of four bits or more)
+* after 5 ns of start-up, written by the script
 .include @DIR@/dccsense_codes.inc
 xbd0 dcc0s vss vss vdd vdd dcc0 sky130_fd_sc_hd__buf_2
 xbd1 dcc1s vss vss vdd vdd dcc1 sky130_fd_sc_hd__buf_2

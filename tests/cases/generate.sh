@@ -19,9 +19,10 @@ printf 'corner = %s\nvdd = %s\n' "$corner" "$vdd" > "$work/corner.txt"
 
 bash benches/table_strongarm.sh "$work" || fail "table_strongarm.sh failed"
 bash benches/table_zrep.sh "$work" || fail "table_zrep.sh failed"
-bash benches/table_dcc.sh "$work" || fail "table_dcc.sh failed"
-python3 benches/blockruns.py bias "$work" || fail "blockruns.py bias failed"
+# zload before dcc, whose trim code it gives, and every dcc code, as the logic bench pins the loop at code 0
 python3 benches/blockruns.py zload "$work" || fail "blockruns.py zload failed"
+bash benches/table_dcc.sh "$work" 0 63 || fail "table_dcc.sh failed"
+python3 benches/blockruns.py bias "$work" || fail "blockruns.py bias failed"
 
 # the pulse responses are taken at the codes the loops settle on
 make -s -C model link || fail "model build failed"
