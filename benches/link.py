@@ -563,12 +563,13 @@ def lane_bench(settings, arguments):
 
 def trained_bench(settings, arguments):
     folder = output_path(settings, "tables")
-    wait_all(table_writers(settings, folder))
+    duty_table = wait_all(table_writers(settings, folder))[-1]
     codes, model = trained_codes(folder)
     skew = block_run(settings, "uiskew", "uiskew", "--trim", codes["trim"], "--dcc", codes["dcc"])
     zout = block_run(settings, "zout", "zout", "--trim", codes["trim"])
     figures = {"trim_code": codes["trim"], "dcc_code": codes["dcc"], "train_clocks": int(model["train_clocks"]),
-               "zcal_timeout": int(model["zcal_timeout"]), "dcc_timeout": int(model["dcc_timeout"])}
+               "zcal_timeout": int(model["zcal_timeout"]), "dcc_timeout": int(model["dcc_timeout"]),
+               "table_dcc_trim": int(duty_table["table_dcc_trim"])}
 
     # a reference 40 % low or high must end in the time-out with trim back at mid-scale
     timeouts = 0
