@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below is a failing case that was worked through by
 hand, and the plan was changed for every one of them. A second reading of the plan raised the
-cases D1 to D3, a review of the first lane as built raised R11 to R15, and the runs of the
-trained lane raised T1 to T3. The last column names the run or test that covers the finding, or says plainly
+cases D1 to D3, a review of the first lane as built raised R11 to R15, the runs of the
+trained lane raised T1 to T3, and a review of the trained slice with tx_out drawn raised R16 to
+R23. The last column names the run or test that covers the finding, or says plainly
 that the part it needs is not built yet; such findings also stand in ``signoff/pending``.
 
 .. list-table::
@@ -47,7 +48,7 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        without a flag.
      - serious
      - ZCAL checks rext against 40 x iref between vdd/3 and 5 vdd/9 before the trim loop runs.
-     - Row reference_timeout_corners (``model`` with rext at 240 and 560 ohm at every corner) and
+     - Row reference_timeout_corners (``trained`` with rext at 240 and 560 ohm at every corner) and
        the ``zrep`` rows on the range-check margins.
    * - R5
      - Training from reset costs about 6,000 bits, over 100 CPU minutes a lane.
@@ -168,7 +169,7 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - serious
      - A matching gate load on ckb in dcc, and 16 starving units always on, so equal UIs sit at
        codes 37, 56 and 36 (tt, ss, ff).
-     - ``dccsense`` prints zero_ui_diff_ps and zero_code, and ``trained`` prints ui_skew_ps at the
+     - ``trained`` prints zero_ui_diff_ps and zero_code from its duty sweep, and ui_skew_ps at the
        dcc code found (rows ui_skew and ui_skew_mismatch).
    * - T2
      - A po latch on the launching phase (the slip of R1) moves the post cursor only from 0.973 to
@@ -193,3 +194,63 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        layout must draw those units as separate devices.
      - ``trained`` with five mismatch samples at tt (row ui_skew_mismatch): 3.04 to 4.27 ps, no
        time-out, in the clean-clone CI runs of commits 7247e75 and 071cffd (2026-12-20).
+   * - R16
+     - The sign-off run no longer fit the machines it runs on. A clean-clone run of dd3bc30 took
+       379 CPU minutes on one 8-core machine, where lane ran past its 30-minute time-out at all
+       three corners, against 199 on another. The duty sweep ran 20 times a sign-off, and the
+       model and dccsense benches repeated what trained already ran.
+     - serious
+     - trained measures the blocks, runs the model from reset with rext at 400, 240 and 560 ohm
+       and the comparator offset at plus and minus 20 mV, prints the model's figures and the
+       sensor's, and checks its codes on the transistors. The model and dccsense benches are
+       gone. The sweep covers codes 24 to 56 with an 8 ns lag hold (91 ns of the clocked path
+       against 172 ns), and the model stops on any code outside it. outstage takes 4 ps steps,
+       idle and bitorder 25 ps, each shown against the finer step. Every bench has a time-out of
+       at least three times its wall time.
+     - ``.ci/run`` prints the CPU sum of the whole run. @R16_RUN@
+   * - R17
+     - The idle bench runs at trim 16 and dcc 32, not at the codes the logic found.
+     - minor
+     - idle starts from the codes the model finds at its corner.
+     - Open, for the next issue. ``idle`` still runs on the reset codes.
+   * - R18
+     - ck100 and ck200 drive no load in any deck, and the gearbox launch is a fixed 300 ps after
+       the clk200 edge at every corner.
+     - minor
+     - The decks load both clocks with the logic's clock pins, and data16 follows clk200 by the
+       kit flop's clock-to-q at the corner.
+     - Open, for the next issue.
+   * - R19
+     - window setup at ss read 75.7 ps in the README and the pending list and 76.1 ps here, and
+       the lane script still described the removed table store.
+     - minor
+     - Each figure names one run.
+     - The README, this table and ``signoff/pending`` quote the clean-clone CI run named in the
+       README. The comment is gone.
+   * - R20
+     - The duty table's sweep ran at a fixed trim code per corner, 5 at ff where the loop finds 4.
+     - minor
+     - The trim code comes from the same run's zload table.
+     - ``benches/table_dcc.sh`` reads ``zload.txt`` of its run, which trained and lane write first,
+       and prints table_dcc_trim (13, 22 and 4 at tt, ss and ff). The codes found did not move.
+   * - R21
+     - window_setup is a centring problem. Setup and hold are both taken from the ckm and ckmb
+       crossings at the mux pins and retime launches on the same ckm, so the window moves with the
+       launch path alone, about 1.75 times slower at ss than at ff. A launch path shorter by
+       2.5 ps at ff gives about 80 ps of setup at ss and 88 ps of hold at ff.
+     - serious
+     - Shorten the launch path without more load on ckm, or take retime's clock a few ps ahead of
+       the mux clock pins, one change at a time.
+     - Open, for the next issue. window_setup stands in ``signoff/pending``.
+   * - R22
+     - The strongarm's PMOS input pair runs out of headroom near 1.0 V of common mode at ss,
+       1.71 V and -40 C, so it does not decide at 1.2 V.
+     - serious
+     - A complementary front end covers 0.5 to 1.2 V at every crossing, with the straight and
+       swapped reads still cancelling the offset.
+     - Open, for the next issue. comparator_decide_cold stands in ``signoff/pending``.
+   * - R23
+     - ``make lane`` in a fresh clone stopped, because tx_out's extraction did not exist yet.
+     - minor
+     - Every make target that simulates builds the layout first.
+     - ``make lane`` from a fresh clone (@R23_RUN@).

@@ -216,15 +216,17 @@ python3 with NumPy and the SKY130 kit under $PDK_ROOT are also needed. Plots nee
 | `make lane` | runs the lane at the typical corner (`CORNER=ss` or `ff` for others) |
 | `make signoff` | the whole sign-off, about 25 minutes on 8 cores |
 | `make tables` | block-run tables at tt for the logic bench, written to `tests/cases/tt` |
-| `make plots` | the training trace from the last model run at tt |
+| `make plots` | the training trace from the last trained run at tt |
 | `make layout` | draws tx_out in Magic (`make gds` alone), extracts it through `signoff extract` and merges the fingers of each transistor for the benches |
 | `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
 
 `make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep in
-place. `.ci/run` builds and tests everything and runs both sign-off configurations,
-`signoff/lane.toml` and `signoff/tx_out.toml`, on a clean clone. Magic, Netgen and KLayout with its
-Python module are needed for the layout.
+place. Every target that simulates first draws and extracts tx_out when its extraction is missing
+or older than the layout script or tx_out's schematics, so `make lane` works on a fresh clone.
+`.ci/run` builds and tests everything, runs both sign-off configurations, `signoff/lane.toml` and
+`signoff/tx_out.toml`, on a clean clone, and prints the CPU time of the whole run at its end. Magic,
+Netgen and KLayout with its Python module are needed for the layout.
 
 ## Blocks
 
@@ -299,8 +301,7 @@ input, seeds itself from it and counts every bit that differs.
 | Bench | Contents | Corners |
 |---|---|---|
 | lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel | tt, ss, ff |
-| model | block-run tables, the link model from reset with rext at 400, 240 and 560 ohm | tt, ss, ff |
-| trained | block-run tables, the link model, then zout at the trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock, and zout at the codes found with the comparator offset forced to plus and minus 20 mV | tt, ss, ff, 5 mismatch samples at tt |
+| trained | block-run tables with the duty sweep over codes 24 to 56, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling | tt, ss, ff, 5 mismatch samples at tt |
 | idle | atrem_tx from full rate into idle for 80 ns, and a run from an operating point solved parked | tt |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
 | logic | the Verilated logic around the model on `tests/cases/tt`, 14 cases, and the Icarus reset test | no corners |
@@ -308,7 +309,6 @@ input, seeds itself from it and counts every bit that differs.
 | postcursor | retime and tx_out at tap 15 with a single one in an even and then an odd UI | tt, ss, ff |
 | comparator, strongarm_offset | cmpmux and strongarm: trip points both ways, decision time at 1 mV at 0.5, 0.525, 0.85 and 1.2 V of common mode, offset over 20 mismatch samples | tt, ss, ff |
 | zrep | bridge voltage per trim code against zload per code, balance at 1.71 and 1.89 V, range check at 240, 400 and 560 ohm | tt, ss, ff, 10 mismatch samples |
-| dccsense | the clock path with its real loads: sensor slope, ripple, settling and zero | tt, ss, ff |
 | window | the clock path, retime, predrivers and tx_out with their real loads and the bias block: the trained dcc code found from the sensor's zero, setup and hold at the mux data gates at that code and at it moved by the comparator's 20 mV each way, and the dcc reach at the mux clock pins | tt, ss, ff |
 | outstage (`signoff/tx_out.toml`) | the drawn tx_out alone on its extraction, driven by the predrivers, tapdac and bias, tap 0 at the trim code nearest 50 ohm on the drawn load | tt, ss, ff |
 
@@ -318,13 +318,25 @@ place of its schematic and estimated wire loads. Magic lists every finger as a t
 merges the fingers of each transistor into one instance with `m` and `mult`, keeping one mismatch
 draw per finger. The postcursor bench gave the same pulse within 1 mV on both netlists.
 
-The benches lane, model, trained, idle and bitorder are one script, `benches/link.py`. The block
+The benches lane, trained, idle and bitorder are one script, `benches/link.py`. The block
 runs are in `benches/blockruns.py` (pulse responses, bias settling, zload, zout, UI difference) and
 the table writers `benches/table_strongarm.sh`, `table_zrep.sh` and `table_dcc.sh`. Benches share no
-results, so lane, model and trained each write the tables of their corner and sample again. Every other bench also makes the block runs it needs. The lane and model benches take the pulse pair of
-the tap code in use only, because the 16 codes cost about 500 CPU s a corner. The tap register is
-13 for the bench channel, the best far-end eye of the model over the 16 codes on the tables at tt
-(32 mV at tap 0, 155 mV at tap 13, 122 mV at tap 15).
+results, so lane and trained each write the tables of their corner and sample again, and every other
+bench makes the block runs it needs. The lane and trained benches take the pulse pair of the tap code
+in use only, because the 16 codes cost about 500 CPU s a corner. In its mismatch samples trained
+leaves out that pulse run and the model's data run, because only wake_clocks, ber_log10 and the
+model's eye read them and no sampled row reads those.
+
+The duty sweep (`benches/table_dcc.sh`) holds the window of codes 24 to 56 that the loop can
+reach. The loop starts at code 32 and settles at the sensor's zero, near codes 39 to 41 on the
+nominal corners and 39 to 44 over the mismatch samples at tt, and the comparator offset moves it
+by about two codes. The model stops with an error when the loop or a command asks for a code
+outside the table, so a sample whose zero leaves the window fails instead of reading an
+extrapolated code. The sweep runs at the trim code nearest 50 ohm in the zload table of the same
+run. `make tables` sweeps every code for the logic bench, whose pinned-loop case walks to an end.
+
+The tap register is 13 for the bench channel, the best far-end eye of the model over the 16 codes
+on the tables at tt (32 mV at tap 0, 155 mV at tap 13, 122 mV at tap 15).
 
 The channel (`benches/channel.sp`) is two uncoupled 50 ohm lines, each a ten-section RLGC ladder
 with skin-effect and dielectric branches behind a 0.78 ns lossless line. It is fitted to 14.0 dB
