@@ -176,3 +176,18 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | The post-stream fault in spice/tx_out.sp no longer reached the lane once tx_out was drawn, and the same slip in the layout script could not be extracted, because extraction refuses a layout that does not match | The lane simulates tx_out's extraction | The fault swaps the post output drivers in retime, and the postcursor bench puts the post cursor 1.99 UI late. The layout carries a fault of its own, caught by LVS |
 | The pad sent each bit pair swapped (finding R13) | ser16 puts d0 on de and retime sends its do input first | atrem_tx crosses de and do. The bitorder bench finds bit 0 in UI 0 and bit 1 in UI 1, and the uncrossed netlist gave 1 and 0 |
 | The first planned circuit fault, po latched on the launching phase (finding R1), moved the post cursor only from 0.973 to 0.940 UI at tt, so postcursor did not catch it | Since the second retime, me changes late in the ck-low half, so a po latch open in that half follows it only in its last 60 ps | The fault planted is the post mux with pe and po exchanged, which the postcursor bench puts at 1.99 UI. A po latch on the wrong phase is left to the window bench's timing rows |
+
+## Sign-off cost
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A clean-clone run of dd3bc30 cost 379 CPU minutes on one 8-core machine, where lane ran past its 30-minute time-out at all three corners, and 199 on another (finding R16) | The duty sweep ran 20 times a sign-off (lane, model and trained at each corner, trained's five samples, dccsense at each corner and the replica fault's three reruns), and model and dccsense repeated what trained ran | trained carries the model's rows (wake, reference time-outs, error-rate estimate) and the sensor's (slope, zero, ripple, settling from its own sweep), and the model and dccsense benches are gone. The sweep runs 14 times |
+| The sweep covered all 64 codes in 172 ns of the clocked path and held code 63 for 32 ns, while the loop reaches only the codes between 32 and about two past the sensor's zero | The table was written before the loop's reach was known | The sweep reads codes 24 to 56 in 91 ns and the model stops on a code outside them. At tt the window table lies within 0.148 ps of the whole table (at code 24, 0.06 ps at the top of the window) and avgp - avgn within 0.58 mV, and the codes found stayed 13 and 39 (tt), 23 and 41 (ss), 4 and 40 (ff), with the offset codes and the five samples (39, 40, 40, 40, 44) unchanged (signoff sim trained at each corner and with five samples, 2026-12-21). table_dcc.sh alone fell from about 200 to about 120 CPU s at tt in runs made side by side |
+| The window table reads 0.06 to 0.15 ps below the whole sweep, most at its first code | The sensor's history differs by the first code read, and the difference fades with about the sensor's 48.6 ns time constant | Left. Starting four codes below the window instead of two gave 0.122 ps for 3.75 ns more sweep |
+| A start-up of 3 ns gave errors of up to 0.38 ps near code 53, and a sweep starting at code 23 a code-to-code ripple of 0.03 ps | 3 ns is not a whole count of periods, and an odd first code reads every code on the other period parity, so the filter's residual changed sign | The start-up stays 5 ns (8 periods) and the sweep starts on an even code |
+| The 32 ns hold at the last code measured a lag of -0.011 codes at tt | The dcc bias settles before the second period after a change | The hold is 8 ns, within 0.003 codes of the 32 ns reading |
+| A table_dcc.sh run outside signoff read up to 8 ps off the signoff table at code 63 | ngspice started without signoff's .spiceinit (ngbehavior=hsa), which signoff passes through SPICE_USERINIT_DIR | Runs outside signoff point SPICE_USERINIT_DIR at a copy of that file |
+| outstage cost about 165 CPU s a run, eight runs a sign-off | Each of the 16 tap codes ran with a 2 ps step | 4 ps moved each code's de-emphasis by at most 0.010 dB and the swing by at most 0.47 mV at tt, ss and ff, for 43 % less CPU, and is kept. 5 ps moved them by 0.017 dB and 2.4 mV, for 61 % less (signoff sim outstage at each corner, 2026-12-21) |
+| idle cost about 700 CPU s and bitorder about 215 | Both simulate the whole slice with a 10 ps maximum step | 25 ps: idle_mw 0.6814 against 0.6807 mW and the other idle figures within 0.2 %, 17 % less CPU (runs outside signoff at tt, without its .spiceinit, so the comparison is between the two steps only). bitorder found the same UIs and the pad edges 5 to 9.5 ps later, 41 % less CPU (signoff sim bitorder at tt) |
+| A maximum step of 20 ps in the lane saved only 5 % of its CPU | The clock and data edges set the time step, as in the pulse runs | The lane keeps 10 ps (eye height 157.74 against 157.63 mVppd at tt, runs outside signoff) |
+| The CPU time of one deck moved by up to 1.85 times from run to run (the same pulse run took 67 and 124 CPU s) | Load from other work on the host | Costs are compared on runs made side by side, and simulated time is quoted beside CPU time |
