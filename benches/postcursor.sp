@@ -73,9 +73,10 @@ cpadp txp 0 200f
 cpadn txn 0 200f
 rterm txp txn 100
 
+* a 4 ps step gives the same post cursor delays to 0.001 UI as 2 ps at tt and ss, and 0.001 UI later at ff
 .control
 set num_threads=1
-tran 2p 10n
+tran 4p 10n
 let pad = v(txp) - v(txn)
 wrdata @DIR@/postcursor_pad.txt pad
 let ui = 312.5e-12

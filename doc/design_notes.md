@@ -189,5 +189,6 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | A table_dcc.sh run outside signoff read up to 8 ps off the signoff table at code 63 | ngspice started without signoff's .spiceinit (ngbehavior=hsa), which signoff passes through SPICE_USERINIT_DIR | Runs outside signoff point SPICE_USERINIT_DIR at a copy of that file |
 | outstage cost about 165 CPU s a run, eight runs a sign-off | Each of the 16 tap codes ran with a 2 ps step | 4 ps moved each code's de-emphasis by at most 0.010 dB and the swing by at most 0.47 mV at tt, ss and ff, for 43 % less CPU, and is kept. 5 ps moved them by 0.017 dB and 2.4 mV, for 61 % less (signoff sim outstage at each corner, 2026-12-21) |
 | idle cost about 700 CPU s and bitorder about 215 | Both simulate the whole slice with a 10 ps maximum step | 25 ps: idle_mw 0.6814 against 0.6807 mW and the other idle figures within 0.2 %, 17 % less CPU (runs outside signoff at tt, without its .spiceinit, so the comparison is between the two steps only). bitorder found the same UIs and the pad edges 5 to 9.5 ps later, 41 % less CPU (signoff sim bitorder at tt) |
+| postcursor cost about 60 CPU s a run, six runs a sign-off with its fault | A 2 ps step | 4 ps gave 1.009 and 0.996 UI at tt, 1.006 and 0.999 at ss (both as with 2 ps) and 1.011 and 0.998 at ff (1.010 and 0.998 with 2 ps), in about 30 CPU s a run (signoff sim postcursor at each corner, 2026-12-21) |
 | A maximum step of 20 ps in the lane saved only 5 % of its CPU | The clock and data edges set the time step, as in the pulse runs | The lane keeps 10 ps (eye height 157.74 against 157.63 mVppd at tt, runs outside signoff) |
 | The CPU time of one deck moved by up to 1.85 times from run to run (the same pulse run took 67 and 124 CPU s) | Load from other work on the host | Costs are compared on runs made side by side, and simulated time is quoted beside CPU time |
