@@ -132,13 +132,13 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        predrv sized for the drawn mux gates, lvt launch devices with a cross-coupled pull-up and
        skew pairs on the retime outputs. Removing the inverting stage between the launching latch
        and the mux was tried and dropped, because the latch cannot drive predrv (ff hold fell to
-       44 ps). The window is 246 to 265 ps wide over the corners.
+       44 ps). The window is 246 to 275 ps wide over the corners and codes.
      - ``window`` bench (``benches/window.sh``): setup and hold at the mux data gates at the
        trained dcc code, found by the bench from the sensor's zero, and at that code moved by the
        comparator's 20 mV each way; rows ``window_setup`` and ``window_hold`` at every corner.
-       Hold is met at every corner. Setup fell to 76.1 ps at ss after the dcc redesign (80.9 ps
-       at the trained code), and with three attempts recorded it stands in
-       ``signoff/pending``.
+       Hold is met at every corner. Setup at ss reads 75.7 ps at the code moved down by the
+       offset and 80.3 ps at the trained code in the CI run of 8fd2539, and with three attempts
+       recorded it stands in ``signoff/pending``. Finding R21 reopens it as a centring problem.
    * - R13
      - The pad sent each bit pair swapped, which only the lane's bit table undid.
      - serious
@@ -207,7 +207,11 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        against 172 ns), and the model stops on any code outside it. outstage takes 4 ps steps,
        idle and bitorder 25 ps, each shown against the finer step. Every bench has a time-out of
        at least three times its wall time.
-     - ``.ci/run`` prints the CPU sum of the whole run. @R16_RUN@
+     - ``.ci/run`` prints the CPU sum of the whole run. The clean-clone run of 8fd2539 cost 142.0
+       CPU minutes in 28 minutes 35 seconds on 8 cores, with every row met before still met,
+       every fault caught and no bench past its time-out. The landed trained bench at tt reads
+       251.3 CPU s on the same machine, so half of dd3bc30 is about 93 CPU minutes, which is not
+       reached, and ``ci_cpu`` stands in ``signoff/pending``. The lane alone costs 2868 CPU s.
    * - R17
      - The idle bench runs at trim 16 and dcc 32, not at the codes the logic found.
      - minor
@@ -232,7 +236,8 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - minor
      - The trim code comes from the same run's zload table.
      - ``benches/table_dcc.sh`` reads ``zload.txt`` of its run, which trained and lane write first,
-       and prints table_dcc_trim (13, 22 and 4 at tt, ss and ff). The codes found did not move.
+       and prints table_dcc_trim (13, 22 and 4 at tt, ss and ff in the CI run of 8fd2539). The
+       codes found did not move.
    * - R21
      - window_setup is a centring problem. Setup and hold are both taken from the ckm and ckmb
        crossings at the mux pins and retime launches on the same ckm, so the window moves with the
@@ -253,4 +258,5 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - ``make lane`` in a fresh clone stopped, because tx_out's extraction did not exist yet.
      - minor
      - Every make target that simulates builds the layout first.
-     - ``make lane`` from a fresh clone (@R23_RUN@).
+     - ``make lane`` from a fresh clone drew and extracted tx_out and then ran the lane at tt
+       (2026-12-21, eye height 162.25 mVppd, no error, as in the CI run).

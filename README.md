@@ -32,12 +32,11 @@ so the lane, the model's pulse responses, outstage, postcursor and window are al
 kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
 current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `.ci/run` on a clean clone of commit f17618d (2026-12-20, 34 minutes
-32 seconds of wall time on 8 cores, 199 CPU minutes in all, exit 0). The run of the commit before,
-f526f5a, gave every figure the same to the last digit in 150 CPU minutes, and failed only because
-the replica fault was then aimed at a bench that stops rather than misses. `signoff run signoff/lane.toml` ended SIGNOFF
-OPEN with every open item on the pending list, and `signoff run signoff/tx_out.toml` ended SIGNOFF
-PASS. A run this short proves no low error rate, and ngspice's devices are silent in transient.
+The figures below are from `.ci/run` on a clean clone of commit 8fd2539 (2026-12-21, 28 minutes
+35 seconds of wall time on 8 cores, 142.0 CPU minutes in all, exit 0), called the CI run below.
+`signoff run signoff/lane.toml` ended SIGNOFF OPEN with every open item on the pending list, and
+`signoff run signoff/tx_out.toml` ended SIGNOFF PASS. A run this short proves no low error rate,
+and ngspice's devices are silent in transient.
 
 ### Lane
 
@@ -56,7 +55,7 @@ same PRBS7 stream.
 | model against transistors (%) | 0.3 | 2.1 | 2.0 | at most 20 | both |
 | energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt | extracted tx_out |
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
-| UIs simulated, CPU seconds of the bench in the run of f526f5a | 346, 815 | 347, 757 | 345, 1020 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 897 | 347, 869 | 345, 1102 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
@@ -78,7 +77,7 @@ were sized for the retime window.
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
 | trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 41 both | 4, 41 both | | model |
 | even against odd UI at the pad at the dcc code found (ps) | 2.97 | 2.09 | 2.02 | at most 10 | extracted tx_out |
-| UI difference at the mux clock pins where avgp = avgn (ps) | -0.42 | -2.33 | 1.16 | | extracted tx_out |
+| UI difference at the mux clock pins where avgp = avgn (ps) | -0.39 | -2.31 | 1.18 | | extracted tx_out |
 
 The error-rate estimate is computed from the pulse responses over 4096 bits with the stated jitter
 and noise, and ngspice adds no noise of its own. The five mismatch samples at tt kept zout at the
@@ -89,8 +88,8 @@ first, as one subcircuit (`benches/clocked_tx.sp`), because the kit draws each d
 the order ngspice expands a deck (finding T3). The sweep that writes the dcc table loads ck with
 clkdiv's first divider, as in the slice, and gives the two-period mean of ckm's alternating duty
 (`benches/table_dcc.sh`). The training trace at tt is in `doc/training_tt.png`, drawn by
-`benches/trace_plot.py` from the model run at tt of the run of f526f5a (`make plots` draws it
-from a local run).
+`benches/trace_plot.py` from the model run at tt of the run of f526f5a, whose tables gave the same
+codes (`make plots` draws it from a local run of trained).
 
 ### Retime window and duty reach
 
@@ -109,8 +108,8 @@ band, the worst of both muxes, both pairs and both directions at the three codes
 | ckm high-time reach from code 32, up and down (ps) | 58.0, 59.5 | 57.7, 55.5 | 47.0, 50.1 | at least 45 (project rows) | extracted tx_out |
 | ckmb high-time reach from code 32, up and down (ps) | 63.3, 59.4 | 65.6, 51.7 | 53.7, 51.1 | at least 45 (project rows) | extracted tx_out |
 
-Setup at ss misses by 4.3 ps at the code moved down by the offset (80.9 ps at the trained code in a
-run of the same day) and stands in `signoff/pending` with its three attempts in
+Setup at ss misses by 4.3 ps at the code moved down by the offset (80.3 ps at the trained code)
+and stands in `signoff/pending` with its three attempts in
 `doc/design_notes.md`. `make dcc-sweep` runs every code in place, and there the largest step of a
 high time at the mux pins is 2.10 ps at tt and 2.20 ps at ss against 2 ps (pending `dcc_step`).
 
@@ -128,26 +127,27 @@ Yosys in `make test` (no latch but the kit clock gate). The OpenROAD flow is not
 ### Idle
 
 Idle from the idle bench at tt, extracted tx_out: 0.69 mW over the last 30 ns of 80 ns of idle,
-0.69 mW 10 ns earlier (1.4 % apart), and 0.64 mW from an operating point solved parked, against
-2 mW. Full rate in the same run is 45.1 mW.
+0.70 mW 10 ns earlier (1.4 % apart), and 0.64 mW from an operating point solved parked, against
+2 mW. Full rate in the same run is 45.1 mW. The idle bench still runs at trim 16 and dcc 32, not at
+the codes the logic finds (finding R17, open).
 
 ### Output stage
 
 tx_out with tapdac, bias, predrv, pads and 100 ohm, at the trim code nearest 50 ohm found by its
 own zload sweep at each corner, extracted tx_out. The drawn block's own configuration,
-`signoff/tx_out.toml`, gives the locked row swing_drawn at tap 0 as 777.0, 714.2 and 809.0 mVppd
+`signoff/tx_out.toml`, gives the locked row swing_drawn at tap 0 as 777.1, 714.1 and 808.6 mVppd
 at tt, ss and ff against at least 500, in the same CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 777.1 | 714.1 | 809.1 | at least 500 |
-| de-emphasis at code 0 (dB) | -0.12 | -0.15 | -0.06 | within 0.5 of 0 |
+| peak swing, tap 0 (mVppd) | 777.2 | 714.0 | 808.6 | at least 500 |
+| de-emphasis at code 0 (dB) | -0.12 | -0.16 | -0.07 | within 0.5 of 0 |
 | de-emphasis at code 15 (dB) | 12.30 | 12.51 | 12.21 | at least 10 |
 | largest step (dB) | 1.611 | 1.611 | 1.613 | at most 2 |
-| smallest step (dB) | 0.420 | 0.416 | 0.436 | at least 0.1 (monotonic) |
+| smallest step (dB) | 0.421 | 0.416 | 0.432 | at least 0.1 (monotonic) |
 | tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
-| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.996 | 1.006, 0.999 | 1.010, 0.998 | 0.9 to 1.1 (project rows) |
+| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.996 | 1.006, 0.999 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
 
 ### Layout of tx_out
 
@@ -173,8 +173,8 @@ Most of tmain's capacitance couples inside the switch and clock-pair devices (50
 
 ### Calibration blocks
 
-Schematic, from the benches comparator, zrep and dccsense of the same run (dccsense holds the
-extracted tx_out as its load).
+Schematic, from the benches comparator and zrep of the same run, and the sensor's figures from the
+duty sweep of trained (which holds the extracted tx_out as its load).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -184,9 +184,9 @@ extracted tx_out as its load).
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.86 | 2.73 | 3.01 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 126 | 0.06, 158 | 0.21, 91 | at most 2, at most 400 (project rows) |
-| dcc code where avgp = avgn | 39.5 | 41.4 | 40.8 | |
+| sensor slope (mV per ps of UI difference) | 2.86 | 2.72 | 3.01 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 126 | 0.06, 157 | 0.21, 91 | at most 2, at most 400 (project rows) |
+| dcc code where avgp = avgn | 39.4 | 41.4 | 40.8 | |
 
 The comparator's offset over 20 mismatch samples at tt and the bridge's balance error over 10 are
 held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met (10.6 mV and
@@ -203,6 +203,34 @@ rows of the lane on the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA
 Slow and cold, the strongarm does not decide at 1.2 V of common mode, and ckmb loses its pulse at
 dcc code 0, so the window bench stops there. Both stand in `signoff/pending`, the first also as the
 lane row comparator_decide_cold on the ss corner moved to -40 C.
+
+### Cost of the sign-off
+
+The CI run cost 142.0 CPU minutes, which `.ci/run` prints at its end, user and system time with
+every child it waited for. The landed trained bench of commit dd3bc30, run alone at tt from a clean
+clone on the same machine (`signoff sim signoff/lane.toml trained --corner tt --samples 0`),
+printed cpu_seconds = 251.3 s, and this figure serves as the machine's yardstick. dd3bc30 itself
+was not run through CI on this machine. Scaled by the yardstick from its 199 CPU minutes on a machine
+where the same bench read about 270 s, it would cost about 185 CPU minutes here, so this run costs
+about 77 % of it. Half, 93 CPU minutes by the yardstick, is not reached (pending `ci_cpu`).
+
+| Bench | Runs | CPU s | Wall s of the longest run |
+|---|---|---|---|
+| lane | tt, ss, ff | 2868 (897, 869, 1102) | 1010 |
+| trained | tt, ss, ff and 5 samples | 1900 (299, 295, 386, then 168 to 202 a sample) | 366 |
+| trained under the replica fault | tt, ss, ff | 925 | 307 |
+| idle | tt | 527 | 464 |
+| bitorder | tt | 203 | 204 |
+| window | tt, ss, ff | 301 | 110 |
+| outstage | tt, ss, ff and 5 samples | not printed, 938 s of wall in all | 132 |
+| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 220, 175 and 169 s of wall | 47 |
+| postcursor, with its fault | 6 runs | not printed, 188 s of wall | 36 |
+| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 172 s of wall | 58 |
+
+The lane is a third of the run, and its transient alone about 600 CPU s a corner. The duty sweep
+now runs 14 times a sign-off over 91 ns of the clocked path (about 120 CPU s a run with its settling
+run), against 20 times over 172 ns. Each bench's time-out is at least three times the wall time of
+its longest run here.
 
 ## Using it
 

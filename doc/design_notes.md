@@ -54,7 +54,7 @@ The dcc reaches 60.1/62.1 ps (ckm) and 61.1/64.0 ps (ckmb) at tt, 59.6/59.3 and 
 | clkbuf 2.5 to 3.5 times cut ff hold more than it raised ss setup (3.5 times: ff hold 84 to 68 ps) | The clock's arrival moved ahead of the data at ff | clkbuf twice kept |
 | The window bench first launched de only 165 ps before the ckm rise, and the master half-switched | A 40 ps delay of the kit buffer was assumed | The bench measures the buffer delay in a short first run |
 
-| After the dcc redesign, setup at ss fell to 76.1 ps at the trained code moved down by the comparator offset (80.9 ps at the trained code itself) | The trained codes and the duty at the mux pins moved with the new dcc | Attempt 3: predrv 15 % wider gave 74.4 ps, and 15 % narrower 76.4 ps with ff hold 85.4 ps (window bench at ss and ff, 2026-12-20), so predrv is not the lever, and it stays at wn 15.75 and wp 52 um. The row window_setup stands on the pending list |
+| After the dcc redesign, setup at ss fell to 76.1 ps at the trained code moved down by the comparator offset (80.9 ps at the trained code itself, window bench at ss, 2026-12-20; 75.7 and 80.3 ps in the CI run of 8fd2539) | The trained codes and the duty at the mux pins moved with the new dcc | Attempt 3: predrv 15 % wider gave 74.4 ps, and 15 % narrower 76.4 ps with ff hold 85.4 ps (window bench at ss and ff, 2026-12-20), so predrv is not the lever, and it stays at wn 15.75 and wp 52 um. The row window_setup stands on the pending list |
 
 The window (setup plus hold at the mux data gates, worst of the three codes) was 257 ps at tt, 246 ps at ss and 265 ps at ff, out of 312.5 ps of UI, before the dcc redesign.
 
