@@ -1,9 +1,10 @@
 CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
+CLOCK_PINS = build/rtl/clock_pins.txt
 
 .PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots gds layout layout-png clean
 
-all: model layout
+all: model layout $(CLOCK_PINS)
 
 model:
 	$(MAKE) -C model
@@ -21,27 +22,31 @@ channel-check:
 	python3 benches/channel_check.py
 
 # every target that simulates needs tx_out's extraction, so a fresh clone draws it first
+# the logic's clock pins on wclk and clk200, which the slice decks load the divider with
+$(CLOCK_PINS): rtl/*.sv benches/clock_pins.py
+	$(MAKE) -C rtl synth
+
 $(EXTRACTED): layout/tx_out.tcl layout/merge_fingers.py spice/tx_out.sp spice/cmlmux.sp spice/tapsw.sp spice/zload.sp
 	$(MAKE) layout
 
-lane: model $(EXTRACTED)
+lane: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 outstage: model $(EXTRACTED)
 	signoff sim signoff/lane.toml outstage --corner $(CORNER)
 
-signoff: model $(EXTRACTED)
+signoff: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff run signoff/lane.toml
 
 dcc-sweep: $(EXTRACTED)
 	bash benches/dcc_sweep.sh $(CORNER)
 
 # block-run tables at tt that the logic bench reads, committed in tests/cases/tt
-tables: model $(EXTRACTED)
+tables: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim tests/cases/tables.toml tables --corner tt
 
 # shortest bench of each block at the crossed corners, outside CI, written up in doc/crossed_corners.md
-crossed: model $(EXTRACTED)
+crossed: model $(EXTRACTED) $(CLOCK_PINS)
 	python3 benches/crossed.py
 
 # training trace from the last trained run at tt

@@ -12,7 +12,6 @@ PERIOD = 2 * UI
 WORD = 16 * UI
 WCLK = 32 * UI
 
-CLOCK_TO_Q = 300e-12
 RAMP = 60e-12
 STEP = 2e-12
 MAX_STEP = 10e-12
@@ -26,9 +25,6 @@ TAP_CODE = 13
 
 # dcc codes near where the loop settles, for the bit-order run only
 BITORDER_DCC = {"tt": 39, "ss": 41, "ff": 40}
-
-# idle holds the reset values of the codes, because no parked block depends on them
-IDLE_CODES = {"tap": TAP_CODE, "trim": 16, "dcc": 32}
 
 REXT_LOW = 240
 REXT_HIGH = 560
@@ -53,6 +49,7 @@ BITORDER_TAIL = 16e-9
 ROOT = os.getcwd()
 MEASURE = os.path.join(ROOT, "build", "bin", "atrem_measure")
 LINK = os.path.join(ROOT, "build", "bin", "atrem_link")
+CLOCK_PINS = os.path.join(ROOT, "build", "rtl", "clock_pins.txt")
 PARENTS = ["spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
 
 simulated = [0.0]
@@ -74,6 +71,13 @@ def environment():
     for program in (MEASURE, LINK):
         if not os.access(program, os.X_OK):
             raise BenchError(f"{program} is missing, build it with make -C model")
+    if not os.path.isfile(CLOCK_PINS):
+        raise BenchError(f"{CLOCK_PINS} is missing, make it with make -C rtl synth")
+    with open(CLOCK_PINS) as file:
+        pins = figures_of(file.read())
+    if not {"wclk_pf", "clk200_pf"} <= set(pins) or min(pins["wclk_pf"], pins["clk200_pf"]) <= 0:
+        raise BenchError(f"{CLOCK_PINS} gives no clock pin capacitance")
+    settings["clock_pins_pf"] = pins
     return settings
 
 
@@ -178,6 +182,11 @@ def rising(wave, level, after=0.0):
             if t > after:
                 edges.append(t)
     return edges
+
+
+def falling(wave, level, after=0.0):
+    time, value = wave
+    return rising((time, [-v for v in value]), -level, after)
 
 
 def mean_mw(settings, name, start, stop):
@@ -307,8 +316,10 @@ def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
 
-def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix, max_step=MAX_STEP):
-    """words[0] is on data16 at the operating point and words[w] from launches[w - 1] on.
+def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix, max_step=MAX_STEP,
+               clock_to_q=(0.0, 0.0)):
+    """words[0] is on data16 at the operating point and words[w] from the clk200 edge launches[w - 1] on,
+    a rising bit clock_to_q[0] and a falling one clock_to_q[1] after it.
     park is "low", "held" (high from the operating point) or the time it rises."""
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
@@ -325,6 +336,10 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
               "rclkp clkp_source clk_p 50", "rclkn clkn_source clk_n 50", ""]
 
     lines += ["* off-chip references", "iref 0 iref 50u", "rrext rext 0 400", ""]
+
+    pins = settings["clock_pins_pf"]
+    lines += ["* the logic's clock pins on the synthesised netlist",
+              f"cwclk_logic wclk 0 {pins['wclk_pf']:.6g}p", f"cclk200_logic clk200 0 {pins['clk200_pf']:.6g}p", ""]
 
     lines.append("* codes and controls at the logic boundary")
     for name, width in (("tap", 4), ("trim", 5), ("dcc", 6)):
@@ -349,7 +364,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
         points = [f"0 {level[0] * vdd}"]
         for w in range(1, len(words)):
             if level[w] != level[w - 1]:
-                t = launches[w - 1]
+                # the ramp is centred on the flop's output crossing
+                t = launches[w - 1] + clock_to_q[0 if level[w] else 1] - RAMP / 2
                 points.append(f"{t:.6e} {level[w - 1] * vdd} {t + RAMP:.6e} {level[w] * vdd}")
         lines.append(f"vd{pin} d{pin}_source 0 pwl({' '.join(points)})")
         lines.append(f"xbd{pin} d{pin}_source 0 0 vlogic vlogic d{pin} sky130_fd_sc_hd__buf_2")
@@ -388,6 +404,7 @@ class Prerun:
                           "prerun_")
         self.simulation = Simulation(settings, "prerun", deck, stop)
         self.phases = None
+        self.delays = None
 
     def clocks(self):
         if self.phases is None:
@@ -399,6 +416,75 @@ class Prerun:
                 raise BenchError("clk200 does not rise after 1 ns in the prerun")
             self.phases = (clk200[0], wclk[0] if wclk else None)
         return self.phases
+
+    def clock_to_q(self):
+        """Rising and falling clock to q of the gearbox register's kit flop on clk200 as the prerun shapes it."""
+        if self.delays is None:
+            first, _ = self.clocks()
+            self.delays = flop_delays(self.settings, read_wave(output_path(self.settings, "prerun_clk200.txt"),
+                                                               self.stop), first)
+        return self.delays[:2]
+
+    def figures(self):
+        rise, fall = self.clock_to_q()
+        return {"clock_to_q_rise_ps": round(rise * 1e12, 1), "clock_to_q_fall_ps": round(fall * 1e12, 1),
+                "clk200_edge_ps": round(self.delays[2] * 1e12, 1)}
+
+
+def edge_shape(wave, at, span=250e-12):
+    """Samples of one clk200 edge around its mid-supply crossing, in time from that crossing."""
+    time, value = wave
+    points = [(t - at, v) for t, v in zip(time, value) if abs(t - at) <= span]
+    if len(points) < 4:
+        raise BenchError("too few samples on the clk200 edge of the prerun")
+    return points
+
+
+def flop_delays(settings, wave, first):
+    vdd = settings["vdd"]
+    half = vdd / 2
+    falls = [t for t in falling(wave, half) if t > first]
+    if not falls:
+        raise BenchError("clk200 does not fall after its first rise in the prerun")
+
+    # 20 to 80 % rise time of clk200 at its load
+    low, high = rising(wave, 0.2 * vdd, first - 200e-12), rising(wave, 0.8 * vdd, first - 200e-12)
+    if not low or not high or not 0 < high[0] - low[0] < 200e-12:
+        raise BenchError("no clean 20 to 80 % rise of clk200 in the prerun")
+    edge = high[0] - low[0]
+
+    # replayed edges: d is 0 at the first rise, 1 at the second and 0 at the third
+    up, down = edge_shape(wave, first), edge_shape(wave, falls[0])
+    rises = [1e-9, 3.5e-9, 6e-9]
+    points = [(0.0, 0.0)]
+    for at in rises:
+        points += [(at + t, v) for t, v in up]
+        points += [(at + 1.25e-9 + t, v) for t, v in down]
+    stop = rises[-1] + 2e-9
+    clock = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+    deck = f"""ATREM gearbox register, clock to q of the kit flop on clk200
+.include {settings['header']}
+.include {settings['netlist']}
+vdd vdd 0 {vdd}
+vclk clk 0 pwl({clock})
+vd d 0 pwl(0 0 2.2e-09 0 2.26e-09 {vdd} 4.7e-09 {vdd} 4.76e-09 0)
+xflop clk d 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+xload q 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
+.tran 1p {stop:.6e} 0 2p
+.control
+set num_threads=1
+run
+wrdata flop_q.txt v(q)
+.endc
+.end
+"""
+    ngspice(settings, "flop", deck)
+    q = read_wave(output_path(settings, "flop_q.txt"), stop)
+    up_q = [t for t in rising(q, half) if rises[1] < t < rises[2]]
+    down_q = [t for t in falling(q, half) if t > rises[2]]
+    if len(up_q) != 1 or not down_q:
+        raise BenchError("the kit flop did not follow d on the replayed clk200 edges")
+    return up_q[0] - rises[1], down_q[0] - rises[2], edge
 
 
 def check_phase(settings, prefix, first_clk200, stop):
@@ -412,7 +498,7 @@ def check_phase(settings, prefix, first_clk200, stop):
 
 def launch_times(first_clk200, stop):
     count = int((stop - first_clk200) / WORD) + 1
-    return [first_clk200 + w * WORD + CLOCK_TO_Q for w in range(count)]
+    return [first_clk200 + w * WORD for w in range(count)]
 
 
 # lane: PRBS through pads and channel, started trained
@@ -432,7 +518,7 @@ def lane(settings, codes, data16_words, max_step=MAX_STEP):
     words = data16_words[:len(launches) + 1]
 
     deck = slice_deck(settings, "ATREM lane, PRBS7 through pads and channel", codes, words, launches, "low",
-                      "channel", stop, "", max_step)
+                      "channel", stop, "", max_step, settings["prerun"].clock_to_q())
     ngspice(settings, "lane", deck, stop)
     check_phase(settings, "", first_clk200, stop)
 
@@ -482,12 +568,14 @@ def idle(settings, codes, data16_words, max_step=MAX_STEP):
     park_edge = first_wclk + max(clocks, 0) * WCLK
     data = int(round((park_edge - first_clk200) / WORD))
     words = data16_words[:data + 1] + [0]
-    launches = [first_clk200 + w * WORD + CLOCK_TO_Q for w in range(data + 1)]
-    park = park_edge + CLOCK_TO_Q
+    launches = [first_clk200 + w * WORD for w in range(data + 1)]
+    clock_to_q = settings["prerun"].clock_to_q()
+    # park leaves a register on wclk, taken as the same kit flop
+    park = park_edge + clock_to_q[0] - RAMP / 2
     stop = park + IDLE
 
     deck = slice_deck(settings, "ATREM idle, full rate into park", codes, words, launches, park, "channel", stop,
-                      "", max_step)
+                      "", max_step, clock_to_q)
     ngspice(settings, "idle", deck, stop)
     check_phase(settings, "", first_clk200, stop)
     parked_run.wait()
@@ -506,12 +594,13 @@ def idle(settings, codes, data16_words, max_step=MAX_STEP):
 
 def bitorder(settings):
     codes = {"tap": 0, "trim": 16, "dcc": BITORDER_DCC[settings["corner"][:2]]}
-    first_clk200, _ = Prerun(settings, "termination", BITORDER_PRERUN).clocks()
-    launches = [first_clk200 + w * WORD + CLOCK_TO_Q for w in range(len(BITORDER_WORDS) - 1)]
+    prerun = Prerun(settings, "termination", BITORDER_PRERUN)
+    first_clk200, _ = prerun.clocks()
+    launches = [first_clk200 + w * WORD for w in range(len(BITORDER_WORDS) - 1)]
     # the last word is launched on the edge that takes the bit 1 word, which leaves the pad 8 to 13 ns later
     stop = launches[-1] + BITORDER_TAIL
     deck = slice_deck(settings, "ATREM bit order, lone ones at the pad", codes, BITORDER_WORDS, launches, "low",
-                      "termination", stop, "", BITORDER_MAX_STEP)
+                      "termination", stop, "", BITORDER_MAX_STEP, prerun.clock_to_q())
     ngspice(settings, "bitorder", deck, stop)
     check_phase(settings, "", first_clk200, stop)
 
@@ -530,12 +619,14 @@ def bitorder(settings):
     ones = [j for j in range(8, count) if received[j]]
     if len(ones) < 2:
         raise BenchError(f"{len(ones)} lone ones found at the pad, 2 were sent")
-    return {
+    figures = {
         "bit0_ui": ones[0] - 16,
         "bit1_ui": ones[1] - 32,
         "errors": sum(a != b for a, b in zip(received, expected[:count])),
         "bits": count,
     }
+    figures.update(prerun.figures())
+    return figures
 
 
 # benches
@@ -558,6 +649,7 @@ def lane_bench(settings, arguments):
     figures["model_eye_height_mv"] = model["eye_height_mv"]
     figures["model_error_pct"] = 100 * abs(model["eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
     figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
+    figures.update(settings["prerun"].figures())
     return figures
 
 
@@ -609,7 +701,13 @@ def trained_bench(settings, arguments):
 
 def idle_bench(settings, arguments):
     settings["prerun"] = Prerun(settings, "channel")
-    return idle(settings, IDLE_CODES, prbs7_words(IDLE_WORDS + 4), arguments.max_step or IDLE_MAX_STEP)
+    folder = output_path(settings, "tables")
+    wait_all(table_writers(settings, folder))
+    codes, _ = trained_codes(folder)
+    figures = idle(settings, codes, prbs7_words(IDLE_WORDS + 4), arguments.max_step or IDLE_MAX_STEP)
+    figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
+    figures.update(settings["prerun"].figures())
+    return figures
 
 
 def bitorder_bench(settings, arguments):

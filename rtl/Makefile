@@ -22,13 +22,14 @@ synth:
 	yosys -l $(BUILD)/synth.log -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(RTL); \
 	  synth -top atrem_logic; tee -o $(BUILD)/generic.txt stat; \
 	  dfflibmap -liberty $(KIT_LIBERTY); abc -liberty $(KIT_LIBERTY) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
-	  tee -o $(BUILD)/mapped.txt stat -liberty $(KIT_LIBERTY)" > /dev/null
+	  tee -o $(BUILD)/mapped.txt stat -liberty $(KIT_LIBERTY); write_verilog -noattr $(BUILD)/mapped.v" > /dev/null
 	@! grep -Eiq 'latch|\$$_DLATCH|\$$dlatch|\$$_SR' $(BUILD)/generic.txt $(BUILD)/mapped.txt \
 	  || { echo "synth: a latch other than the clock gate"; exit 1; }
 	@! grep -Eq '^(ERROR|Warning)' $(BUILD)/synth.log || { echo "synth: see $(BUILD)/synth.log"; exit 1; }
 	@awk '/cells$$/ {print "generic_cells = " $$1; exit}' $(BUILD)/generic.txt
 	@awk '/cells$$/ {print "kit_cells = " $$1; exit}' $(BUILD)/mapped.txt
 	@awk '/Chip area/ {print "kit_area_um2 = " $$NF; exit}' $(BUILD)/mapped.txt
+	python3 $(ROOT)/benches/clock_pins.py $(BUILD)/mapped.v $(KIT_LIBERTY) $(BUILD)/clock_pins.txt
 
 reset:
 	bash $(ROOT)/benches/reset_test.sh
