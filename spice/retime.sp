@@ -146,21 +146,21 @@ xpedn1 pe_dn peqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * output drivers
 xdmep me elb vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdmen me elb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdmen me elb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdmebp meb el vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdmebn meb el vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdmebn meb el vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdmop mo osb vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdmon mo osb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdmon mo osb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdmobp mob os vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdmobn mob os vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdmobn mob os vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdpep pe peqb vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdpen pe peqb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdpen pe peqb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdpebp peb peq vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdpebn peb peq vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdpebn peb peq vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdpop po poqb vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdpon po poqb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdpon po poqb vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 xdpobp pob poq vdd vdd sky130_fd_pr__pfet_01v8 w=23.8 l=0.15 ad=6.902 as=6.902 pd=48.18 ps=48.18 $ predrv and post latch gates, about 90 um
-xdpobn pob poq vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, lvt so the predrv pulls up sooner at ss
+xdpobn pob poq vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=0.15 ad=3.248 as=3.248 pd=23 ps=23 $ predrv and post latch gates, strong n lifts the predrv crossing, lvt starts the predrv rise sooner at ss
 
 * post output gate load
 * me and mo also drive the post latches, so pe and po carry the same gate load to launch alike
