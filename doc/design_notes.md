@@ -53,9 +53,7 @@ The dcc reaches 60.1/62.1 ps (ckm) and 61.1/64.0 ps (ckmb) at tt, 59.6/59.3 and 
 | ss hold about 2.05 times the ff hold | The launch latch's n side took 65 ps at ss against 15.5 ps at ff, and led by 20 ps at ff | Attempt 2: lvt launch nfets, a 2 um cross-coupled pull-up on each launch latch, skew pairs on the outputs, clkbuf output 64/32 um (twice), predrv wn 15.75 and wp 52 um (3.5 times), retime drivers 3.5 times. Setup and hold 132.9 and 124.4 ps at tt, 82.7 and 163.3 ps at ss, 180.5 and 84.6 ps at ff (window bench, worst of the trained code and the two offset codes) |
 | clkbuf 2.5 to 3.5 times cut ff hold more than it raised ss setup (3.5 times: ff hold 84 to 68 ps) | The clock's arrival moved ahead of the data at ff | clkbuf twice kept |
 | The window bench first launched de only 165 ps before the ckm rise, and the master half-switched | A 40 ps delay of the kit buffer was assumed | The bench measures the buffer delay in a short first run |
-
 | After the dcc redesign, setup at ss fell to 76.1 ps at the trained code moved down by the comparator offset (80.9 ps at the trained code itself, window bench at ss, 2026-12-20; 75.7 and 80.3 ps in the CI run of 8fd2539) | The trained codes and the duty at the mux pins moved with the new dcc | Attempt 3: predrv 15 % wider gave 74.4 ps, and 15 % narrower 76.4 ps with ff hold 85.4 ps (window bench at ss and ff, 2026-12-20), so predrv is not the lever, and it stays at wn 15.75 and wp 52 um. The row window_setup stands on the pending list |
-
 | The window sat 47.5 ps early at ss and 44.4 ps late at ff (centre = (setup - hold) / 2, worst of the three codes), so setup at ss was 75.7 ps with 170.7 ps of hold, and hold at ff 90.6 ps with 179.4 ps of setup (finding R21) | The fall at the mux data gates trailed the rise by 11 to 17 ps at ss and led it by 8 to 10 ps at ff, so ss setup was set by the late fall and ff hold by the early one | Attempt 1: lvt pull-downs in predrv (xoutn, xoutbn, widths unchanged) gave setup and hold of 135.1/126.3 (tt), 80.7/168.7 (ss) and 179.4/85.4 ps (ff), because the lvt nfet moves the fall by 6.5 ps at ss and 4.4 ps at ff, nearly one for one, and left the ss rise 4.7 ps later. Attempt 2: lvt pull-downs in retime's eight output drivers as well, which start the predrv rise sooner: 141.2/123.6, 83.7/163.3 and 183.3/85.1 ps, widths 264.8, 247.0 and 268.4 ps, dcc reach unchanged (window at tt, ss and ff, 2026-12-21). Kept. No device size and no load on ckm changed. Matching the rise and fall paths over the corners is the next lever for more margin |
 
 The window (setup plus hold at the mux data gates, worst of the three codes) was 257 ps at tt, 246 ps at ss and 265 ps at ff, out of 312.5 ps of UI, before the dcc redesign.
