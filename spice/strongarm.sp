@@ -22,8 +22,6 @@ xckdp clk run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xckdn clk run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos width for even edges
 xckp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail and five reset gates switch in about 100 ps
 xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pmos width for even edges
-xcnp clkn run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own driver, so the nmos stage leaves the clkb timing alone
-xcnn clkn run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width for even edges
 
 * track and hold
 * kickback lands on two matched hold nodes and not on sources of unequal impedance, where it showed
@@ -43,19 +41,6 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48
 xtrst tail clkb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clears the tail within the strobe low time
 xinp dinp gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ low threshold for 1.2 V of common mode, 16 um2 of gate for the offset
 xinn dinn gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ matched to xinp
-
-* nmos stage
-* the pmos pair starves near 1 V of common mode slow and cold, so an nmos pair takes over the upper range.
-* Its drains are precharged high and fall first on the side of the higher input, and the pmos injectors
-* they drive charge the opposite pair drain. Below about 0.6 V the stage stays off and the pmos pair decides alone.
-xntail ntail clkn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ wide so the nmos pair keeps its headroom
-xntrst ntail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the tail high in reset, so it does not drag the hold nodes
-xnp xp gp ntail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low threshold to overlap the pmos range, 8 um2 of gate for the offset
-xnn xn gn ntail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to xnp
-xprp xp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within the strobe low time
-xprn xn clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xprp
-xjp dinn xp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ long, because its mismatch reaches the input divided only by the stage gain
-xjn dinp xn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matched to xjp
 
 * latch
 * outb rises first when inp is above inn
@@ -86,5 +71,22 @@ xqb1p qb na vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xqb2p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the q gate for a symmetric latch
 xqb1n qb na qbm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the q gate for a symmetric latch
 xqb2n qbm q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the q gate for a symmetric latch
+
+* nmos stage
+* the pmos pair starves near 1 V of common mode slow and cold, so an nmos pair takes over the upper range.
+* Its drains are precharged high and fall first on the side of the higher input, and the pmos injectors
+* they drive charge the opposite pair drain. At low common mode the stage stays off and the pmos pair decides alone.
+* the stage is placed last, so the devices above keep their mismatch draws and the samples compare one to one
+* with the pmos-only design.
+xcnp clkn run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own driver, so the nmos stage leaves the clkb timing alone
+xcnn clkn run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width for even edges
+xntail ntail clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow and long on purpose. xp and xn must fall slowly enough that their difference is still growing while the latch decides, or the injector mismatch becomes the offset
+xntrst ntail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the tail high in reset, so it does not drag the hold nodes
+xnp xp gp ntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ low threshold to overlap the pmos range, 16 um2 of gate like the pmos pair
+xnn xn gn ntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ matched to xnp
+xprp xp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within the strobe low time
+xprn xn clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xprp
+xjp dinn xp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ long, because its mismatch reaches the input divided only by the stage gain
+xjn dinp xn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matched to xjp
 
 .ends strongarm
