@@ -80,7 +80,7 @@ xqb2n qbm q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * with the pmos-only design.
 xcnp clkn run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own driver, so the nmos stage leaves the clkb timing alone
 xcnn clkn run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos width for even edges
-xntail ntail clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow and long on purpose. xp and xn must fall slowly enough that their difference is still growing while the latch decides, or the injector mismatch becomes the offset
+xntail ntail clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow and long on purpose, so xp and xn fall slowly. A 16 um tail let them bottom out before the latch decided, and the offset reached 33 mV
 xntrst ntail clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ holds the tail high in reset, so it does not drag the hold nodes
 xnp xp gp ntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ low threshold to overlap the pmos range, 16 um2 of gate like the pmos pair
 xnn xn gn ntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ matched to xnp
