@@ -330,7 +330,7 @@ input, seeds itself from it and counts every bit that differs.
 |---|---|---|
 | lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel | tt, ss, ff |
 | trained | block-run tables with the duty sweep over codes 24 to 56, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling | tt, ss, ff, 5 mismatch samples at tt |
-| idle | atrem_tx from full rate into idle for 80 ns, and a run from an operating point solved parked | tt |
+| idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked | tt |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
 | logic | the Verilated logic around the model on `tests/cases/tt`, 14 cases, and the Icarus reset test | no corners |
 | outstage | tx_out, tapdac, bias, pads and 100 ohm, all 16 tap codes at the trim code nearest 50 ohm | tt, ss, ff, 5 mismatch samples |
@@ -346,7 +346,12 @@ place of its schematic and estimated wire loads. Magic lists every finger as a t
 merges the fingers of each transistor into one instance with `m` and `mult`, keeping one mismatch
 draw per finger. The postcursor bench gave the same pulse within 1 mV on both netlists.
 
-The benches lane, trained, idle and bitorder are one script, `benches/link.py`. The block
+The benches lane, trained, idle and bitorder are one script, `benches/link.py`. Their slice decks
+load wclk and clk200 with the logic's clock pins, counted on the synthesised netlist by
+`benches/clock_pins.py` with the kit's pin capacitance (50 pins and 91.7 fF on wclk, the clock
+gate's 4.2 fF on clk200), until the flow gives its clock-tree roots. data16 and park follow each
+clk200 or wclk edge by the clock to q of sky130_fd_sc_hd__dfxtp_1, measured in the prerun on the
+clk200 edge as it reaches the logic, through a kit buffer as the data16 pins see it. The block
 runs are in `benches/blockruns.py` (pulse responses, bias settling, zload, zout, UI difference) and
 the table writers `benches/table_strongarm.sh`, `table_zrep.sh` and `table_dcc.sh`. Benches share no
 results, so lane and trained each write the tables of their corner and sample again, and every other
