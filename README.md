@@ -200,9 +200,11 @@ transistors with resistors and capacitors high and then low (`make crossed`, res
 `doc/crossed_corners.md`, 2026-12-20). Three blocks missed rows there. The comparator's trip mean
 fast and hot (1.52 mV) and zrep's off current fast and hot (7.97 uA) were mended, and both cases are
 rows of the lane on the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA in this CI run).
-Slow and cold, the strongarm does not decide at 1.2 V of common mode, and ckmb loses its pulse at
-dcc code 0, so the window bench stops there. Both stand in `signoff/pending`, the first also as the
-lane row comparator_decide_cold on the ss corner moved to -40 C.
+Slow and cold, the strongarm with its PMOS pair alone did not decide at 1.2 V of common mode. It now
+has an NMOS stage for the upper part of the range, and the lane row comparator_decide_cold, on the ss
+corner moved to -40 C, holds it (@COLD@ ns in this CI run). Slow and cold, ckmb also loses its
+pulse at dcc code 0, so the window bench stops there (pending `crossed_window_ss_cold`). The crossed
+runs were not made again after these changes.
 
 ### Cost of the sign-off
 
@@ -279,7 +281,7 @@ tapsw and zload serves LVS.
 | zrep | bridge of an 8-times zload replica on the same trim against rext, ref at vdd/2, and the rext range check (2 mA into rext against vdd/3 and 5 vdd/9) |
 | dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins |
 | cmpmux | transmission gates choosing duty, bridge, range low or range high, straight or swapped |
-| strongarm | StrongARM comparator with a track-and-hold front and an SR latch, PMOS input pair for 0.5 V of common mode |
+| strongarm | StrongARM comparator with a track-and-hold front and an SR latch, a PMOS input pair for 0.5 V of common mode and an NMOS stage beside it for the upper part of the range |
 | tx_out | both cmlmux, tapsw and both zload, drawn in `layout/tx_out.tcl` |
 | atrem_tx | the transistor slice; it crosses de and do between ser16 and retime, so data16 bit 0 leaves first |
 

@@ -112,6 +112,11 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 
 | trip mean 1.52 mV fast, hot and at 1.71 V (1 mV allowed), the same sign straight and swapped | The channel charge of the track switches at the hold edge splits by source impedance, most at high common mode and low threshold | xtpp and xtnp at w=3 (was 6). l=0.15 was tried first, but the lvt PMOS has no bin below l=0.35. 0.20 mV |
 | No decision at 1.2 V of common mode slow and cold (3.29 ns at 1.0 V, none at 1.15 V) | The PMOS lvt pair has no headroom at 1.71 V and -40 C (vsg 0.456 V against a threshold of 0.668 V) | Not fixed after three attempts: MIM level shift of the hold nodes (decided in 1.4 to 1.8 ns, but the 50 ps trip search gave random answers at ff and 0.5 V), NMOS-gate shift capacitors with a narrower tail (1.84 ns, every comparator row met at five corners, but the offset rose to 23.9 mV 3 sigma), larger capacitors and a later tail (worst seeds still near 10 mV). An NMOS pair in parallel is the next step. The row comparator_decide_cold stands on the pending list |
+| The same, after the three attempts above (finding R22) | The front end had one pair type | An NMOS lvt pair (w=32 l=0.5, the PMOS pair's gate area) reads the same hold nodes, precharges its drains xp and xn while the strobe is low, and pulls down PMOS injectors (w=8 l=0.5) that charge the opposite drains of the PMOS pair, so it feeds the latch with the same sign. At low common mode it stays off and the PMOS pair decides alone. Slow and cold it decides 1 mV at 1.2 V in 1.985 ns, and 1.669 ns at ss, 1.214 ns at tt and 0.851 ns at ff, with the trip means within 0.2 mV (comparator at each corner and crossing, 2026-12-21) |
+| With a 16 um NMOS tail the offset reached 33 mV and two of 20 samples did not decide at 1 mV | xp and xn bottomed out before the latch decided | Tail w=1.5 l=0.5, 15.1 mV at 3 sigma (strongarm_offset at tt) |
+| With the new stage in the middle of the netlist the offset read 16.3 mV at 3 sigma and the samples no longer matched the PMOS-only design's | The kit draws mismatch in deck order, so the new devices moved every later device's draw | The stage sits last in strongarm.sp, so the samples compare one to one: 13.3 mV at 3 sigma, against 10.6 mV before (strongarm_offset at tt) |
+| The injector size did not move the offset at 0.9 V (w=4 l=1 to w=16 l=1, within 0.5 mV a sample) | At tt the PMOS path decides before the injectors conduct | Injectors stay w=8 l=0.5 |
+| An NMOS pair of w=16 raised the offset sigma to 4.87 mV and one of w=64 lowered it to 3.77 mV, but w=64 slowed the bridge's settling to 8.60 ns at tt | The pair's own threshold mismatch reaches the hold nodes through its channel charge, and its gates load them | w=32 kept. The bridge settles in 7.10 ns at tt against 5.75 ns before (zrep at tt), which no row bounds |
 
 ## Impedance replica (zrep)
 
