@@ -216,14 +216,19 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - The idle bench runs at trim 16 and dcc 32, not at the codes the logic found.
      - minor
      - idle starts from the codes the model finds at its corner.
-     - Open, for the next issue. ``idle`` still runs on the reset codes.
+     - ``idle`` writes the block tables, trains the model and runs on the codes found, which it
+       prints (13, 13 and 39 at tt in the CI run of @RUN2@, idle @IDLE@ mW).
    * - R18
      - ck100 and ck200 drive no load in any deck, and the gearbox launch is a fixed 300 ps after
        the clk200 edge at every corner.
      - minor
      - The decks load both clocks with the logic's clock pins, and data16 follows clk200 by the
        kit flop's clock-to-q at the corner.
-     - Open, for the next issue.
+     - ``benches/clock_pins.py`` counts the clock pins on the synthesised netlist (50 on wclk,
+       91.7 fF, and the clock gate's 4.2 fF on clk200), and lane, idle and bitorder load both
+       nets with them. The prerun replays its clk200 edge into sky130_fd_sc_hd__dfxtp_1 and
+       prints clock_to_q_rise_ps, clock_to_q_fall_ps and clk200_edge_ps (207, 186 and 95 ps at
+       tt), which place the data16 and park edges. The flow's clock-tree roots are not built.
    * - R19
      - window setup at ss read 75.7 ps in the README and the pending list and 76.1 ps here, and
        the lane script still described the removed table store.
@@ -246,14 +251,20 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - serious
      - Shorten the launch path without more load on ckm, or take retime's clock a few ps ahead of
        the mux clock pins, one change at a time.
-     - Open, for the next issue. window_setup stands in ``signoff/pending``.
+     - lvt pull-downs in predrv and in retime's eight output drivers, with no size and no load
+       on ckm changed. ``window`` in the CI run of @RUN2@: setup and hold @WINDOW@ ps at tt, ss
+       and ff. Both rows are met and off the pending list. Each step is recorded in
+       ``doc/design_notes.md``.
    * - R22
      - The strongarm's PMOS input pair runs out of headroom near 1.0 V of common mode at ss,
        1.71 V and -40 C, so it does not decide at 1.2 V.
      - serious
      - A complementary front end covers 0.5 to 1.2 V at every crossing, with the straight and
        swapped reads still cancelling the offset.
-     - Open, for the next issue. comparator_decide_cold stands in ``signoff/pending``.
+     - An NMOS lvt pair beside the PMOS pair drives PMOS injectors into the pair's drains.
+       ``comparator`` in the CI run of @RUN2@ decides 1 mV within @DECIDE@ ns at tt, ss and ff
+       and @COLD@ ns slow and cold, trip means within 0.2 mV, and strongarm_offset reads @OFFSET@ mV
+       at 3 sigma. comparator_decide_cold is off the pending list.
    * - R23
      - ``make lane`` in a fresh clone stopped, because tx_out's extraction did not exist yet.
      - minor
