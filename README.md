@@ -49,13 +49,15 @@ same PRBS7 stream.
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | extracted tx_out |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted tx_out |
-| eye height at the far-end pads (mVppd) | 162.2 | 155.1 | 165.3 | at least 60 at ss, extracted | extracted tx_out |
-| eye width (UI) | 0.84 | 0.85 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
-| eye height of the model (mVppd) | 161.7 | 151.9 | 162.0 | | model |
-| model against transistors (%) | 0.3 | 2.1 | 2.0 | at most 20 | both |
+| eye height at the far-end pads (mVppd) | 162.1 | 155.0 | 164.9 | at least 60 at ss, extracted | extracted tx_out |
+| eye width (UI) | 0.84 | 0.85 | 0.83 | at least 0.5 at ss, extracted | extracted tx_out |
+| eye height of the model (mVppd) | 161.3 | 151.7 | 162.0 | | model |
+| model against transistors (%) | 0.5 | 2.1 | 1.8 | at most 20 | both |
 | energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt | extracted tx_out |
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
-| UIs simulated, CPU seconds of the bench | 346, 897 | 347, 869 | 345, 1102 | at most 450 UIs (project row) | |
+| clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
+| clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 81 | | schematic |
+| UIs simulated, CPU seconds of the bench | 346, @LCPU_TT@ | 347, @LCPU_SS@ | 346, @LCPU_FF@ | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
@@ -72,17 +74,17 @@ were sized for the retime window.
 |---|---|---|---|---|---|
 | word clocks from reset release to DATA | 1196 | 1323 | 1318 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -326 | -301 | -334 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -328 | -301 | -330 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
 | trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 41 both | 4, 41 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 2.97 | 2.09 | 2.02 | at most 10 | extracted tx_out |
+| even against odd UI at the pad at the dcc code found (ps) | 2.97 | 2.08 | 2.29 | at most 10 | extracted tx_out |
 | UI difference at the mux clock pins where avgp = avgn (ps) | -0.39 | -2.31 | 1.18 | | extracted tx_out |
 
 The error-rate estimate is computed from the pulse responses over 4096 bits with the stated jitter
 and noise, and ngspice adds no noise of its own. The five mismatch samples at tt kept zout at the
 trim code found between 49.87 and 50.12 ohm, and the UI difference at the pad at the dcc code found
-read 3.50, 2.84, 3.07, 4.47 and 1.53 ps (codes 39, 40, 40, 40 and 44), with no time-out, against 10
+read 5.80, 3.26, 2.54, 3.09 and 2.78 ps (codes 38, 39, 40, 39 and 44), with no time-out, against 10
 ps (row ui_skew_mismatch, met). The table run and the pad run of a sample place the shared blocks
 first, as one subcircuit (`benches/clocked_tx.sp`), because the kit draws each device's mismatch in
 the order ngspice expands a deck (finding T3). The sweep that writes the dcc table loads ck with
@@ -102,15 +104,16 @@ band, the worst of both muxes, both pairs and both directions at the three codes
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | dcc code found, offset in codes | 40, 1.84 | 42, 2.12 | 41, 2.06 | | extracted tx_out |
-| setup at the mux data gates (ps) | 132.7 | 75.7 | 179.4 | at least 80 (project row) | extracted tx_out |
-| hold at the mux data gates (ps) | 130.6 | 170.7 | 90.6 | at least 80 (project row) | extracted tx_out |
-| window width at the three codes (ps) | 269, 266, 263 | 251, 246, 251 | 275, 270, 273 | | extracted tx_out |
-| ckm high-time reach from code 32, up and down (ps) | 58.0, 59.5 | 57.7, 55.5 | 47.0, 50.1 | at least 45 (project rows) | extracted tx_out |
-| ckmb high-time reach from code 32, up and down (ps) | 63.3, 59.4 | 65.6, 51.7 | 53.7, 51.1 | at least 45 (project rows) | extracted tx_out |
+| setup at the mux data gates (ps) | 141.2 | 83.7 | 183.3 | at least 80 (project row) | extracted tx_out |
+| hold at the mux data gates (ps) | 123.6 | 163.3 | 85.1 | at least 80 (project row) | extracted tx_out |
+| window width at the three codes (ps) | 271, 268, 265 | 252, 247, 251 | 273, 268, 272 | | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 58.0, 59.6 | 57.6, 55.8 | 47.0, 50.1 | at least 45 (project rows) | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 63.3, 59.4 | 65.2, 51.9 | 53.7, 51.1 | at least 45 (project rows) | extracted tx_out |
 
-Setup at ss misses by 4.3 ps at the code moved down by the offset (80.3 ps at the trained code)
-and stands in `signoff/pending` with its three attempts in
-`doc/design_notes.md`. `make dcc-sweep` runs every code in place, and there the largest step of a
+The window was centred by lvt pull-downs in predrv and in retime's output drivers, with no size and
+no load on ckm changed (finding R21), which moved setup at ss from 75.7 to 83.7 ps and hold at ff
+from 90.6 to 85.1 ps. The fall at the mux data gates still trails the rise at ss and leads it at
+ff, and matching the two is the next lever for margin. `make dcc-sweep` runs every code in place, and there the largest step of a
 high time at the mux pins is 2.10 ps at tt and 2.20 ps at ss against 2 ps (pending `dcc_step`).
 
 ### Logic
@@ -126,28 +129,27 @@ Yosys in `make test` (no latch but the kit clock gate). The OpenROAD flow is not
 
 ### Idle
 
-Idle from the idle bench at tt, extracted tx_out: 0.69 mW over the last 30 ns of 80 ns of idle,
-0.70 mW 10 ns earlier (1.4 % apart), and 0.64 mW from an operating point solved parked, against
-2 mW. Full rate in the same run is 45.1 mW. The idle bench still runs at trim 16 and dcc 32, not at
-the codes the logic finds (finding R17, open).
+Idle from the idle bench at tt, extracted tx_out, on the codes the model finds at tt (tap 13, trim
+13, dcc 39): 0.72 mW over the last 30 ns of 80 ns of idle, 0.73 mW 10 ns earlier (1.4 % apart), and
+0.67 mW from an operating point solved parked, against 2 mW. Full rate in the same run is 45.3 mW.
 
 ### Output stage
 
 tx_out with tapdac, bias, predrv, pads and 100 ohm, at the trim code nearest 50 ohm found by its
 own zload sweep at each corner, extracted tx_out. The drawn block's own configuration,
-`signoff/tx_out.toml`, gives the locked row swing_drawn at tap 0 as 777.1, 714.1 and 808.6 mVppd
+`signoff/tx_out.toml`, gives the locked row swing_drawn at tap 0 as 778.1, 716.7 and 803.6 mVppd
 at tt, ss and ff against at least 500, in the same CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 777.2 | 714.0 | 808.6 | at least 500 |
+| peak swing, tap 0 (mVppd) | 778.2 | 716.6 | 803.7 | at least 500 |
 | de-emphasis at code 0 (dB) | -0.12 | -0.16 | -0.07 | within 0.5 of 0 |
 | de-emphasis at code 15 (dB) | 12.30 | 12.51 | 12.21 | at least 10 |
 | largest step (dB) | 1.611 | 1.611 | 1.613 | at most 2 |
 | smallest step (dB) | 0.421 | 0.416 | 0.432 | at least 0.1 (monotonic) |
 | tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
-| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.996 | 1.006, 0.999 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
+| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.997 | 1.006, 0.999 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
 
 ### Layout of tx_out
 
@@ -178,19 +180,21 @@ duty sweep of trained (which holds the extracted tx_out as its load).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| strongarm decision at 1 mV, worst of 0.5, 0.525, 0.85 and 1.2 V of common mode (ns) | 1.68 | 2.42 | 1.12 | at most 5 |
-| mean of the straight and swapped trip points, worst common mode (mV) | -0.04 | -0.04 | -0.20 | within 1 (project row) |
+| strongarm decision at 1 mV, worst of 0.5, 0.525, 0.85 and 1.2 V of common mode (ns) | 1.21 | 1.67 | 0.85 | at most 5 |
+| mean of the straight and swapped trip points, worst common mode (mV) | 0.04 | -0.04 | -0.16 | within 1 (project row) |
 | bridge balance code against zload's 50 ohm code | 0 | 0 | 0 | within 1 code (project row) |
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
 | sensor slope (mV per ps of UI difference) | 2.86 | 2.72 | 3.01 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 126 | 0.06, 157 | 0.21, 91 | at most 2, at most 400 (project rows) |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 129 | 0.06, 160 | 0.21, 93 | at most 2, at most 400 (project rows) |
 | dcc code where avgp = avgn | 39.4 | 41.4 | 40.8 | |
 
 The comparator's offset over 20 mismatch samples at tt and the bridge's balance error over 10 are
-held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met (10.6 mV and
-0.93 %).
+held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met (13.3 mV and
+0.93 %). The strongarm's NMOS stage raised the offset from 10.6 mV and slowed the bridge's settling
+at tt from 5.7 to 7.1 ns. No row bounds that settling, and trained found the same trim codes as
+before at every corner.
 
 ### Crossed corners
 
@@ -202,7 +206,7 @@ fast and hot (1.52 mV) and zrep's off current fast and hot (7.97 uA) were mended
 rows of the lane on the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA in this CI run).
 Slow and cold, the strongarm with its PMOS pair alone did not decide at 1.2 V of common mode. It now
 has an NMOS stage for the upper part of the range, and the lane row comparator_decide_cold, on the ss
-corner moved to -40 C, holds it (@COLD@ ns in this CI run). Slow and cold, ckmb also loses its
+corner moved to -40 C, holds it (1.99 ns in this CI run). Slow and cold, ckmb also loses its
 pulse at dcc code 0, so the window bench stops there (pending `crossed_window_ss_cold`). The crossed
 runs were not made again after these changes.
 

@@ -96,6 +96,8 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | 7 to 9 bit errors once the transistor cmlmux went in | The interim drivers of the mux gates could not drive about 300 fF of clock and data gate | The lane runs only with the transistor predrv and clock path |
 | About 15 ps of UI difference at the pad | dcc held at 52, a code taken from the plan | dcc at 47 at tt, the best code of the dcc sweep |
 | Parked run overwrote the waveforms of the data run | Both runs wrote the same file names | Each run writes its files under its own prefix |
+| wclk and clk200 drove no load, and data16 followed clk200 by a fixed 300 ps at every corner (finding R18) | The decks were written before the logic was synthesised | benches/clock_pins.py counts the logic's clock pins on the synthesised netlist (49 flops and a clock gate on wclk, 91.7 fF, and the other clock gate on clk200, 4.2 fF) and the decks load both nets with them. The prerun replays its clk200 edge into the kit flop, whose clock to q is 207 and 186 ps (tt), 294 and 266 ps (ss) and 148 and 136 ps (ff) for data rising and falling. The lane's eye at tt moved from 162.25 to 162.12 mVppd (CI runs of 8fd2539 and of the R18 change) |
+| idle ran at trim 16 and dcc 32 (finding R17) | The reset codes were taken because no parked block was thought to depend on them | idle trains the model on its own tables and runs on the codes found (13, 13 and 39 at tt). Idle reads 0.719 mW against 0.686 mW at the reset codes, and 0.671 against 0.639 mW solved parked |
 | Idle window past the end of the record | wrdata keeps 9 digits, so the last point lies just before the stop time | The idle windows end 10 ps early |
 
 ## Comparator (strongarm, cmpmux)
