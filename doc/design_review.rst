@@ -209,15 +209,17 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        at least three times its wall time.
      - ``.ci/run`` prints the CPU sum of the whole run. The clean-clone run of 8fd2539 cost 142.0
        CPU minutes in 28 minutes 35 seconds on 8 cores, with every row met before still met,
-       every fault caught and no bench past its time-out. The landed trained bench at tt reads
-       251.3 CPU s on the same machine, so half of dd3bc30 is about 93 CPU minutes, which is not
-       reached, and ``ci_cpu`` stands in ``signoff/pending``. The lane alone costs 2868 CPU s.
+       every fault caught and no bench past its time-out, and the run of 0bbdb1f, with R17, R18,
+       R21 and R22 in, 152.2 CPU minutes in 28 minutes 59 seconds. The landed trained bench at tt
+       reads 251.3 CPU s on the same machine, so half of dd3bc30 is about 93 CPU minutes, which
+       is not reached, and ``ci_cpu`` stands in ``signoff/pending``. The lane alone costs about
+       3000 CPU s.
    * - R17
      - The idle bench runs at trim 16 and dcc 32, not at the codes the logic found.
      - minor
      - idle starts from the codes the model finds at its corner.
      - ``idle`` writes the block tables, trains the model and runs on the codes found, which it
-       prints (13, 13 and 39 at tt in the CI run of @RUN2@, idle @IDLE@ mW).
+       prints (13, 13 and 39 at tt in the CI run of 0bbdb1f, idle 0.719 mW).
    * - R18
      - ck100 and ck200 drive no load in any deck, and the gearbox launch is a fixed 300 ps after
        the clk200 edge at every corner.
@@ -252,7 +254,7 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - Shorten the launch path without more load on ckm, or take retime's clock a few ps ahead of
        the mux clock pins, one change at a time.
      - lvt pull-downs in predrv and in retime's eight output drivers, with no size and no load
-       on ckm changed. ``window`` in the CI run of @RUN2@: setup and hold @WINDOW@ ps at tt, ss
+       on ckm changed. ``window`` in the CI run of 0bbdb1f: setup and hold 141.2 and 123.6, 83.7 and 163.3, 183.3 and 85.1 ps at tt, ss
        and ff. Both rows are met and off the pending list. Each step is recorded in
        ``doc/design_notes.md``.
    * - R22
@@ -262,8 +264,8 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - A complementary front end covers 0.5 to 1.2 V at every crossing, with the straight and
        swapped reads still cancelling the offset.
      - An NMOS lvt pair beside the PMOS pair drives PMOS injectors into the pair's drains.
-       ``comparator`` in the CI run of @RUN2@ decides 1 mV within @DECIDE@ ns at tt, ss and ff
-       and @COLD@ ns slow and cold, trip means within 0.2 mV, and strongarm_offset reads @OFFSET@ mV
+       ``comparator`` in the CI run of 0bbdb1f decides 1 mV within 1.21, 1.67 and 0.85 ns at tt, ss and ff
+       and 1.99 ns slow and cold, trip means within 0.2 mV, and strongarm_offset reads 13.3 mV
        at 3 sigma. comparator_decide_cold is off the pending list.
    * - R23
      - ``make lane`` in a fresh clone stopped, because tx_out's extraction did not exist yet.

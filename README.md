@@ -32,8 +32,8 @@ so the lane, the model's pulse responses, outstage, postcursor and window are al
 kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
 current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `.ci/run` on a clean clone of commit 8fd2539 (2026-12-21, 28 minutes
-35 seconds of wall time on 8 cores, 142.0 CPU minutes in all, exit 0), called the CI run below.
+The figures below are from `.ci/run` on a clean clone of commit 0bbdb1f (2026-12-21, 28 minutes
+59 seconds of wall time on 8 cores, 152.2 CPU minutes in all, exit 0), called the CI run below.
 `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every open item on the pending list, and
 `signoff run signoff/tx_out.toml` ended SIGNOFF PASS. A run this short proves no low error rate,
 and ngspice's devices are silent in transient.
@@ -57,7 +57,7 @@ same PRBS7 stream.
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 81 | | schematic |
-| UIs simulated, CPU seconds of the bench | 346, @LCPU_TT@ | 347, @LCPU_SS@ | 346, @LCPU_FF@ | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 945 | 347, 896 | 346, 1203 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
@@ -212,31 +212,34 @@ runs were not made again after these changes.
 
 ### Cost of the sign-off
 
-The CI run cost 142.0 CPU minutes, which `.ci/run` prints at its end, user and system time with
+The CI run cost 152.2 CPU minutes, which `.ci/run` prints at its end, user and system time with
 every child it waited for. The landed trained bench of commit dd3bc30, run alone at tt from a clean
 clone on the same machine (`signoff sim signoff/lane.toml trained --corner tt --samples 0`),
 printed cpu_seconds = 251.3 s, and this figure serves as the machine's yardstick. dd3bc30 itself
 was not run through CI on this machine. Scaled by the yardstick from its 199 CPU minutes on a machine
 where the same bench read about 270 s, it would cost about 185 CPU minutes here, so this run costs
-about 77 % of it. Half, 93 CPU minutes by the yardstick, is not reached (pending `ci_cpu`).
+about 82 % of it. Half, 93 CPU minutes by the yardstick, is not reached (pending `ci_cpu`). Two
+earlier clean-clone runs of the same day, before the retime, strongarm, idle and clock-pin changes
+and with them, cost 142.0 (8fd2539) and 143.4 CPU minutes, and the CPU time of one deck moves by up
+to a factor of 1.85 from run to run on this machine.
 
 | Bench | Runs | CPU s | Wall s of the longest run |
 |---|---|---|---|
-| lane | tt, ss, ff | 2868 (897, 869, 1102) | 1010 |
-| trained | tt, ss, ff and 5 samples | 1900 (299, 295, 386, then 168 to 202 a sample) | 366 |
-| trained under the replica fault | tt, ss, ff | 925 | 307 |
-| idle | tt | 527 | 464 |
-| bitorder | tt | 203 | 204 |
-| window | tt, ss, ff | 301 | 110 |
-| outstage | tt, ss, ff and 5 samples | not printed, 938 s of wall in all | 132 |
-| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 220, 175 and 169 s of wall | 47 |
-| postcursor, with its fault | 6 runs | not printed, 188 s of wall | 36 |
-| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 172 s of wall | 58 |
+| lane | tt, ss, ff | 3044 (945, 896, 1203) | 1126 |
+| trained | tt, ss, ff and 5 samples | 2002 (305, 307, 414, then 164 to 213 a sample) | 397 |
+| trained under the replica fault | tt, ss, ff | 817 | 239 |
+| idle | tt | 758 | 600 |
+| bitorder | tt | 230 | 240 |
+| window | tt, ss, ff | 307 | 115 |
+| outstage | tt, ss, ff and 5 samples | not printed, 948 s of wall in all | 145 |
+| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 267, 256 and 260 s of wall | 63 |
+| postcursor, with its fault | 6 runs | not printed, 222 s of wall | 44 |
+| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 109 s of wall | 38 |
 
 The lane is a third of the run, and its transient alone about 600 CPU s a corner. The duty sweep
-now runs 14 times a sign-off over 91 ns of the clocked path (about 120 CPU s a run with its settling
-run), against 20 times over 172 ns. Each bench's time-out is at least three times the wall time of
-its longest run here.
+now runs 15 times a sign-off (idle trains the model too) over 91 ns of the clocked path, about 120
+CPU s a run with its settling run, against 20 times over 172 ns. Each bench's time-out is at least
+three times the wall time of its longest run here.
 
 ## Using it
 

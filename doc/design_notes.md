@@ -188,7 +188,7 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A clean-clone run of dd3bc30 cost 379 CPU minutes on one 8-core machine, where lane ran past its 30-minute time-out at all three corners, and 199 on another (finding R16) | The duty sweep ran 20 times a sign-off (lane, model and trained at each corner, trained's five samples, dccsense at each corner and the replica fault's three reruns), and model and dccsense repeated what trained ran | trained carries the model's rows (wake, reference time-outs, error-rate estimate) and the sensor's (slope, zero, ripple, settling from its own sweep), and the model and dccsense benches are gone. The sweep runs 14 times |
+| A clean-clone run of dd3bc30 cost 379 CPU minutes on one 8-core machine, where lane ran past its 30-minute time-out at all three corners, and 199 on another (finding R16) | The duty sweep ran 20 times a sign-off (lane, model and trained at each corner, trained's five samples, dccsense at each corner and the replica fault's three reruns), and model and dccsense repeated what trained ran | trained carries the model's rows (wake, reference time-outs, error-rate estimate) and the sensor's (slope, zero, ripple, settling from its own sweep), and the model and dccsense benches are gone. The sweep runs 14 times, and 15 since idle trains the model as well |
 | The sweep covered all 64 codes in 172 ns of the clocked path and held code 63 for 32 ns, while the loop reaches only the codes between 32 and about two past the sensor's zero | The table was written before the loop's reach was known | The sweep reads codes 24 to 56 in 91 ns and the model stops on a code outside them. At tt the window table lies within 0.148 ps of the whole table (at code 24, 0.06 ps at the top of the window) and avgp - avgn within 0.58 mV, and the codes found stayed 13 and 39 (tt), 23 and 41 (ss), 4 and 40 (ff), with the offset codes and the five samples (39, 40, 40, 40, 44) unchanged (signoff sim trained at each corner and with five samples, 2026-12-21). table_dcc.sh alone fell from about 200 to about 120 CPU s at tt in runs made side by side |
 | The window table reads 0.06 to 0.15 ps below the whole sweep, most at its first code | The sensor's history differs by the first code read, and the difference fades with about the sensor's 48.6 ns time constant | Left. Starting four codes below the window instead of two gave 0.122 ps for 3.75 ns more sweep |
 | A start-up of 3 ns gave errors of up to 0.38 ps near code 53, and a sweep starting at code 23 a code-to-code ripple of 0.03 ps | 3 ns is not a whole count of periods, and an odd first code reads every code on the other period parity, so the filter's residual changed sign | The start-up stays 5 ns (8 periods) and the sweep starts on an even code |
