@@ -317,10 +317,12 @@ def bus(name, width):
 
 
 def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix, max_step=MAX_STEP,
-               clock_to_q=(0.0, 0.0)):
+               clock_to_q=None):
     """words[0] is on data16 at the operating point and words[w] from the clk200 edge launches[w - 1] on,
     a rising bit clock_to_q[0] and a falling one clock_to_q[1] after it.
     park is "low", "held" (high from the operating point) or the time it rises."""
+    if launches and clock_to_q is None:
+        raise BenchError(f"{title}: data launches need the register's clock to q")
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in PARENTS]
