@@ -90,12 +90,11 @@ public:
     // one code per line, from 0 up
     std::vector<std::vector<double>> coded(size_t columns, int count) const
     {
-        std::vector<std::vector<double>> result = rows(columns);
-        if (int(result.size()) != count)
-            throw error(std::to_string(result.size()) + " lines where " + std::to_string(count) +
-                        " codes were expected");
-        for (int code_index = 0; code_index < count; ++code_index)
-            code(lines[code_index], lines[code_index].fields[0], code_index);
+        int first = 0;
+        std::vector<std::vector<double>> result = run_of_codes(columns, count, first);
+        if (first != 0 || int(result.size()) != count)
+            throw error(std::to_string(result.size()) + " lines from code " + std::to_string(first) +
+                        " where codes 0 to " + std::to_string(count - 1) + " were expected");
         return result;
     }
 
