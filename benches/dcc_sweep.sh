@@ -1,6 +1,7 @@
 #!/bin/bash
 # dcc code sweep in the slice at one or more corners: benches/dcc_sweep.sh tt [ss ff]
-# DCC_TEMP and DCC_VDD override the corner's temperature and supply, for the crossed conditions
+# DCC_TEMP and DCC_VDD override the corner's temperature and supply, for the crossed conditions, and
+# CLK_HIGH_PCT the input clock's duty in percent of the period (45 unless set)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -8,7 +9,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 bench=dcc_sweep
 
 for corner in "$@"; do
-  name=$corner${DCC_TEMP:+_t$DCC_TEMP}${DCC_VDD:+_v$DCC_VDD}
+  name=$corner${DCC_TEMP:+_t$DCC_TEMP}${DCC_VDD:+_v$DCC_VDD}${CLK_HIGH_PCT:+_d$CLK_HIGH_PCT}
   dir=${DCC_SWEEP_DIR:-$root/build/dcc_sweep}/$name
   mkdir -p "$dir"
   header=$dir/header.spice
@@ -64,7 +65,7 @@ with open(f"{folder}/dcc_sweep_codes.inc", "w") as out:
 EOF
   stop=$(awk '$2 == "stop" {print $3}' "$dir/dcc_sweep_codes.inc")
 
-  rm -f "$dir/dcc_sweep.txt"
+  rm -f "$dir/dcc_sweep.txt" "$dir/codes.txt"
   deck "$root/benches/dcc_sweep.sp" "$dir/dcc_sweep.cir"
   sed -i "s/@STOP@/$stop/" "$dir/dcc_sweep.cir"
   run_deck "$dir/dcc_sweep.cir" "$dir/dcc_sweep.log"
@@ -109,14 +110,14 @@ def crossings(y):
     return np.array(rises), np.array(falls)
 
 
-# mean high time of the last two pulses that end before the next change. Two, because the divider's
-# load on ck makes the duty alternate from one period to the next
+# mean high time of the last two pulses that end before the next change, or nan without them. Two,
+# because the divider's load on ck makes the duty alternate from one period to the next
 def high(edges, begin, end):
     rises, falls = edges
     pulses = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
     pulses = [(r, f) for r, f in pulses if f < end][-2:]
     if len(pulses) < 2 or pulses[0][0] < begin:
-        raise ValueError(f"no two settled pulses between {begin:.4e} and {end:.4e}")
+        return np.nan
     return np.mean([f - r for r, f in pulses])
 
 
@@ -125,6 +126,13 @@ phases = {name: crossings(data[keep, 2 * n + 1]) for n, name in enumerate(("ckm"
 table = {name: np.array([high(edges, changes[code] + settled, changes[code + 1]) for code in range(64)]) * 1e12
          for name, edges in phases.items()}
 held = {name: high(edges, time[-1] - 4 * period, time[-1]) * 1e12 for name, edges in phases.items()}
+
+# a code that swallows a phase stops the sweep before any table is written
+missing = [f"{name} at codes {' '.join(str(code) for code in np.nonzero(np.isnan(table[name]))[0])}"
+           for name in phases if np.any(np.isnan(table[name]))]
+missing += [f"{name} after the last code" for name in phases if np.isnan(held[name])]
+if missing:
+    sys.exit("no two settled pulses: " + ", ".join(missing))
 
 with open(f"{folder}/codes.txt", "w") as out:
     out.write("# code ckm_high_ps ckmb_high_ps cko_high_ps ckbo_high_ps\n")

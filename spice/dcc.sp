@@ -107,8 +107,8 @@ xac52 dcc5t a2 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 m=32 mult=32 ad=0
 * ckb load
 * ck also drives clkdiv and 100 um of wire, so ckb gets a matching load. Without it ckmb leads ckm by about 30 ps
 * at tt, and the sensor reads zero some 10 ps away from equal UIs because the late crossing is pinned near a rail.
-xbln vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with blp about 7 fF, puts the sensor zero within 0.5 ps of equal UIs at tt
-xblp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as bln, covers the low half of the swing
+xbln vss ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with blp about 14 fF, delays ckmb's edges by the 8 ps that the lvt bo1p and the 8 fixed units advance them at ff
+xblp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as bln, covers the low half of the swing
 
 * ckbo gate
 xbgpa b0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against the stack
@@ -124,12 +124,12 @@ xbs1p b1 bf1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.5
 xbs1i b1 bl bx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=100 mult=100 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as as1i
 xbs1n bx1 bf1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch well below the source resistance
 xbs1k b1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of bs2k
-* 16 units always on at b1 move equal UIs down about 6 codes. a1 gets none, because its ramp at ss already
-* ends close to its pull-up, and a later end bends the top codes
-xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, about 30 fF
+* 8 units always on at b1 move equal UIs down about 3 codes, and the lvt bo1p moves them back up as much. a1
+* gets none, because its ramp at ss already ends close to its pull-up, and a later end bends the top codes
+xbs1o vss b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units, about 15 fF
 
 * restore
-xbr1p bm1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as bo1p
+xbr1p bm1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail, same as ar1p
 xbr1n bm1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as bo1n
 xbr2p bm2 bm1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos for equal edges
 xbr2n bm2 bm1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out 2
@@ -145,7 +145,9 @@ xbs2n bx2 bm4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xbs2k b2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the node low in park, when the sources are off
 
 * output
-xbo1p bo1 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip above mid-rail for a short ramp
+* slow and cold, b2's ramp at code 0 crawls through bo1's trip, and ckbo's low pulse came out too short for
+* clkbuf. The lvt pull-up trips higher there, which cuts that tail and moves tt far less.
+xbo1p bo1 b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the kit's shortest lvt length, for a trip well above mid-rail at every corner
 xbo1n bo1 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on the starved node
 xbo2p bo2 bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as br2p
 xbo2n bo2 bo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as br2n, so bo1 sees the load of br1

@@ -23,6 +23,12 @@ Figures are from the block's own bench at the corner named.
 | 8 ps steps in the sweep moved the code-to-code differences by 0.4 ps | Numerical | The design sweep takes 4 ps steps |
 | Steps up to 2.10 ps (tt, ckmb), 2.14 ps (ss, ckm) and 2.20 ps (ss, ckmb) at the mux clock pins against 2 ps, while cko and ckbo meet it | The reach at ff and the end-code steps at tt and ss pull against each other by about 10 % | Attempts: faster bf1 and 32 um pull-ups (ss cko 67.2/63.4 ps, ckbo 49.8/53.2 ps), no fixed units on a1, 100 starving units, the cap lengths per path. The row stands as dcc_step on the pending list |
 | The sensor's zero at the mux clock pins moved from -3.2 to +4.2 ps at tt, and the trained UI difference at the pad rose to 4.4 (tt), 4.5 (ss) and 7.1 ps (ff), with 3.7 to 8.0 ps over the five samples | The dcc change, not the new clkbuf (with the old clkbuf the zero sits at +3.9 ps). A larger ckb load moved it further (w=1.6 to +9.2 ps) | The ckb load (xbln, xblp) shrinks from w=1 to 0.5, which puts the zero at -0.42 ps at tt (dccsense at tt), with the window setup at ss within 0.4 ps of before |
+| Slow and cold (ss, 1.71 V, -40 C), ckmb lost its low pulse at code 0 and the window bench stopped with no figures (finding R21). The dcc sweep there read a 40.3 ps low pulse on ckmb and 157.3 ps on ckbo, against 200.5 ps on ckbo at tt (dcc sweep with DCC_TEMP=-40 DCC_VDD=1.71 at ss, 2026-12-21) | clkbuf cuts a low pulse under about 175 ps steeply there. b2 carries all 63 units at code 0, and slow and cold its ramp crawls through bo1's trip, which sits lower, so ckbo's fall from b2 came 26 ps later against its rise than at tt. The gates' 2 um pull-ups add another 18 ps | Attempt 1: lvt pull-ups at l=0.35 in ar1, br1, ao1 and bo1. The low pulse of ckmb at code 0 grew to 94 ps, and the ckm reach at ff fell to 41.7 ps (short runs of codes 0, 32 and 63 in place). Not kept |
+| The same | The same | Attempt 2: 8 um pull-ups in the same four. ckbo stayed 470.9 ps high at code 0 when slow and cold, and ckmb still had no pulse there (the same short runs). Not kept |
+| The same | The same | Attempt 3: 3 um pull-ups in both gates (agpa, agpb, bgpa, bgpb). Codes 0, 32 and 63 kept both phases slow and cold with a 40 and a 45 % clock, but the high times at code 32 fell by 20 to 50 ps on every phase, which cut the window at ss to 65.7 ps of setup (window at ss, 2026-12-21). Not kept |
+| The same | The same | Attempt 4: an lvt bo1p at l=0.35, and 8 fixed units on b1 in place of 16, which holds the equal-UI code at tt. Every code kept both phases slow and cold (ckmb's smallest low pulse 140.8 ps, dcc sweep), but both ckmb edges came 8 ps earlier at ff (short run at code 41), and the window's hold at ff fell from 85.1 to 81.8 ps (window at ff, 2026-12-21). Not kept |
+| The same | The same | Attempt 5, kept: attempt 4 with the ckb load doubled (xbln and xblp at w=1), which delays ckmb's edges by those 8 ps again. Every code keeps both phases slow and cold, with smallest low pulses of 175.4 ps on ckbo and 151.4 ps on ckmb. The reach at the mux clock pins is 60.6/62.7 and 56.3/59.0 ps at tt, 60.3/60.1 and 48.5/59.6 ps at ss, 49.0/53.2 and 49.2/51.6 ps at ff (ckm and ckmb, up/down), and the largest step is 2.00, 2.17 and 1.73 ps against 2.10, 2.22 and 1.82 ps before (dcc sweep, 2026-12-21). Setup and hold are 141.4/123.8 (tt), 85.0/163.4 (ss) and 183.4/86.4 ps (ff) against 141.2/123.6, 83.7/163.3 and 183.3/85.1 ps before, and the loop's code moves from 42 to 44 at ss and from 41 to 40 at ff (window, 2026-12-21). Slow and cold the window bench gives 102.7/149.6 ps with reach of 83.8/70.9 and 98.3/61.5 ps, and fast and hot 144.6/115.5 ps (window on the crossed corners, 2026-12-21). The trained bench at tt finds tap, trim and dcc 13, 13 and 39 as before, with 2.48 ps of UI difference at the pad (trained at tt, 2026-12-21) |
+| With clk_p high 60 % of the period, cko and ckm have no pulse at any code slow and cold, and none from code 48 (cko) and 42 (ckm) up fast and hot. Short runs at codes 0, 32 and 63 before the change lost cko at codes 32 and 63 at tt and ss as well. With 40 %, slow and cold, ckmb has no pulse at codes 0 to 14, against 0 to 22 before attempt 5, and fast and hot every code passes (dcc sweep with CLK_HIGH_PCT, 2026-12-21) | a1 takes ck's short low phase and loses its pulse once the starved fall takes more than the phase leaves. The front (a0, af1, af2) delays ck's fall 60 ps more than its rise slow and cold, because the gate's 2 um pull-up and af1's 1.5 um pull-down sit on the same edge, and the starved node alone takes about 90 ps at code 0 there. On the ckb path the front widens the same pulse by 26 ps. With 40 %, ckbo's low pulse at code 0 is 125.5 ps slow and cold, too short for clkbuf | Not mended. Faster fronts move both phases' high times and the window, as attempt 3 above showed. A 40 to 60 % clock needs a shorter delay at code 0 in each starved stage, or the delay spread over more stages, and a clkbuf that passes shorter pulses when slow and cold |
 
 The dcc reaches 60.1/62.1 ps (ckm) and 61.1/64.0 ps (ckmb) at tt, 59.6/59.3 and 51.9/61.6 ps at ss, and 48.6/52.7 and 53.1/55.8 ps at ff, up and down from code 32 at the mux clock pins (make dcc-sweep, 2026-12-20). Fast and hot at 1.71 V it reaches 53.7/55.7 and 55.2/56.6 ps. Slow and cold, ckmb nearly loses its low pulse at code 1, a 16 ps step, and every step exceeds 2 ps, while the loop settles near mid-scale.
 
