@@ -2,7 +2,7 @@ CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed plots gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane outstage signoff dcc-sweep tables crossed duty plots gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -48,6 +48,10 @@ tables: model $(EXTRACTED) $(CLOCK_PINS)
 # shortest bench of each block at the crossed corners, outside CI, written up in doc/crossed_corners.md
 crossed: model $(EXTRACTED) $(CLOCK_PINS)
 	python3 benches/crossed.py
+
+# trained at tt with clk_p high 40 to 60 % of the period, outside CI, written up in doc/duty_range.md
+duty: model $(EXTRACTED) $(CLOCK_PINS)
+	python3 benches/duty_range.py
 
 # training trace from the last trained run at tt
 plots:

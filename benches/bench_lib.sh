@@ -16,8 +16,14 @@ run_deck() {
   fi
 }
 
+# clk_p high time as a fraction of the period, 45 % unless CLK_HIGH_PCT says otherwise
+clk_high_pct=${CLK_HIGH_PCT:-45}
+awk -v p="$clk_high_pct" 'BEGIN {exit !(p ~ /^[0-9]+(\.[0-9]+)?$/ && p >= 30 && p <= 70)}' \
+  || { echo "${bench:-bench}: CLK_HIGH_PCT=$clk_high_pct is not a duty from 30 to 70 %" >&2; exit 1; }
+
 deck() {
   sed -e "s#@HEADER@#$header#" -e "s#@NETLIST@#$netlist#" -e "s#@ROOT@#$root#" \
+      -e "s#@CLK_HIGH@#$(awk -v p="$clk_high_pct" 'BEGIN {print p / 100}')#g" \
       -e "s#@DIR@#$dir#" -e "s#@TRIM@#${trim_code:-0}#" -e "s#@DCC@#${dcc_code:-0}#" \
       -e "s#@LAUNCH@#${launch_ps:-0}#g" "$1" > "$2"
 }

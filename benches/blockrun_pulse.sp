@@ -16,9 +16,9 @@ iref vdd iref 50u
 rirefsource vdd iref 10meg
 cirefpad iref 0 200f
 
-* 45 % clock from 50 ohm
-vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p 231.25p {2*ui})
-vclkn clkns 0 pulse({vdd} 0 100p 50p 50p 231.25p {2*ui})
+* clock from 50 ohm, high @CLK_HIGH@ of the period
+vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p {@CLK_HIGH@*2*ui-50p} {2*ui})
+vclkn clkns 0 pulse({vdd} 0 100p 50p 50p {@CLK_HIGH@*2*ui-50p} {2*ui})
 rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import resource
@@ -34,8 +35,21 @@ def environment():
         raise BlockRunError("missing environment " + ", ".join(missing))
     settings = {name[8:].lower(): os.environ[name] for name in names}
     settings["vdd"] = float(settings["vdd"])
+    settings["clk_high"] = clock_high()
     os.makedirs(settings["dir"], exist_ok=True)
     return settings
+
+
+def clock_high():
+    """clk_p's high time as a fraction of the period, 45 % unless CLK_HIGH_PCT says otherwise."""
+    text = os.environ.get("CLK_HIGH_PCT", "45")
+    try:
+        percent = float(text)
+    except ValueError:
+        percent = math.nan
+    if not 30 <= percent <= 70:
+        raise ValueError(f"CLK_HIGH_PCT={text} is not a duty from 30 to 70 %")
+    return percent / 100
 
 
 def launch_ps(corner):
@@ -58,7 +72,7 @@ def render(settings, deck, **values):
     with open(os.path.join(ROOT, "benches", deck)) as file:
         text = file.read()
     values.update(HEADER=settings["header"], NETLIST=settings["netlist"], ROOT=ROOT, DIR=settings["dir"],
-                  VDD=settings["vdd"])
+                  VDD=settings["vdd"], CLK_HIGH=f"{settings['clk_high']:.6g}")
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", text)

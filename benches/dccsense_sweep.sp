@@ -24,9 +24,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 50u
 
-* clock, 45 % from 50 ohm
-vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p 231.25p {period})
-vclkn clkns 0 pulse({vdd} 0 100p 50p 50p 231.25p {period})
+* clock from 50 ohm, high @CLK_HIGH@ of the period
+vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p {@CLK_HIGH@*period-50p} {period})
+vclkn clkns 0 pulse({vdd} 0 100p 50p 50p {@CLK_HIGH@*period-50p} {period})
 rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 

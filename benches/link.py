@@ -7,6 +7,8 @@ import resource
 import subprocess
 import sys
 
+from blockruns import clock_high
+
 UI = 312.5e-12
 PERIOD = 2 * UI
 WORD = 16 * UI
@@ -67,6 +69,7 @@ def environment():
         raise BenchError("missing environment " + ", ".join(missing))
     settings = {name[8:].lower(): os.environ[name] for name in names}
     settings["vdd"] = float(settings["vdd"])
+    settings["clk_high"] = clock_high()
     os.makedirs(settings["dir"], exist_ok=True)
     for program in (MEASURE, LINK):
         if not os.access(program, os.X_OK):
@@ -331,8 +334,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     # the boundary buffers run from vlogic, so the power figures count the slice alone
     lines += ["* supplies", f"vslice vdd 0 {vdd}", f"vlogic vlogic 0 {vdd}", ""]
 
-    high = 0.45 * PERIOD
-    lines += ["* 1.6 GHz clock, clk_p high 45 %, 50 ps ramps",
+    high = settings["clk_high"] * PERIOD
+    lines += [f"* 1.6 GHz clock, clk_p high {100 * settings['clk_high']:g} %, 50 ps ramps",
               f"vclkp clkp_source 0 pulse(0 {vdd} 100p 50p 50p {high - 50e-12:.6g} {PERIOD})",
               f"vclkn clkn_source 0 pulse({vdd} 0 100p 50p 50p {high - 50e-12:.6g} {PERIOD})",
               "rclkp clkp_source clk_p 50", "rclkn clkn_source clk_n 50", ""]
@@ -661,7 +664,8 @@ def trained_bench(settings, arguments):
     codes, model = trained_codes(folder)
     skew = block_run(settings, "uiskew", "uiskew", "--trim", codes["trim"], "--dcc", codes["dcc"])
     zout = block_run(settings, "zout", "zout", "--trim", codes["trim"])
-    figures = {"trim_code": codes["trim"], "dcc_code": codes["dcc"], "train_clocks": int(model["train_clocks"]),
+    figures = {"clk_high_pct": round(100 * settings["clk_high"], 3),
+               "trim_code": codes["trim"], "dcc_code": codes["dcc"], "train_clocks": int(model["train_clocks"]),
                "zcal_timeout": int(model["zcal_timeout"]), "dcc_timeout": int(model["dcc_timeout"]),
                "table_dcc_trim": int(duty_table["table_dcc_trim"])}
 

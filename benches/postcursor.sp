@@ -16,9 +16,9 @@ iref vdd iref 50u
 ven en 0 {vdd}
 vpark park 0 0
 
-* clock path, 45 % clock from 50 ohm
-vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p 231.25p {2*ui})
-vclkn clkns 0 pulse({vdd} 0 100p 50p 50p 231.25p {2*ui})
+* clock path, clock from 50 ohm high @CLK_HIGH@ of the period
+vclkp clkps 0 pulse(0 {vdd} 100p 50p 50p {@CLK_HIGH@*2*ui-50p} {2*ui})
+vclkn clkns 0 pulse({vdd} 0 100p 50p 50p {@CLK_HIGH@*2*ui-50p} {2*ui})
 rclkp clkps clk_p 50
 rclkn clkns clk_n 50
 xrx clk_p clk_n park ck ckb vdd vss clkrx

@@ -16,9 +16,11 @@ source "$root/benches/bench_lib.sh"
 # codes in the table
 # The loop starts at code 32 and stops at the sensor's zero, near 39 to 41 on the nominal corners and
 # 34 to 44 over the tt samples, and a 20 mV comparator offset moves it two codes further. The window
-# leaves seven codes beyond that on either side. 0 63 gives the whole table.
-first=${2:-24}
-last=${3:-56}
+# leaves seven codes beyond that on either side. 0 63 gives the whole table, and DCC_TABLE_CODES
+# (FIRST-LAST) sets the window for runs away from the sign-off clock, such as make duty.
+window=${DCC_TABLE_CODES:-24-56}
+first=${2:-${window%-*}}
+last=${3:-${window#*-}}
 [[ $first =~ ^[0-9]+$ && $last =~ ^[0-9]+$ ]] || fail "codes '$first' and '$last' are not whole numbers"
 [ "$last" -le 63 ] && [ $((last - first)) -ge 15 ] || fail "codes $first to $last are not 16 or more codes within 0 to 63"
 

@@ -5,19 +5,15 @@ root=$PWD
 dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
-corner=${SIGNOFF_CORNER:-tt}
 mkdir -p "$dir"
 
 bench=window
 deck_errors="^error|simulation\(s\) aborted|timestep too small|singular matrix|measure.*failed|no such vector"
 source "$root/benches/bench_lib.sh"
 
-# trim code nearest 50 ohm, as in the dcc table run, which only sets the pad level
-case $corner in
-  ff*) trim_code=5 ;;
-  ss*) trim_code=23 ;;
-  *) trim_code=13 ;;
-esac
+# trim code nearest 50 ohm from this corner's zload sweep, which only sets the pad level
+trim_search
+echo "trim_code = $trim_code"
 
 # reach codes, the search for the trained code and the offset codes, one ngspice run
 # up to six false-position steps, which stop once the bracket is two adjacent codes
