@@ -97,29 +97,38 @@ def command(bench, corner, folder):
 
 # runs, two at a time by default; CPU seconds come from each signoff process and all it waited for
 
-def run_all(config, out, jobs, only):
-    pending = [(bench, corner["name"]) for bench in BENCHES for corner in config["own_corners"]
-               if not only or bench in only]
+def run_commands(runs, jobs):
+    """Each run is (label, command, base, environment), with its output in base.log and its user and system
+    seconds and exit status in base.cpu."""
+    pending = list(runs)
     running = {}
     while pending or running:
         while pending and len(running) < jobs:
-            bench, corner = pending.pop(0)
-            base = os.path.join(out, bench, corner)
+            label, arguments, base, environment = pending.pop(0)
             os.makedirs(os.path.dirname(base), exist_ok=True)
             log = open(base + ".log", "w")
-            process = subprocess.Popen(command(bench, corner, base), stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (process, log, base)
-            print(f"started {bench} at {corner}", flush=True)
+            process = subprocess.Popen(arguments, stdout=log, stderr=subprocess.STDOUT, env=environment)
+            running[process.pid] = (log, base)
+            print(f"started {label}", flush=True)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        process, log, base = running.pop(pid)
+        log, base = running.pop(pid)
         log.close()
-        process.returncode = os.waitstatus_to_exitcode(status)
+        code = os.waitstatus_to_exitcode(status)
         with open(base + ".cpu", "w") as file:
-            file.write(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f} {process.returncode}\n")
-        print(f"finished {os.path.relpath(base, out)} with exit {process.returncode}, "
-              f"{usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
+            file.write(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f} {code}\n")
+        print(f"finished {base} with exit {code}, {usage.ru_utime + usage.ru_stime:.0f} CPU s", flush=True)
+
+
+def run_all(config, out, jobs, only):
+    runs = []
+    for bench in BENCHES:
+        for corner in config["own_corners"]:
+            if not only or bench in only:
+                base = os.path.join(out, bench, corner["name"])
+                runs.append((f"{bench} at {corner['name']}", command(bench, corner["name"], base), base, None))
+    run_commands(runs, jobs)
 
 
 # results

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import subprocess
 import sys
 
-from crossed import CrossedError, bench_rows, merged, read_run
+from crossed import CrossedError, bench_rows, merged, read_run, run_commands
 
 CONFIG = "signoff/lane.toml"
 DOC = "doc/duty_range.md"
@@ -19,28 +18,15 @@ def folder(out, duty):
 
 
 def run_all(out, jobs):
-    """trained at tt once for each input duty, a few at a time, with the CPU seconds of each signoff process."""
-    pending = list(DUTIES)
-    running = {}
-    while pending or running:
-        while pending and len(running) < jobs:
-            duty = pending.pop(0)
-            base = os.path.join(folder(out, duty), "trained", CORNER)
-            os.makedirs(os.path.dirname(base), exist_ok=True)
-            log = open(base + ".log", "w")
-            command = ["signoff", "sim", "-j", "1", "--samples", "0", "--corner", CORNER, "--out", base,
-                       CONFIG, "trained"]
-            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
-                                       env=dict(os.environ, CLK_HIGH_PCT=str(duty), DCC_TABLE_CODES="0-63"))
-            running[process.pid] = (log, base)
-            print(f"started trained with clk_p high {duty} %", flush=True)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        log, base = running.pop(pid)
-        log.close()
-        with open(base + ".cpu", "w") as file:
-            file.write(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f} {os.waitstatus_to_exitcode(status)}\n")
+    """trained at tt once for each input duty, with the duty sweep over every code."""
+    runs = []
+    for duty in DUTIES:
+        base = os.path.join(folder(out, duty), "trained", CORNER)
+        arguments = ["signoff", "sim", "-j", "1", "--samples", "0", "--corner", CORNER, "--out", base, CONFIG,
+                     "trained"]
+        environment = dict(os.environ, CLK_HIGH_PCT=str(duty), DCC_TABLE_CODES="0-63")
+        runs.append((f"trained with clk_p high {duty} %", arguments, base, environment))
+    run_commands(runs, jobs)
 
 
 def printed_figures(base):

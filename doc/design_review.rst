@@ -256,7 +256,13 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - lvt pull-downs in predrv and in retime's eight output drivers, with no size and no load
        on ckm changed. ``window`` in the CI run of 0bbdb1f: setup and hold 141.2 and 123.6, 83.7 and 163.3, 183.3 and 85.1 ps at tt, ss
        and ff. Both rows are met and off the pending list. Each step is recorded in
-       ``doc/design_notes.md``.
+       ``doc/design_notes.md``. Slow and cold, ckmb lost its pulse at dcc code 0 because b2's
+       ramp crawled through bo1's trip. bo1's pull-up is now lvt, b1 carries 8 fixed units in
+       place of 16 and the ckb load is doubled, so every code passes both phases at every corner
+       and crossing with the 45 % clock (dcc sweep at each, 2026-12-21), and the window bench
+       runs slow and cold (``make crossed``). ``make duty`` runs trained at tt with clk_p high
+       from 40 to 60 % (``doc/duty_range.md``). Away from 45 % the sweep loses a phase at some
+       corner, so the input duty range stands as ``clock_duty_range`` in ``signoff/pending``.
    * - R22
      - The strongarm's PMOS input pair runs out of headroom near 1.0 V of common mode at ss,
        1.71 V and -40 C, so it does not decide at 1.2 V.
