@@ -147,7 +147,7 @@ xbs2k b2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * output
 * slow and cold, b2's ramp at code 0 crawls through bo1's trip, and ckbo's low pulse came out too short for
 * clkbuf. The lvt pull-up trips higher there, which cuts that tail and moves tt far less.
-xbo1p bo1 b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the kit's shortest lvt length, for a trip well above mid-rail at every corner
+xbo1p bo1 b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt at the kit's shortest lvt length, for a trip well above mid-rail at every corner. Four units of w=1, because one w=4 device hung the whole slice's operating point at ff
 xbo1n bo1 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on the starved node
 xbo2p bo2 bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as br2p
 xbo2n bo2 bo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as br2n, so bo1 sees the load of br1

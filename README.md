@@ -257,9 +257,11 @@ python3 with NumPy and the SKY130 kit under $PDK_ROOT are also needed. Plots nee
 | `make layout` | draws tx_out in Magic (`make gds` alone), extracts it through `signoff extract` and merges the fingers of each transistor for the benches |
 | `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
+| `make duty` | trained at tt with clk_p high 40, 45, 50, 55 and 60 % of the period, outside CI, written to `doc/duty_range.md` |
 
 `make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep in
-place. Every target that simulates first draws and extracts tx_out when its extraction is missing
+place. CLK_HIGH_PCT sets clk_p's high time in percent of the period for every clocked deck, 45 by
+default, as the specification's clock. Every target that simulates first draws and extracts tx_out when its extraction is missing
 or older than the layout script or tx_out's schematics, so `make lane` works on a fresh clone.
 `.ci/run` builds and tests everything, runs both sign-off configurations, `signoff/lane.toml` and
 `signoff/tx_out.toml`, on a clean clone, and prints the CPU time of the whole run at its end. Magic,
