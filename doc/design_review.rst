@@ -254,7 +254,7 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - Shorten the launch path without more load on ckm, or take retime's clock a few ps ahead of
        the mux clock pins, one change at a time.
      - lvt pull-downs in predrv and in retime's eight output drivers, with no size and no load
-       on ckm changed. ``window`` in the CI run of 0bbdb1f: setup and hold 141.2 and 123.6, 83.7 and 163.3, 183.3 and 85.1 ps at tt, ss
+       on ckm changed. ``window`` in the CI run of 4b09f6f: setup and hold 142.9 and 123.2, 85.4 and 163.3, 184.0 and 85.3 ps at tt, ss
        and ff. Both rows are met and off the pending list. Each step is recorded in
        ``doc/design_notes.md``. Slow and cold, ckmb lost its pulse at dcc code 0 because b2's
        ramp crawled through bo1's trip. bo1's pull-up is now lvt, b1 carries 8 fixed units in

@@ -32,8 +32,10 @@ so the lane, the model's pulse responses, outstage, postcursor and window are al
 kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
 current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `.ci/run` on a clean clone of commit 0bbdb1f (2026-12-21, 28 minutes
-59 seconds of wall time on 8 cores, 152.2 CPU minutes in all, exit 0), called the CI run below.
+The figures below are from `.ci/run` on a clean clone of commit 4b09f6f (2026-12-21, 35 minutes
+18 seconds of wall time on 8 cores, 174.3 CPU minutes in all, exit 0), called the CI run below.
+Other simulations shared the machine during that run (the duty runs and the start of the crossed
+runs), so its times are high.
 `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every open item on the pending list, and
 `signoff run signoff/tx_out.toml` ended SIGNOFF PASS. A run this short proves no low error rate,
 and ngspice's devices are silent in transient.
@@ -49,15 +51,15 @@ same PRBS7 stream.
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | extracted tx_out |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted tx_out |
-| eye height at the far-end pads (mVppd) | 162.1 | 155.0 | 164.9 | at least 60 at ss, extracted | extracted tx_out |
-| eye width (UI) | 0.84 | 0.85 | 0.83 | at least 0.5 at ss, extracted | extracted tx_out |
-| eye height of the model (mVppd) | 161.3 | 151.7 | 162.0 | | model |
-| model against transistors (%) | 0.5 | 2.1 | 1.8 | at most 20 | both |
+| eye height at the far-end pads (mVppd) | 159.6 | 152.1 | 165.7 | at least 60 at ss, extracted | extracted tx_out |
+| eye width (UI) | 0.84 | 0.83 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
+| eye height of the model (mVppd) | 162.8 | 150.6 | 163.5 | | model |
+| model against transistors (%) | 2.0 | 1.0 | 1.3 | at most 20 | both |
 | energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt | extracted tx_out |
-| tap, trim and dcc codes | 13, 13, 39 | 13, 23, 41 | 13, 4, 40 | | model |
+| tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
-| clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 81 | | schematic |
-| UIs simulated, CPU seconds of the bench | 346, 945 | 347, 896 | 346, 1203 | at most 450 UIs (project row) | |
+| clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 80 | | schematic |
+| UIs simulated, CPU seconds of the bench | 346, 1138 | 347, 1060 | 346, 1427 | at most 450 UIs (project row) | |
 
 A run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 %
 (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane of the same day),
@@ -72,19 +74,19 @@ were sized for the retime window.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| word clocks from reset release to DATA | 1196 | 1323 | 1318 | | model |
+| word clocks from reset release to DATA | 1196 | 1446 | 1318 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -328 | -301 | -330 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -321 | -290 | -333 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 41 both | 4, 41 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 2.97 | 2.08 | 2.29 | at most 10 | extracted tx_out |
-| UI difference at the mux clock pins where avgp = avgn (ps) | -0.39 | -2.31 | 1.18 | | extracted tx_out |
+| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 44 both | 4, 40 both | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 5.66 | 4.67 | 1.14 | at most 10 | extracted tx_out |
+| UI difference at the mux clock pins where avgp = avgn (ps) | 1.32 | 2.61 | 1.31 | | extracted tx_out |
 
 The error-rate estimate is computed from the pulse responses over 4096 bits with the stated jitter
 and noise, and ngspice adds no noise of its own. The five mismatch samples at tt kept zout at the
 trim code found between 49.87 and 50.12 ohm, and the UI difference at the pad at the dcc code found
-read 5.80, 3.26, 2.54, 3.09 and 2.78 ps (codes 38, 39, 40, 39 and 44), with no time-out, against 10
+read 5.36, 4.70, 3.85, 5.59 and 6.24 ps (codes 38, 39, 42, 37 and 40), with no time-out, against 10
 ps (row ui_skew_mismatch, met). The table run and the pad run of a sample place the shared blocks
 first, as one subcircuit (`benches/clocked_tx.sp`), because the kit draws each device's mismatch in
 the order ngspice expands a deck (finding T3). The sweep that writes the dcc table loads ck with
@@ -103,18 +105,41 @@ band, the worst of both muxes, both pairs and both directions at the three codes
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| dcc code found, offset in codes | 40, 1.84 | 42, 2.12 | 41, 2.06 | | extracted tx_out |
-| setup at the mux data gates (ps) | 141.2 | 83.7 | 183.3 | at least 80 (project row) | extracted tx_out |
-| hold at the mux data gates (ps) | 123.6 | 163.3 | 85.1 | at least 80 (project row) | extracted tx_out |
-| window width at the three codes (ps) | 271, 268, 265 | 252, 247, 251 | 273, 268, 272 | | extracted tx_out |
-| ckm high-time reach from code 32, up and down (ps) | 58.0, 59.6 | 57.6, 55.8 | 47.0, 50.1 | at least 45 (project rows) | extracted tx_out |
-| ckmb high-time reach from code 32, up and down (ps) | 63.3, 59.4 | 65.2, 51.9 | 53.7, 51.1 | at least 45 (project rows) | extracted tx_out |
+| dcc code found, offset in codes | 41, 1.91 | 45, 2.16 | 40, 2.11 | | extracted tx_out |
+| setup at the mux data gates (ps) | 142.9 | 85.4 | 184.0 | at least 80 (project row) | extracted tx_out |
+| hold at the mux data gates (ps) | 123.2 | 163.3 | 85.3 | at least 80 (project row) | extracted tx_out |
+| window width at the three codes (ps) | 270, 267, 266 | 253, 249, 254 | 272, 269, 271 | | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 58.4, 59.9 | 57.8, 55.8 | 47.4, 50.6 | at least 45 (project rows) | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 58.6, 55.0 | 64.6, 49.6 | 49.6, 47.3 | at least 45 (project rows) | extracted tx_out |
 
 The window was centred by lvt pull-downs in predrv and in retime's output drivers, with no size and
 no load on ckm changed (finding R21), which moved setup at ss from 75.7 to 83.7 ps and hold at ff
 from 90.6 to 85.1 ps. The fall at the mux data gates still trails the rise at ss and leads it at
-ff, and matching the two is the next lever for margin. `make dcc-sweep` runs every code in place, and there the largest step of a
-high time at the mux pins is 2.10 ps at tt and 2.20 ps at ss against 2 ps (pending `dcc_step`).
+ff, and matching the two is the next lever for margin. Slow and cold ckmb lost its pulse at the
+end codes, and bo1's lvt pull-up, 8 fixed units on b1 in place of 16 and a doubled ckb load now
+keep both phases at every code there (finding R21). `make dcc-sweep` runs every
+code in place, and there the largest step of a high time at the mux pins is 2.01 ps at tt and
+2.21 ps at ss against 2 ps (pending `dcc_step`, 2026-12-21).
+
+### Input clock duty
+
+Every bench runs on the specification's clock, high for 45 % of the period. `make duty` runs trained
+at tt with clk_p high 40, 45, 50, 55 and 60 % of the period and the duty sweep over all 64 codes
+(`doc/duty_range.md`, 2026-12-21). The loop settles at codes 60, 39 and 19 with 40, 45 and 50 %,
+and the UI difference at the pad reads 2.8, 5.7 and 4.0 ps, so ui_skew is met at tt with clk_p high
+from 40 to 50 %. With 55 % the sensor's zero lies below code 0, the loop ends in its time-out at
+mid-scale and the pad reads 116 ps, and with 60 % the duty sweep has no reading from code 35 up,
+where a phase is lost.
+
+Every dcc code passes both phases with the 45 % clock at tt, ss, ff, slow and cold (ss, 1.71 V,
+-40 C) and fast and hot (ff, 1.71 V, 110 C) (`make dcc-sweep` and its DCC_TEMP and DCC_VDD
+settings, 2026-12-21). Away from it some corner loses a phase at the end codes: slow and cold, ckmb
+at codes 0 to 14 with 40 % and ckm from code 43 with 50 %, and at ss ckm from code 41 with 55 %.
+These three sweeps ran on bo1p drawn as one w=4 device, before it became four units, which moved
+the reach at 45 % by under 1.2 ps at tt, ss, ff and fast and hot, and ckmb's reach down by 11 ps
+slow and cold. The loop itself never reaches those codes there,
+but the duty sweep does, so the slice is specified for the 45 % clock, and the wider input range
+stands in `signoff/pending` as `clock_duty_range`.
 
 ### Logic
 
@@ -149,7 +174,7 @@ at tt, ss and ff against at least 500, in the same CI run.
 | smallest step (dB) | 0.421 | 0.416 | 0.432 | at least 0.1 (monotonic) |
 | tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
-| negative post cursor after a single one, even and odd UI (UI) | 1.009, 0.997 | 1.006, 0.999 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
+| negative post cursor after a single one, even and odd UI (UI) | 1.013, 0.994 | 1.022, 0.992 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
 
 ### Layout of tx_out
 
@@ -186,9 +211,9 @@ duty sweep of trained (which holds the extracted tx_out as its load).
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.86 | 2.72 | 3.01 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 129 | 0.06, 160 | 0.21, 93 | at most 2, at most 400 (project rows) |
-| dcc code where avgp = avgn | 39.4 | 41.4 | 40.8 | |
+| sensor slope (mV per ps of UI difference) | 2.89 | 2.76 | 3.04 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 125 | 0.06, 162 | 0.21, 91 | at most 2, at most 400 (project rows) |
+| dcc code where avgp = avgn | 39.9 | 44.1 | 40.4 | |
 
 The comparator's offset over 20 mismatch samples at tt and the bridge's balance error over 10 are
 held by the rows strongarm_offset and zrep_mismatch at 3 sigma, and both are met (13.3 mV and
@@ -201,45 +226,47 @@ before at every corner.
 Each block's shortest bench was run once outside CI at the crossings that the specification's
 ranges allow: slow transistors at -40 C, fast transistors at 110 C and 1.71 V, and typical
 transistors with resistors and capacitors high and then low (`make crossed`, results in
-`doc/crossed_corners.md`, 2026-12-20). Three blocks missed rows there. The comparator's trip mean
-fast and hot (1.52 mV) and zrep's off current fast and hot (7.97 uA) were mended, and both cases are
-rows of the lane on the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA in this CI run).
-Slow and cold, the strongarm with its PMOS pair alone did not decide at 1.2 V of common mode. It now
-has an NMOS stage for the upper part of the range, and the lane row comparator_decide_cold, on the ss
-corner moved to -40 C, holds it (1.99 ns in this CI run). Slow and cold, ckmb also loses its
-pulse at dcc code 0, so the window bench stops there (pending `crossed_window_ss_cold`). The crossed
-runs were not made again after these changes.
+`doc/crossed_corners.md`, 2026-12-21, on the design of the CI run). trained now stands in for the
+removed dccsense bench there. Every row of the benches that ran is met. Slow and cold, the window
+bench runs again on the new dcc and gives 101.7 ps of setup and 149.8 ps of hold, and the strongarm
+decides at every common mode. Two benches stop slow and cold. trained's bias block run finds the
+tail 0.5 % short of its running current after 300 ns, and bitorder's 6.5 ns prerun holds no fall of
+clk200, which the clock-to-q replay of finding R18 needs. Both stand in `signoff/pending`. The
+comparator's trip mean and zrep's off current fast and hot, mended earlier, are rows of the lane on
+the ff corner moved to 110 C and 1.71 V (0.20 mV and 0.75 uA in this CI run), and
+comparator_decide_cold, on the ss corner moved to -40 C, reads 1.99 ns.
 
 ### Cost of the sign-off
 
-The CI run cost 152.2 CPU minutes, which `.ci/run` prints at its end, user and system time with
-every child it waited for. The landed trained bench of commit dd3bc30, run alone at tt from a clean
-clone on the same machine (`signoff sim signoff/lane.toml trained --corner tt --samples 0`),
-printed cpu_seconds = 251.3 s, and this figure serves as the machine's yardstick. dd3bc30 itself
-was not run through CI on this machine. Scaled by the yardstick from its 199 CPU minutes on a machine
-where the same bench read about 270 s, it would cost about 185 CPU minutes here, so this run costs
-about 82 % of it. Half, 93 CPU minutes by the yardstick, is not reached (pending `ci_cpu`). Two
-earlier clean-clone runs of the same day, before the retime, strongarm, idle and clock-pin changes
-and with them, cost 142.0 (8fd2539) and 143.4 CPU minutes, and the CPU time of one deck moves by up
-to a factor of 1.85 from run to run on this machine.
+The CI run cost 174.3 CPU minutes, which `.ci/run` prints at its end, user and system time with
+every child it waited for. The duty runs and the start of the crossed runs shared the 8 cores with
+it, up to a load of 13, and every bench cost 10 to 20 % more than in the run of 0bbdb1f, which cost
+152.2 CPU minutes alone on the machine. The dcc change adds no simulation, and window's own zload
+sweep adds about 10 CPU s a corner, so a run alone was not repeated. The landed trained bench of
+commit dd3bc30, run alone at tt from a clean clone on the same machine (`signoff sim
+signoff/lane.toml trained --corner tt --samples 0`), printed cpu_seconds = 251.3 s, and this figure
+serves as the machine's yardstick. dd3bc30 itself was not run through CI on this machine. Scaled by
+the yardstick from its 199 CPU minutes on a machine where the same bench read about 270 s, it would
+cost about 185 CPU minutes here. Half, 93 CPU minutes by the yardstick, is not reached (pending
+`ci_cpu`), and the CPU time of one deck moves by up to a factor of 1.85 from run to run on this
+machine.
 
 | Bench | Runs | CPU s | Wall s of the longest run |
 |---|---|---|---|
-| lane | tt, ss, ff | 3044 (945, 896, 1203) | 1126 |
-| trained | tt, ss, ff and 5 samples | 2002 (305, 307, 414, then 164 to 213 a sample) | 397 |
-| trained under the replica fault | tt, ss, ff | 817 | 239 |
-| idle | tt | 758 | 600 |
-| bitorder | tt | 230 | 240 |
-| window | tt, ss, ff | 307 | 115 |
-| outstage | tt, ss, ff and 5 samples | not printed, 948 s of wall in all | 145 |
-| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 267, 256 and 260 s of wall | 63 |
-| postcursor, with its fault | 6 runs | not printed, 222 s of wall | 44 |
-| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 109 s of wall | 38 |
+| lane | tt, ss, ff | 3624 (1138, 1060, 1427) | 1357 |
+| trained | tt, ss, ff and 5 samples | 2291 (362, 360, 461, then 202 to 234 a sample) | 472 |
+| trained under the replica fault | tt, ss, ff | 1020 | 317 |
+| idle | tt | 838 | 658 |
+| bitorder | tt | 269 | 287 |
+| window | tt, ss, ff | 374 | 158 |
+| outstage | tt, ss, ff and 5 samples | not printed, 1140 s of wall in all | 173 |
+| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 284, 209 and 216 s of wall | 50 |
+| postcursor, with its fault | 6 runs | not printed, 238 s of wall | 51 |
+| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 127 s of wall | 46 |
 
-The lane is a third of the run, and its transient alone about 600 CPU s a corner. The duty sweep
-now runs 15 times a sign-off (idle trains the model too) over 91 ns of the clocked path, about 120
-CPU s a run with its settling run, against 20 times over 172 ns. Each bench's time-out is at least
-three times the wall time of its longest run here.
+The lane is a third of the run. The duty sweep runs 15 times a sign-off (idle trains the model too)
+over 91 ns of the clocked path, against 20 times over 172 ns before. Each bench's time-out is at
+least three times the wall time of its longest run here.
 
 ## Using it
 

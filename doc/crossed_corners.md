@@ -21,32 +21,31 @@ Every cell of signoff/lane.toml is in at least one of these benches.
 |---|---|
 | comparator | strongarm and cmpmux: trip points, decision time and routing at four common modes |
 | zrep | zrep with zload and bias: bridge balance, sensitivity, range check and off current |
-| dccsense | dccsense with clkrx, park_inv, dcc, clkbuf and the first div2: sweep, ripple and settling |
+| trained | every block's table run, the model trained on them, zout and the UI difference at the pad at the codes found, and the duty sensor's ripple and settling from the sweep |
 | outstage | predrv, tx_out, tapdac, zload and bias: swing and de-emphasis over the tap codes |
 | postcursor | retime and predrv behind the clock path, into tx_out: post cursor timing |
 | window | clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach |
 | bitorder | div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad |
 
-The benches set their fixed dcc and trim codes and their data launch by the first two letters of the corner name, so every crossed corner is named after its transistors. These codes were chosen for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from where the loop settles at a crossed corner (compare zero_code in the dccsense run).
+The benches set their fixed dcc and trim codes and their data launch by the first two letters of the corner name, so every crossed corner is named after its transistors. These codes were chosen for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from where the loop settles at a crossed corner (compare zero_code and dcc_code in the trained run).
 
 ## Summary
 
-12 of 132 row results are not met or not measured, and 2 of 28 runs failed.
+11 of 160 row results are not met or not measured, and 2 of 28 runs failed.
 
 | Corner | Row | Figure | Status | Signoff's words |
 |---|---|---|---|---|
-| ss_cold | comparator_decide | none | not measured | the bench failed, see Runs |
-| ss_cold | comparator_trip_straight | none | not measured | the bench failed, see Runs |
-| ss_cold | comparator_trip_swapped | none | not measured | the bench failed, see Runs |
-| ss_cold | comparator_trip_mean | none | not measured | the bench failed, see Runs |
-| ss_cold | comparator_mux | none | not measured | the bench failed, see Runs |
-| ss_cold | comparator_decide_cold | none | not measured | the bench failed, see Runs |
-| ss_cold | window_setup | none | not measured | the bench failed, see Runs |
-| ss_cold | window_hold | none | not measured | the bench failed, see Runs |
-| ss_cold | dcc_reach_ckm_up | none | not measured | the bench failed, see Runs |
-| ss_cold | dcc_reach_ckm_down | none | not measured | the bench failed, see Runs |
-| ss_cold | dcc_reach_ckmb_up | none | not measured | the bench failed, see Runs |
-| ss_cold | dcc_reach_ckmb_down | none | not measured | the bench failed, see Runs |
+| ss_cold | zout | none | not measured | the bench failed, see Runs |
+| ss_cold | ui_skew | none | not measured | the bench failed, see Runs |
+| ss_cold | wake | none | not measured | the bench failed, see Runs |
+| ss_cold | ber_estimate | none | not measured (stretch) | the bench failed, see Runs |
+| ss_cold | reference_timeout_corners | none | not measured | the bench failed, see Runs |
+| ss_cold | zout_offset_low | none | not measured | the bench failed, see Runs |
+| ss_cold | zout_offset_high | none | not measured | the bench failed, see Runs |
+| ss_cold | dccsense_ripple | none | not measured | the bench failed, see Runs |
+| ss_cold | dccsense_settle | none | not measured | the bench failed, see Runs |
+| ss_cold | bit_order_first | none | not measured | the bench failed, see Runs |
+| ss_cold | bit_order_second | none | not measured | the bench failed, see Runs |
 
 ## Rows
 
@@ -56,13 +55,13 @@ ss transistors, 1.71 V, -40 C, resistors high, capacitors high.
 
 | Row | Figure | Unit | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| comparator_decide | none | ns | at most 5 | not measured | comparator |
-| comparator_trip_straight | none | mV | at least -20, at most 20 | not measured | comparator |
-| comparator_trip_swapped | none | mV | at least -20, at most 20 | not measured | comparator |
-| comparator_trip_mean | none | mV | at least -1, at most 1 | not measured | comparator |
-| comparator_mux | none | codes | at most 0 | not measured | comparator |
+| comparator_decide | 1.985 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_straight | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
+| comparator_trip_swapped | 0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
+| comparator_trip_mean | 0.039 | mV | at least -1, at most 1 | met on the schematic | comparator |
+| comparator_mux | 0.0 | codes | at most 0 | met on the schematic | comparator |
 | comparator_trip_mean_hot_low_supply | -0.039 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
-| comparator_decide_cold | none | ns | at most 5 | not measured | comparator |
+| comparator_decide_cold | 1.985 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
 | zrep_balance | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v71 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v89 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
@@ -72,23 +71,30 @@ ss transistors, 1.71 V, -40 C, resistors high, capacitors high.
 | zrep_range_outside | 90.8 | mV | at least 30 | met on the schematic | zrep |
 | zrep_off | 0.0001 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.0242 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
-| dccsense_ripple | 0.0669 | mV | at most 2 | met on the schematic | dccsense |
-| dccsense_settle | 169.17 | ns | at most 400 | met on the schematic | dccsense |
-| swing | 726.392 | mVppd | at least 500 | met on the schematic | outstage |
-| deemph_floor | -0.160762 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
-| deemph_top | 12.2229 | dB | at least 10 | met on the schematic | outstage |
-| deemph_step | 1.6026 | dB | at most 2 | met on the schematic | outstage |
-| deemph_monotonic | 0.428322 | dB | at least 0.1 | met on the schematic | outstage |
-| post_even | 1.012 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 1.001 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | none | ps | at least 80 | not measured | window |
-| window_hold | none | ps | at least 80 | not measured | window |
-| dcc_reach_ckm_up | none | ps | at least 45 | not measured | window |
-| dcc_reach_ckm_down | none | ps | at least 45 | not measured | window |
-| dcc_reach_ckmb_up | none | ps | at least 45 | not measured | window |
-| dcc_reach_ckmb_down | none | ps | at least 45 | not measured | window |
-| bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
-| bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
+| zout | none | Ohm | at least 45, at most 55 | not measured | trained |
+| ui_skew | none | ps | at most 10 | not measured | trained |
+| wake | none | clocks | at most 32 | not measured | trained |
+| ber_estimate | none | log10 | at most -12 | not measured (stretch) | trained |
+| reference_timeout_corners | none | cases | at least 2 | not measured | trained |
+| zout_offset_low | none | Ohm | at least 45 | not measured | trained |
+| zout_offset_high | none | Ohm | at most 55 | not measured | trained |
+| dccsense_ripple | none | mV | at most 2 | not measured | trained |
+| dccsense_settle | none | ns | at most 400 | not measured | trained |
+| swing | 726.266 | mVppd | at least 500 | met on the schematic | outstage |
+| deemph_floor | -0.16487 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
+| deemph_top | 12.2203 | dB | at least 10 | met on the schematic | outstage |
+| deemph_step | 1.6053 | dB | at most 2 | met on the schematic | outstage |
+| deemph_monotonic | 0.426478 | dB | at least 0.1 | met on the schematic | outstage |
+| post_even | 1.01 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 0.997 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 101.7 | ps | at least 80 | met on the schematic | window |
+| window_hold | 149.8 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 81.0 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 73.0 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 145.0 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 62.7 | ps | at least 45 | met on the schematic | window |
+| bit_order_first | none | UI | at least 0, at most 0 | not measured | bitorder |
+| bit_order_second | none | UI | at least 1, at most 1 | not measured | bitorder |
 
 ### ff_hot
 
@@ -96,13 +102,13 @@ ff transistors, 1.71 V, 110 C, resistors low, capacitors low.
 
 | Row | Figure | Unit | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| comparator_decide | 1.317 | ns | at most 5 | met on the schematic | comparator |
-| comparator_trip_straight | -0.117 | mV | at least -20, at most 20 | met on the schematic | comparator |
+| comparator_decide | 1.109 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_straight | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_swapped | 0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_mean | 0.195 | mV | at least -1, at most 1 | met on the schematic | comparator |
 | comparator_mux | 0.0 | codes | at most 0 | met on the schematic | comparator |
 | comparator_trip_mean_hot_low_supply | 0.195 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
-| comparator_decide_cold | 3.407 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
+| comparator_decide_cold | 1.253 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
 | zrep_balance | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v71 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v89 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
@@ -112,21 +118,28 @@ ff transistors, 1.71 V, 110 C, resistors low, capacitors low.
 | zrep_range_outside | 78.5 | mV | at least 30 | met on the schematic | zrep |
 | zrep_off | 0.7509 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.7509 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
-| dccsense_ripple | 0.1639 | mV | at most 2 | met on the schematic | dccsense |
-| dccsense_settle | 91.94 | ns | at most 400 | met on the schematic | dccsense |
-| swing | 757.898 | mVppd | at least 500 | met on the schematic | outstage |
-| deemph_floor | -0.129291 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
-| deemph_top | 12.3652 | dB | at least 10 | met on the schematic | outstage |
-| deemph_step | 1.6152 | dB | at most 2 | met on the schematic | outstage |
-| deemph_monotonic | 0.41771 | dB | at least 0.1 | met on the schematic | outstage |
-| post_even | 1.016 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 1.006 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 133.1 | ps | at least 80 | met on the schematic | window |
-| window_hold | 124.4 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 51.2 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 52.6 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 55.3 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 52.9 | ps | at least 45 | met on the schematic | window |
+| zout | 49.335 | Ohm | at least 45, at most 55 | met on the schematic | trained |
+| ui_skew | 4.47946 | ps | at most 10 | met on the schematic | trained |
+| wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
+| ber_estimate | -294.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
+| zout_offset_low | 49.335 | Ohm | at least 45 | met on the schematic | trained |
+| zout_offset_high | 49.335 | Ohm | at most 55 | met on the schematic | trained |
+| dccsense_ripple | 0.1619 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 89.64 | ns | at most 400 | met on the schematic | trained |
+| swing | 761.403 | mVppd | at least 500 | met on the schematic | outstage |
+| deemph_floor | -0.134437 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
+| deemph_top | 12.3599 | dB | at least 10 | met on the schematic | outstage |
+| deemph_step | 1.6153 | dB | at most 2 | met on the schematic | outstage |
+| deemph_monotonic | 0.420032 | dB | at least 0.1 | met on the schematic | outstage |
+| post_even | 1.034 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 1.004 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 144.3 | ps | at least 80 | met on the schematic | window |
+| window_hold | 115.4 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 51.3 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 52.7 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 53.5 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 49.9 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
 
@@ -136,13 +149,13 @@ tt transistors, 1.8 V, 27 C, resistors high, capacitors high.
 
 | Row | Figure | Unit | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| comparator_decide | 1.635 | ns | at most 5 | met on the schematic | comparator |
-| comparator_trip_straight | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
+| comparator_decide | 1.217 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_straight | 0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_swapped | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_mean | -0.039 | mV | at least -1, at most 1 | met on the schematic | comparator |
 | comparator_mux | 0.0 | codes | at most 0 | met on the schematic | comparator |
-| comparator_trip_mean_hot_low_supply | -0.039 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
-| comparator_decide_cold | 3.065 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_mean_hot_low_supply | 0.039 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
+| comparator_decide_cold | 1.304 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
 | zrep_balance | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v71 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v89 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
@@ -152,21 +165,28 @@ tt transistors, 1.8 V, 27 C, resistors high, capacitors high.
 | zrep_range_outside | 100.8 | mV | at least 30 | met on the schematic | zrep |
 | zrep_off | 0.0005 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
-| dccsense_ripple | 0.0641 | mV | at most 2 | met on the schematic | dccsense |
-| dccsense_settle | 164.64 | ns | at most 400 | met on the schematic | dccsense |
-| swing | 775.827 | mVppd | at least 500 | met on the schematic | outstage |
-| deemph_floor | -0.11869 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
-| deemph_top | 12.3039 | dB | at least 10 | met on the schematic | outstage |
-| deemph_step | 1.6113 | dB | at most 2 | met on the schematic | outstage |
-| deemph_monotonic | 0.421002 | dB | at least 0.1 | met on the schematic | outstage |
-| post_even | 1.008 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 0.995 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 132.6 | ps | at least 80 | met on the schematic | window |
-| window_hold | 130.6 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 58.0 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 59.5 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 63.3 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 59.4 | ps | at least 45 | met on the schematic | window |
+| zout | 50.3924 | Ohm | at least 45, at most 55 | met on the schematic | trained |
+| ui_skew | 5.58011 | ps | at most 10 | met on the schematic | trained |
+| wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
+| ber_estimate | -327.1 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
+| zout_offset_low | 49.5665 | Ohm | at least 45 | met on the schematic | trained |
+| zout_offset_high | 49.5665 | Ohm | at most 55 | met on the schematic | trained |
+| dccsense_ripple | 0.0646 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 159.81 | ns | at most 400 | met on the schematic | trained |
+| swing | 776.94 | mVppd | at least 500 | met on the schematic | outstage |
+| deemph_floor | -0.123244 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
+| deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
+| deemph_step | 1.6114 | dB | at most 2 | met on the schematic | outstage |
+| deemph_monotonic | 0.422788 | dB | at least 0.1 | met on the schematic | outstage |
+| post_even | 1.012 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 0.993 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 142.8 | ps | at least 80 | met on the schematic | window |
+| window_hold | 123.2 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 58.4 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 59.9 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 58.6 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 55.0 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
 
@@ -176,13 +196,13 @@ tt transistors, 1.8 V, 27 C, resistors low, capacitors low.
 
 | Row | Figure | Unit | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| comparator_decide | 1.733 | ns | at most 5 | met on the schematic | comparator |
-| comparator_trip_straight | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
+| comparator_decide | 1.208 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_straight | 0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_swapped | -0.039 | mV | at least -20, at most 20 | met on the schematic | comparator |
 | comparator_trip_mean | -0.039 | mV | at least -1, at most 1 | met on the schematic | comparator |
 | comparator_mux | 0.0 | codes | at most 0 | met on the schematic | comparator |
-| comparator_trip_mean_hot_low_supply | -0.039 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
-| comparator_decide_cold | 3.379 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
+| comparator_trip_mean_hot_low_supply | 0.039 at temp=110 vdd=1.71 | mV | at least -1, at most 1 | met on the schematic | comparator |
+| comparator_decide_cold | 1.276 at temp=-40 | ns | at most 5 | met on the schematic | comparator |
 | zrep_balance | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v71 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
 | zrep_balance_1v89 | 0.0 | codes | at least -1, at most 1 | met on the schematic | zrep |
@@ -192,21 +212,28 @@ tt transistors, 1.8 V, 27 C, resistors low, capacitors low.
 | zrep_range_outside | 101.9 | mV | at least 30 | met on the schematic | zrep |
 | zrep_off | 0.0005 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
-| dccsense_ripple | 0.1952 | mV | at most 2 | met on the schematic | dccsense |
-| dccsense_settle | 93.31 | ns | at most 400 | met on the schematic | dccsense |
-| swing | 776.252 | mVppd | at least 500 | met on the schematic | outstage |
-| deemph_floor | -0.114265 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
-| deemph_top | 12.3031 | dB | at least 10 | met on the schematic | outstage |
+| zout | 50.2388 | Ohm | at least 45, at most 55 | met on the schematic | trained |
+| ui_skew | 5.78888 | ps | at most 10 | met on the schematic | trained |
+| wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
+| ber_estimate | -318.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
+| zout_offset_low | 50.2388 | Ohm | at least 45 | met on the schematic | trained |
+| zout_offset_high | 50.2388 | Ohm | at most 55 | met on the schematic | trained |
+| dccsense_ripple | 0.2003 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 91.61 | ns | at most 400 | met on the schematic | trained |
+| swing | 777.267 | mVppd | at least 500 | met on the schematic | outstage |
+| deemph_floor | -0.118522 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
+| deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6108 | dB | at most 2 | met on the schematic | outstage |
-| deemph_monotonic | 0.418406 | dB | at least 0.1 | met on the schematic | outstage |
-| post_even | 1.01 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 0.998 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 132.8 | ps | at least 80 | met on the schematic | window |
-| window_hold | 130.6 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 58.0 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 59.5 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 63.2 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 59.4 | ps | at least 45 | met on the schematic | window |
+| deemph_monotonic | 0.42001 | dB | at least 0.1 | met on the schematic | outstage |
+| post_even | 1.014 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 0.996 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 143.0 | ps | at least 80 | met on the schematic | window |
+| window_hold | 123.3 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 58.4 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 59.9 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 58.6 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 55.0 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
 
@@ -216,33 +243,33 @@ Each run is `signoff sim -j 1 --samples 0 --corner CORNER --out build/crossed/BE
 
 | Bench | Corner | Date | CPU s | Exit | Failure |
 |---|---|---|---|---|---|
-| comparator | ss_cold | 2026-12-20 21:41 UTC | 100 | 1 | the command of bench comparator exited with 1: comparator: simulation error in build/crossed/comparator/ss_cold/spec/comparator/ss_cold/comparator.cir, see build/crossed/comparator/ss_cold/spec/comparator/ss_cold/comparator.log |
-| comparator | ff_hot | 2026-12-20 21:41 UTC | 106 | 0 |  |
-| comparator | tt_rc_high | 2026-12-20 21:41 UTC | 98 | 0 |  |
-| comparator | tt_rc_low | 2026-12-20 21:43 UTC | 97 | 0 |  |
-| zrep | ss_cold | 2026-12-20 21:41 UTC | 25 | 0 |  |
-| zrep | ff_hot | 2026-12-20 21:42 UTC | 27 | 0 |  |
-| zrep | tt_rc_high | 2026-12-20 21:42 UTC | 25 | 0 |  |
-| zrep | tt_rc_low | 2026-12-20 21:42 UTC | 22 | 0 |  |
-| dccsense | ss_cold | 2026-12-20 21:46 UTC | 254 | 0 |  |
-| dccsense | ff_hot | 2026-12-20 21:46 UTC | 244 | 0 |  |
-| dccsense | tt_rc_high | 2026-12-20 21:47 UTC | 240 | 0 |  |
-| dccsense | tt_rc_low | 2026-12-20 21:50 UTC | 219 | 0 |  |
-| outstage | ss_cold | 2026-12-20 21:48 UTC | 98 | 0 |  |
-| outstage | ff_hot | 2026-12-20 21:49 UTC | 109 | 0 |  |
-| outstage | tt_rc_high | 2026-12-20 21:50 UTC | 100 | 0 |  |
-| outstage | tt_rc_low | 2026-12-20 21:50 UTC | 95 | 0 |  |
-| postcursor | ss_cold | 2026-12-20 21:50 UTC | 35 | 0 |  |
-| postcursor | ff_hot | 2026-12-20 21:50 UTC | 34 | 0 |  |
-| postcursor | tt_rc_high | 2026-12-20 21:51 UTC | 43 | 0 |  |
-| postcursor | tt_rc_low | 2026-12-20 21:51 UTC | 43 | 0 |  |
-| window | ss_cold | 2026-12-20 21:51 UTC | 57 | 1 | the command of bench window exited with 1: window: no figures from build/crossed/window/ss_cold/spec/window/ss_cold/window.log |
-| window | ff_hot | 2026-12-20 21:52 UTC | 51 | 0 |  |
-| window | tt_rc_high | 2026-12-20 21:52 UTC | 52 | 0 |  |
-| window | tt_rc_low | 2026-12-20 21:52 UTC | 55 | 0 |  |
-| bitorder | ss_cold | 2026-12-20 21:54 UTC | 159 | 0 |  |
-| bitorder | ff_hot | 2026-12-20 21:54 UTC | 151 | 0 |  |
-| bitorder | tt_rc_high | 2026-12-20 21:55 UTC | 171 | 0 |  |
-| bitorder | tt_rc_low | 2026-12-20 21:57 UTC | 166 | 0 |  |
+| comparator | ss_cold | 2026-12-21 10:47 UTC | 152 | 0 |  |
+| comparator | ff_hot | 2026-12-21 10:47 UTC | 155 | 0 |  |
+| comparator | tt_rc_high | 2026-12-21 10:47 UTC | 154 | 0 |  |
+| comparator | tt_rc_low | 2026-12-21 10:47 UTC | 157 | 0 |  |
+| zrep | ss_cold | 2026-12-21 10:45 UTC | 34 | 0 |  |
+| zrep | ff_hot | 2026-12-21 10:46 UTC | 36 | 0 |  |
+| zrep | tt_rc_high | 2026-12-21 10:46 UTC | 33 | 0 |  |
+| zrep | tt_rc_low | 2026-12-21 10:47 UTC | 32 | 0 |  |
+| trained | ss_cold | 2026-12-21 10:47 UTC | 28 | 1 | the command of bench trained exited with 1: link: table_bias_run failed (exit 1), see build/crossed/trained/ss_cold/spec/trained/ss_cold/table_bias_run.log |
+| trained | ff_hot | 2026-12-21 10:54 UTC | 419 | 0 |  |
+| trained | tt_rc_high | 2026-12-21 10:54 UTC | 439 | 0 |  |
+| trained | tt_rc_low | 2026-12-21 10:53 UTC | 393 | 0 |  |
+| outstage | ss_cold | 2026-12-21 10:49 UTC | 90 | 0 |  |
+| outstage | ff_hot | 2026-12-21 10:49 UTC | 94 | 0 |  |
+| outstage | tt_rc_high | 2026-12-21 10:50 UTC | 101 | 0 |  |
+| outstage | tt_rc_low | 2026-12-21 10:51 UTC | 101 | 0 |  |
+| postcursor | ss_cold | 2026-12-21 10:51 UTC | 50 | 0 |  |
+| postcursor | ff_hot | 2026-12-21 10:51 UTC | 51 | 0 |  |
+| postcursor | tt_rc_high | 2026-12-21 10:52 UTC | 50 | 0 |  |
+| postcursor | tt_rc_low | 2026-12-21 10:52 UTC | 51 | 0 |  |
+| window | ss_cold | 2026-12-21 10:54 UTC | 141 | 0 |  |
+| window | ff_hot | 2026-12-21 10:55 UTC | 137 | 0 |  |
+| window | tt_rc_high | 2026-12-21 10:55 UTC | 118 | 0 |  |
+| window | tt_rc_low | 2026-12-21 10:55 UTC | 103 | 0 |  |
+| bitorder | ss_cold | 2026-12-21 10:55 UTC | 77 | 1 | the command of bench bitorder exited with 1: link: clk200 does not fall after its first rise in the prerun |
+| bitorder | ff_hot | 2026-12-21 10:58 UTC | 187 | 0 |  |
+| bitorder | tt_rc_high | 2026-12-21 10:58 UTC | 216 | 0 |  |
+| bitorder | tt_rc_low | 2026-12-21 10:59 UTC | 220 | 0 |  |
 
-The runs took 2877 CPU seconds in all.
+The runs took 3819 CPU seconds in all.
