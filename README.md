@@ -32,10 +32,9 @@ so the lane, the model's pulse responses, outstage, postcursor and window are al
 kind. Only a last line of SIGNOFF PASS from `signoff run signoff/lane.toml` is signed off. The
 current state is SIGNOFF OPEN, and what is not met or not built stands in `signoff/pending`.
 
-The figures below are from `.ci/run` on a clean clone of commit 4b09f6f (2026-12-21, 35 minutes
-18 seconds of wall time on 8 cores, 174.3 CPU minutes in all, exit 0), called the CI run below.
-Other simulations shared the machine during that run (the duty runs and the start of the crossed
-runs), so its times are high.
+The figures below are from `.ci/run` on a clean clone of commit ffebd87 (2026-12-21, 33 minutes
+51 seconds of wall time on 8 cores, 170.4 CPU minutes in all, exit 0), called the CI run below. A
+run of 4b09f6f, the same design before the last documents, gave the same figures.
 `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every open item on the pending list, and
 `signoff run signoff/tx_out.toml` ended SIGNOFF PASS. A run this short proves no low error rate,
 and ngspice's devices are silent in transient.
@@ -238,31 +237,31 @@ comparator_decide_cold, on the ss corner moved to -40 C, reads 1.99 ns.
 
 ### Cost of the sign-off
 
-The CI run cost 174.3 CPU minutes, which `.ci/run` prints at its end, user and system time with
-every child it waited for. The duty runs and the start of the crossed runs shared the 8 cores with
-it, up to a load of 13, and every bench cost 10 to 20 % more than in the run of 0bbdb1f, which cost
-152.2 CPU minutes alone on the machine. The dcc change adds no simulation, and window's own zload
-sweep adds about 10 CPU s a corner, so a run alone was not repeated. The landed trained bench of
-commit dd3bc30, run alone at tt from a clean clone on the same machine (`signoff sim
-signoff/lane.toml trained --corner tt --samples 0`), printed cpu_seconds = 251.3 s, and this figure
-serves as the machine's yardstick. dd3bc30 itself was not run through CI on this machine. Scaled by
-the yardstick from its 199 CPU minutes on a machine where the same bench read about 270 s, it would
-cost about 185 CPU minutes here. Half, 93 CPU minutes by the yardstick, is not reached (pending
+The CI run cost 170.4 CPU minutes, which `.ci/run` prints at its end, user and system time with
+every child it waited for, against 152.2 for the run of 0bbdb1f on the same machine before the dcc
+change. The lane, trained and its replica fault account for most of the rise (about 400, 210 and
+235 CPU s). The dcc change adds no simulation, and window's own zload sweep adds about 10 CPU s a
+corner, so the rise was not traced to one cause. The landed trained bench of commit dd3bc30, run
+alone at tt from a clean clone on the same machine (`signoff sim signoff/lane.toml trained --corner
+tt --samples 0`), printed cpu_seconds = 251.3 s in the previous session, and this figure serves as
+the machine's yardstick. dd3bc30 itself was not run through CI on this machine. Scaled by the
+yardstick from its 199 CPU minutes on a machine where the same bench read about 270 s, it would cost
+about 185 CPU minutes here. Half, 93 CPU minutes by the yardstick, is not reached (pending
 `ci_cpu`), and the CPU time of one deck moves by up to a factor of 1.85 from run to run on this
 machine.
 
 | Bench | Runs | CPU s | Wall s of the longest run |
 |---|---|---|---|
-| lane | tt, ss, ff | 3624 (1138, 1060, 1427) | 1357 |
-| trained | tt, ss, ff and 5 samples | 2291 (362, 360, 461, then 202 to 234 a sample) | 472 |
-| trained under the replica fault | tt, ss, ff | 1020 | 317 |
-| idle | tt | 838 | 658 |
-| bitorder | tt | 269 | 287 |
-| window | tt, ss, ff | 374 | 158 |
-| outstage | tt, ss, ff and 5 samples | not printed, 1140 s of wall in all | 173 |
-| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 284, 209 and 216 s of wall | 50 |
-| postcursor, with its fault | 6 runs | not printed, 238 s of wall | 51 |
-| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 127 s of wall | 46 |
+| lane | tt, ss, ff | 3446 (1081, 1026, 1338) | 1245 |
+| trained | tt, ss, ff and 5 samples | 2213 (357, 344, 471, then 192 to 229 a sample) | 459 |
+| trained under the replica fault | tt, ss, ff | 1052 | 366 |
+| idle | tt | 835 | 645 |
+| bitorder | tt | 227 | 242 |
+| window | tt, ss, ff | 339 | 133 |
+| outstage | tt, ss, ff and 5 samples | not printed, 1160 s of wall in all | 167 |
+| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 258, 245 and 242 s of wall | 58 |
+| postcursor, with its fault | 6 runs | not printed, 243 s of wall | 47 |
+| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 94 s of wall | 35 |
 
 The lane is a third of the run. The duty sweep runs 15 times a sign-off (idle trains the model too)
 over 91 ns of the clocked path, against 20 times over 172 ns before. Each bench's time-out is at
