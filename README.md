@@ -238,17 +238,15 @@ comparator_decide_cold, on the ss corner moved to -40 C, reads 1.99 ns.
 ### Cost of the sign-off
 
 The CI run cost 170.4 CPU minutes, which `.ci/run` prints at its end, user and system time with
-every child it waited for, against 152.2 for the run of 0bbdb1f on the same machine before the dcc
-change. The lane, trained and its replica fault account for most of the rise (about 400, 210 and
-235 CPU s). The dcc change adds no simulation, and window's own zload sweep adds about 10 CPU s a
-corner, so the rise was not traced to one cause. The landed trained bench of commit dd3bc30, run
-alone at tt from a clean clone on the same machine (`signoff sim signoff/lane.toml trained --corner
-tt --samples 0`), printed cpu_seconds = 251.3 s in the previous session, and this figure serves as
-the machine's yardstick. dd3bc30 itself was not run through CI on this machine. Scaled by the
-yardstick from its 199 CPU minutes on a machine where the same bench read about 270 s, it would cost
-about 185 CPU minutes here. Half, 93 CPU minutes by the yardstick, is not reached (pending
-`ci_cpu`), and the CPU time of one deck moves by up to a factor of 1.85 from run to run on this
-machine.
+every child it waited for. The landed trained bench of commit dd3bc30, run alone at tt from a clean
+clone right after it (`signoff sim signoff/lane.toml trained --corner tt --samples 0`), printed
+cpu_seconds = 331.1 s, against 251.3 s on the same machine in the previous session, when the run of
+0bbdb1f cost 152.2 CPU minutes. By that yardstick the machine ran about 32 % slower, and this run
+would cost about 129 CPU minutes at the earlier speed. dd3bc30 itself was not run through CI on
+this machine. Scaled by the yardstick from its 199 CPU minutes on a machine where the same bench read
+about 270 s, it would cost about 244 CPU minutes here today, so half is about 122, which is not
+reached (pending `ci_cpu`). The CPU time of one deck moves by up to a factor of 1.85 from run to
+run on this machine.
 
 | Bench | Runs | CPU s | Wall s of the longest run |
 |---|---|---|---|
