@@ -30,12 +30,9 @@ for corner in "$@"; do
   } > "$netlist"
   grep -q "^.subckt sky130_fd_sc_hd__buf_2 " "$netlist" || fail "no kit buffer in $netlist"
 
-  # trim code nearest 50 ohm, as in the duty table
-  case $corner in
-    ff*) trim_code=5 ;;
-    ss*) trim_code=23 ;;
-    *) trim_code=13 ;;
-  esac
+  # trim code nearest 50 ohm from this corner's zload sweep, which only sets the pad level
+  trim_search
+  echo "trim_code = $trim_code"
 
   # code schedule
   python3 - "$dir" "$supply" <<'EOF' || fail "no code schedule"
