@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing a block, with its cause and the fix that was made.
-Figures are from the block's own bench at the corner named.
+Figures are from the block's own bench at the corner named. The last section records the sign-off
+runs that earlier figures came from and what they cost.
 
 ## Clock path (clkrx, dcc, clkbuf)
 
@@ -14,7 +15,6 @@ Figures are from the block's own bench at the corner named.
 | dcc step size trended with code | The next stage's delay followed the slope of the starved node | A four-stage restore and a matching output chain, so the step is flat within 0.1 ps on cko |
 | The starving bias moved by about 70 mV at each edge | Drain kick of the starving sources into a bare bias node | 1.7 pF of decoupling on the local bias |
 | ckbo steps up to 2.4 ps | The heavy ckb node fell during the short 45 % phase | One inverter moved from the front to the output of the ckb path. This fix is partial, since the ckbo steps still run from 1.96 down to 1.5 ps |
-
 | The dcc sweep misread the reach, and in place the steps ran 1.09 to 3.59 ps at ss | The old clkbuf was too weak for its load at ss (ckm peaked at 1.55 V, ckmb bottomed at 0.48 V), so it magnified high-time changes 1.5 to 2 times and bent the end codes | The sweep runs in place on benches/clocked_tx.sp with the bias block and the real loads, and the resized clkbuf cuts that gain to about 1.1 |
 | The ckbo phase lost reach at ss (b1 moved 16 ps against 50 ps on a1) | The 4/1.5 um bf1 drove a 16 um pull-up, which left b1 short of the rail within the 249 ps it has to rise | bf1 8/4 um and 32 um pull-ups on every starved stage |
 | The cko steps grew toward the top code at ss | a1's ramp window is only 292 ps, and with the 16 fixed units a1 stopped 0.24 V above ground | The fixed units stay on b1 only |
@@ -35,6 +35,8 @@ Figures are from the block's own bench at the corner named.
 | The input duty range: with clk_p high 42.5 % of the period slow and cold (ss, 1.71 V, -40 C) ckmb has no pulse at codes 0 to 4, with 43.5 % its high time near code 0 reads 672 ps off the next code's and with 44 % the largest step is 14 ps, while tt, ss, ff and fast and hot pass at 42.5 % and all five at 47.5 % (make dcc-sweep with CLK_HIGH_PCT, DCC_TEMP and DCC_VDD and signoff's .spiceinit, 2026-12-21) | At the lowest codes the starved stage stretches ckb's edge until the next stage barely switches, and a shorter input high time slow and cold leaves ckbo's pulse too short for clkbuf | The slice is specified for clk_p high 45 to 47.5 %. A floor on the starving current at the lowest codes is the next step; not built |
 
 With bo1p in four units the dcc reaches 60.6/62.7 ps (ckm) and 56.5/59.4 ps (ckmb) at tt, 60.3/60.1 and 48.9/60.7 ps at ss, and 49.0/53.1 and 49.3/51.7 ps at ff, up and down from code 32 at the mux clock pins. Fast and hot at 1.71 V it reaches 54.0/56.0 and 51.8/54.8 ps, and slow and cold 89.3/77.5 and 62.9/98.6 ps, with a largest step of 7.38 ps there (dcc sweep at each corner, 2026-12-21). The window bench finds the loop settling between codes 40 and 45 at all five (window at each corner and crossing, 2026-12-21).
+
+The loop never reaches the codes that slow and cold loses below 45 %, because it starts at code 32 and slow and cold ckm and ckmb are high equally long at code 51 with clk_p high 43.5 % and at 48 with 44 %, but the duty sweep does, so the wider input range stands on the pending list as clock_duty_range. That equal code lies at 30 to 32 with 47.5 % over tt, ss, ff, slow and cold and fast and hot, and at 50 to 58 with 42.5 % over the four that pass (make dcc-sweep with CLK_HIGH_PCT, DCC_TEMP and DCC_VDD, 2026-12-21).
 
 ## Divider and serializer (div2, mux2_tspc)
 
@@ -110,6 +112,8 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | idle ran at trim 16 and dcc 32 (finding R17) | The reset codes were taken because no parked block was thought to depend on them | idle trains the model on its own tables and runs on the codes found (13, 13 and 39 at tt). Idle reads 0.719 mW against 0.686 mW at the reset codes, and 0.671 against 0.639 mW solved parked |
 | Idle window past the end of the record | wrdata keeps 9 digits, so the last point lies just before the stop time | The idle windows end 10 ps early |
 
+The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and the retime drivers were sized for the retime window. A lane run at tt with half the maximum step (5 ps against 10 ps) moved the eye height by 0.08 % (158.17 against 158.05 mVppd, on the stand-in codes and data of an earlier lane on the day of the CI run of 81ae388), so the lane keeps the 10 ps step.
+
 ## Comparator (strongarm, cmpmux)
 
 | Failure | Cause | Fix |
@@ -121,7 +125,6 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | Hold nodes kicked 160 to 220 mV at ss and dumped it into the sources when the strobe fell | The hold released before the tail cleared | The tail runs only while the strobe and its delayed copy are both high, the hold while either is |
 | Offset sigma 6.7 mV | pfet_01v8_lvt mismatch on a w=8 l=0.5 pair | Pair w=32 l=0.5, sigma 3.0 to 3.6 mV from runs of 10 to 20 samples |
 | Trip points off by 1 to 21 mV in simulation | A maximum step of 100 ps or more misintegrates the start of a 1 mV decision | 50 ps maximum step, within 0.08 mV of 20 ps |
-
 | trip mean 1.52 mV fast, hot and at 1.71 V (1 mV allowed), the same sign straight and swapped | The channel charge of the track switches at the hold edge splits by source impedance, most at high common mode and low threshold | xtpp and xtnp at w=3 (was 6). l=0.15 was tried first, but the lvt PMOS has no bin below l=0.35. 0.20 mV |
 | No decision at 1.2 V of common mode slow and cold (3.29 ns at 1.0 V, none at 1.15 V) | The PMOS lvt pair has no headroom at 1.71 V and -40 C (vsg 0.456 V against a threshold of 0.668 V) | Not fixed after three attempts: MIM level shift of the hold nodes (decided in 1.4 to 1.8 ns, but the 50 ps trip search gave random answers at ff and 0.5 V), NMOS-gate shift capacitors with a narrower tail (1.84 ns, every comparator row met at five corners, but the offset rose to 23.9 mV 3 sigma), larger capacitors and a later tail (worst seeds still near 10 mV). An NMOS pair in parallel is the next step. The row comparator_decide_cold stands on the pending list |
 | The same, after the three attempts above (finding R22) | The front end had one pair type | An NMOS lvt pair (w=32 l=0.5, the PMOS pair's gate area) reads the same hold nodes, precharges its drains xp and xn while the strobe is low, and pulls down PMOS injectors (w=8 l=0.5) that charge the opposite drains of the PMOS pair, so it feeds the latch with the same sign. At low common mode it stays off and the PMOS pair decides alone. Slow and cold it decides 1 mV at 1.2 V in 1.985 ns, and 1.669 ns at ss, 1.214 ns at tt and 0.851 ns at ff, with the trip means within 0.2 mV (comparator at each corner and crossing, 2026-12-21) |
@@ -139,7 +142,6 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | Range-check current 3.5 to 6 % low, 560 ohm only 7.7 mV above vhi at ff | Regular-threshold PMOS mirror with a large vsg and unequal vds in the copy | Low-threshold PMOS mirror at l=1, copy 8x and mirror 5x, 1.99 to 2.03 mA |
 | Bridge took 13 ns (tt) and 23 ns (ss) to settle after the strongarm gained its hold capacitors | The 8 kohm ref source recharged the hold capacitor through the mux | ref arms cut to 4.2 kohm, 6.8 and 11.4 ns |
 | The range check overshoots about 2.5 % and settles to 1 % in 13 to 18 ns | The 8x copy kicks the shared iref node as it turns on | Not fixed. The error lies in the safe direction at 240 and 560 ohm, and the logic waits before its first strobe |
-
 | Off current 7.97 uA fast, hot and at 1.71 V (1 uA allowed) | Subthreshold leakage into rext while en is low, from the leg switches (xsf 3.90, xs4 1.56, xs3 0.78 uA) and the lvt check mirror (1.24 uA) | Every leg switch is two pfets in series at 1 % under twice the width (exactly twice shifted zcal by 0.11 %), and hvt cut devices sit in the mirror sources. 0.75 uA |
 
 ## Duty sensor (dccsense)
@@ -214,3 +216,20 @@ The window (setup plus hold at the mux data gates, worst of the three codes) was
 | The window of codes 24 to 56 swept eight codes that no loop reached: the codes found lie between 37 and 44 at every corner and sample, and the comparator offset moved none of them | The window was set from the older reach of 34 to 44 with two codes of offset each way | The sweep reads codes 28 to 52, four codes below the start and eight above the highest zero, in 71 ns of the clocked path instead of 91 ns. At tt the new table lies within 0.044 ps and 0.21 mV of the old at every code it holds (0.166 ps in the worst sample), and the codes found, the offset codes, zout, ui_skew, wake and the error-rate estimate stayed the same at tt, ss and ff and in the five samples (signoff sim trained at each corner and with five samples, against the clean-clone CI run of 8f1131b, 2026-12-21) |
 | The CI run on all 8 cores cost about half again the CPU of the same benches run with fewer beside each other: one duty sweep deck cost 71 CPU s alone, 79 s with four copies side by side and 114 s with eight | The 8 cores share the host's caches and memory bandwidth, and ngspice with the kit's models leans on both | .ci/run and make signoff give signoff half the cores, at least two (see the README, cost of the sign-off, for the run) |
 | The device bypass of ngspice (.options bypass=1) was tried for the CPU target: it cut the lane deck at tt from 450 to 356 CPU s and the pulse deck from 127 to 87 s, run side by side outside signoff | With bypass a device keeps its last evaluation while its terminal voltages move less than the tolerances, and in the serializer and divider that moved the far-end record by 4 UI and cut the eye from 157.5 to 154.9 mVppd and its width from 0.843 to 0.804 UI against the same deck without it | Not kept. The decks keep ngspice's default of full evaluation |
+
+## Sign-off runs
+
+Each figure in the README names the clean-clone CI run of 81ae388 (2026-12-21). The run of 2884c6c before it gave the same figures in every row, and every figure of the slice is the same as in the run of dde2f41 before the flow bench was added. The runs below were made from clean clones on 8-core machines, with signoff on 4 of the 8 cores unless stated.
+
+| Run | CPU minutes | Wall time | Yardstick (CPU s) | Notes |
+|---|---|---|---|---|
+| dd3bc30 | 379 and 199 | | about 270 on the machine of the 199 | on two machines, with lane past its time-out at all three corners on the first (finding R16) |
+| ffebd87 | 170.4 | 34 minutes | | signoff on all 8 cores, without the flow bench |
+| dde2f41 | 116.4 | 36 minutes 32 seconds | 223.7 | without the flow bench |
+| 2884c6c | 169.0 | 47 minutes 41 seconds | 259.2 | lane 3172 CPU s |
+| 81ae388 | 136.0 | 40 minutes 14 seconds | 250.1 | lane 2171 CPU s for the same decks as in 2884c6c |
+| 50aec7a | 148.1 | 41 minutes 46 seconds | 311.2 | differs from 81ae388 in the model tests and documents only, with the same figures |
+
+The yardstick is the landed trained bench of dd3bc30, run alone at tt from a clean clone right after a CI run (`signoff sim signoff/lane.toml trained --corner tt --samples 0`). dd3bc30 itself was not run through CI on the machine of the later runs. Scaled by the yardstick of 250.1 s from its 199 CPU minutes on a machine where the same bench read about 270 s, half of dd3bc30 is about 93 CPU minutes there, which no run has reached (pending ci_cpu). The budget of 150 CPU minutes, the flow included, is met by the run of 81ae388 but not by the run of 2884c6c an hour earlier on the same machine.
+
+In the run of 81ae388 the lane's 2171 CPU s are the largest share. The duty sweep runs 15 times a sign-off (idle trains the model too) over 71 ns of the clocked path, against 20 times over 172 ns before the changes of finding R16.
