@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. Each finding below is a failing case that was worked through by
-hand, and the plan was changed for every one of them. A second reading of the plan raised the
-cases D1 to D3, a review of the first lane as built raised R11 to R15, the runs of the
-trained lane raised T1 to T3, and a review of the trained slice with tx_out drawn raised R16 to
-R23. The last column names the run or test that covers the finding, or says plainly
-that the part it needs is not built yet; such findings also stand in ``signoff/pending``.
+requirements and the plan alone. Each finding below is a failing case, and the plan was changed for
+every one of them. A second reading of the plan raised the cases D1 to D3, a review of the first
+lane as built raised R11 to R15, the runs of the trained lane raised T1 to T3, and a review of the
+trained slice with tx_out drawn raised R16 to R23. A review of the signed-off slice, which ran short
+block decks of its own, raised R24 to R26. A reading of the specification against the datasheet
+added R27, and a lane run outside CI added R28. The last column names the run or test that covers
+the finding, or says plainly that it is in work or not built yet. A row of the specification that is
+not yet met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +140,8 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
        trained dcc code, found by the bench from the sensor's zero, and at that code moved by the
        comparator's 20 mV each way; rows ``window_setup`` and ``window_hold`` at every corner.
        Hold is met at every corner. Setup at ss reads 75.7 ps at the code moved down by the
-       offset and 80.3 ps at the trained code in the CI run of 8fd2539, and with three attempts
-       recorded it stands in ``signoff/pending``. Finding R21 reopens it as a centring problem.
+       offset and 80.3 ps at the trained code in the CI run of 8fd2539. Finding R21 reopened it
+       as a centring problem, and both rows are now met.
    * - R13
      - The pad sent each bit pair swapped, which only the lane's bit table undid.
      - serious
@@ -179,8 +181,8 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - minor
      - The timing margin of that latch belongs to the window bench. The planted postcursor fault is
        the post mux with pe and po exchanged.
-     - Run of postcursor on a patched copy at tt (not committed). The window bench is not built
-       yet.
+     - Run of postcursor on a patched copy at tt (not committed). The window bench, built since,
+       holds that timing in the rows window_setup and window_hold.
    * - T3
      - Under mismatch the trained UI difference at the pad read 5.7 to 106 ps over five samples at
        tt while each sample's own dcc table read 10.4 to 13.2 ps at the code found. The kit draws
@@ -283,3 +285,65 @@ that the part it needs is not built yet; such findings also stand in ``signoff/p
      - Every make target that simulates builds the layout first.
      - ``make lane`` from a fresh clone drew and extracted tx_out and then ran the lane at tt
        (2026-12-21, eye height 162.25 mVppd, no error, as in the CI run).
+   * - R24
+     - The loops run only after reset or a restart, and DATA and IDLE hold trim and dcc while the
+       die heats. At a held dcc code the UI difference at the pad moves by about 7 ps between 27 and
+       110 C. At tt, code 39 trained at 27 C reads -5.2 ps at 27 C and -12.4 ps at 110 C, and at ff,
+       code 40 trained at -40 C reads -8.1 ps at 110 C. At a held trim code zload moves by 6.4 to
+       6.8 % from -40 to 110 C (50.9 to 54.3 ohm at ff on trim 4). A port trained cold and running
+       hot fails ui_skew, and only a restart, which takes the link down for 12 to 14.5 us, mends it.
+     - serious
+     - Both loops keep tracking in DATA. Each takes straight and swapped decisions as in training,
+       moves one code only after several agreeing pairs, and never moves while waking. One dcc step
+       is about 3 ps of UI difference and one trim step about 1.9 % of zload, so a step is hitless.
+     - In work. To be covered by the rows ui_skew_drift and zout_drift of ``trained`` (trained at
+       the corner's temperature, then measured on transistors at the other end of the junction
+       range, 110 C at tt and ff and -40 C at ss, after the model's loops have tracked, with the
+       frozen figure printed beside them), by the logic bench's drift case and by the fault
+       tracking_off. Both rows stand in ``signoff/pending`` until built.
+   * - R25
+     - On the kit's second model set (the binned ngspice models) at ss, 1.71 V and -40 C with the
+       45 % clock, ckbo's low pulse is about 110 ps and clkbuf swallows it. ckmb never falls at
+       codes 32 and 44, and at code 63 neither phase toggles. The sign-off models keep both phases
+       there, but ``dcc_step`` (7.38 ps slow and cold) and ``clock_duty_range`` (ckmb lost at codes
+       0 to 4 with 42.5 %) on the pending list show the same narrow pulses, and no loop recovers a
+       lost phase.
+     - serious
+     - A corrector whose pulses cannot collapse, by a floor on the starving current, fewer starved
+       stages in series, or each edge of ckm from its own delay path joined by a set-reset stage.
+       The slice is then specified over a wider input duty.
+     - Open, not built. To be covered by a row on the narrowest high and low pulse at every node of
+       dcc and clkbuf over every code slow and cold, the duty sweep slow and cold on both model sets
+       outside CI, and ``dcc_step`` and ``clock_duty_range`` leaving the pending list.
+   * - R26
+     - zout is held at DC only. The pads' 200 fF and tx_out's extracted 152 fF per side lower the
+       match at Nyquist and above, where reflections between the slice and the retimer add to the
+       far-end ISI, and no figure bounds them. An estimate gives -21 dB at 1.6 GHz and -15 dB at
+       3.2 GHz.
+     - minor
+     - An ac bench of the pads and the extracted tx_out at the trim code nearest 50 ohm.
+     - Open, not built. To be covered by the row return_loss (sdd11_db of ``outstage``), at most
+       -12 dB from 50 MHz to 3.2 GHz at every corner, which stands in ``signoff/pending``.
+   * - R27
+     - The specification asks for full rate and idle per corner, but the datasheet gives idle at the
+       typical corner only, and its ss and ff columns read "not simulated".
+     - minor
+     - The idle bench solves its parked operating point at every corner, and the 80 ns idle run
+       stays at tt alone.
+     - In work. To be covered by the idle bench's parked run at tt, ss and ff, and by fast and hot
+       in ``make crossed``.
+   * - R28
+     - clkdiv is a ripple chain of TSPC dividers with no reset, so its start state, and with it the
+       phase of clk200 and wclk against ck, follows the operating point of the whole deck. The
+       lane's prerun runs at fixed codes (tap 0, trim 16, dcc 32) and the lane at the model's codes,
+       so the two can start the divider differently. At ff with another tap code on another channel,
+       clk200 first rose 2.5 ns later in the lane than in the prerun, and the bench stopped after
+       the whole run when its phase check caught it. Any change of codes, channel or circuit can do
+       the same to a CI run, and in silicon a port of several lanes needs their word clocks aligned
+       as well.
+     - serious
+     - clkdiv gets a reset that holds every stage in a known state until the slice leaves reset and
+       releases it on a known edge of ck, so the start is defined in silicon and in every deck.
+     - Open, not built. To be covered by the lane at each corner with another tap code and another
+       channel passing its phase check, and by a bench of clkdiv showing the same first clk200 edge
+       from every start.
