@@ -2,7 +2,7 @@ CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane outstage flow signoff dcc-sweep tables crossed duty plots bathtub gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -51,6 +51,10 @@ dcc-sweep: $(EXTRACTED)
 # block-run tables at tt that the logic bench reads, committed in tests/cases/tt
 tables: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim tests/cases/tables.toml tables --corner tt
+
+# the same at tt moved to 110 C, without the pulse responses, committed in tests/cases/tt_hot
+tables-hot: model $(EXTRACTED) $(CLOCK_PINS)
+	signoff sim tests/cases/tables.toml tables_hot --corner tt
 
 # shortest bench of each block at the crossed corners, outside CI, written up in doc/crossed_corners.md
 crossed: model $(EXTRACTED) $(CLOCK_PINS)

@@ -1,6 +1,7 @@
 include = "signoff/lane.limits.toml"
 
-# the tables that the logic bench reads, made by make tables and committed in tests/cases/tt
+# the tables that the logic bench reads, made by make tables and make tables-hot and committed in
+# tests/cases/tt and tests/cases/tt_hot
 
 [[cell]]
 name = "clkrx"
@@ -73,5 +74,11 @@ schematic = "spice/dccsense.sp"
 [[bench]]
 name = "tables"
 command = "bash tests/cases/generate.sh"
+cell = ["clkrx", "dcc", "clkbuf", "div2", "retime", "predrv", "tx_out", "tapdac", "zload", "bias", "park_inv", "sky130_fd_sc_hd__buf_2", "strongarm", "cmpmux", "sky130_fd_sc_hd__dfxtp_1", "zrep", "dccsense"]
+minutes = 60
+
+[[bench]]
+name = "tables_hot"
+command = "bash tests/cases/generate.sh --temp 110 tests/cases/tt_hot"
 cell = ["clkrx", "dcc", "clkbuf", "div2", "retime", "predrv", "tx_out", "tapdac", "zload", "bias", "park_inv", "sky130_fd_sc_hd__buf_2", "strongarm", "cmpmux", "sky130_fd_sc_hd__dfxtp_1", "zrep", "dccsense"]
 minutes = 60
