@@ -5,7 +5,7 @@ KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 KIT_MODEL := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 KIT_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=\#0
 
-RTL := atrem_logic.sv atrem_seq.sv atrem_regs.sv atrem_cal.sv atrem_prbs.sv atrem_gearbox.sv
+RTL := atrem_logic.sv atrem_seq.sv atrem_regs.sv atrem_cal.sv atrem_track.sv atrem_step.sv atrem_prbs.sv atrem_gearbox.sv
 
 .PHONY: all lint synth reset smoke smoke-verilator clean
 

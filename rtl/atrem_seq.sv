@@ -17,7 +17,8 @@ module atrem_seq #(
   output logic       zcal_en,
   output logic       sending,
   output logic       trim_run,
-  output logic       dcc_run
+  output logic       dcc_run,
+  output logic       serving
 );
 
   localparam logic [2:0] RESET = 3'd0;
@@ -81,5 +82,6 @@ module atrem_seq #(
   assign sending = state == DATA;
   assign trim_run = state == ZCAL;
   assign dcc_run = state == DCC;
+  assign serving = state == DATA || state == IDLE;
 
 endmodule

@@ -15,7 +15,8 @@ namespace {
 const char* usage =
     "usage: atrem_link --tables DIR [--rext OHM] [--offset-mv MV] [--tap N] [--mode prbs7|prbs15|prbs31]\n"
     "                  [--bits N] [--data16 FILE] [--trace FILE] [--trim N --dcc N] [--train-only]\n"
-    "                  [--pulses all|tap] [--bathtub FILE]\n";
+    "                  [--pulses all|tap] [--bathtub FILE] [--track on|off]\n"
+    "                  [--drift-tables DIR [--drift-clocks N]]\n";
 
 const int bathtub_steps = 64;
 
@@ -26,7 +27,8 @@ struct UsageError : std::runtime_error {
 std::map<std::string, std::string> parse(int argc, char** argv)
 {
     const std::set<std::string> valued{"tables", "rext", "offset-mv", "tap", "mode", "bits",
-                                       "data16", "trace", "trim", "dcc", "pulses", "bathtub"};
+                                       "data16", "trace", "trim", "dcc", "pulses", "bathtub",
+                                       "track", "drift-tables", "drift-clocks"};
     const std::set<std::string> flags{"train-only"};
     std::map<std::string, std::string> options;
     for (int i = 1; i < argc; ++i) {
@@ -52,6 +54,8 @@ std::map<std::string, std::string> parse(int argc, char** argv)
         throw UsageError("a trained start needs both --trim and --dcc");
     if (options.count("bathtub") && options.count("train-only"))
         throw UsageError("--bathtub needs the DATA run that --train-only leaves out");
+    if (options.count("drift-clocks") && !options.count("drift-tables"))
+        throw UsageError("--drift-clocks needs --drift-tables");
     return options;
 }
 
@@ -143,6 +147,11 @@ int run(const std::map<std::string, std::string>& options)
     settings.trained = options.count("trim") > 0;
     settings.trim = integer(options, "trim", trained_trim, 0, trim_codes - 1);
     settings.dcc = integer(options, "dcc", trained_dcc, 0, dcc_codes - 1);
+    std::string track = options.count("track") ? options.at("track") : "on";
+    if (track != "on" && track != "off")
+        throw UsageError("--track takes on or off");
+    settings.track = track == "on";
+    long clocks = integer(options, "drift-clocks", drift_clocks, 1, 100000000);
     long bits = integer(options, "bits", 4096, 128, 1 << 20);
     double forced = number(options, "offset-mv", NAN);
 
@@ -153,6 +162,12 @@ int run(const std::map<std::string, std::string>& options)
     settings.offset_mv = std::isnan(forced) ? tables.offset_mv : forced;
     if (settings.trained)
         tables.dcc(settings.dcc);
+
+    bool drifting = options.count("drift-tables") > 0;
+    Tables hot_tables;
+    if (drifting)
+        hot_tables = read_tables(options.at("drift-tables"), false);
+    double hot_offset_mv = std::isnan(forced) ? hot_tables.offset_mv : forced;
 
     Link link(tables, settings);
     LinkRun result = train(link);
@@ -166,6 +181,17 @@ int run(const std::map<std::string, std::string>& options)
             write_bathtub(options.at("bathtub"), result);
         if (options.count("data16"))
             write_data16(options.at("data16"), link, result.first_cycle, 2 * result.idle_edge);
+    }
+
+    // the same logic on the other tables from the present edge, and a fresh training on them
+    DriftRun moved;
+    Clock hot{};
+    if (drifting) {
+        moved = drift(link, hot_tables, hot_offset_mv, clocks);
+        LinkSettings hot_settings = settings;
+        hot_settings.offset_mv = hot_offset_mv;
+        Link hot_link(hot_tables, hot_settings);
+        hot = train(hot_link).trained;
     }
 
     std::printf("state = %d\n", trained.state());
@@ -182,6 +208,17 @@ int run(const std::map<std::string, std::string>& options)
     std::printf("handshake_violations = %d\n", link.handshake.violations);
     if (link.handshake.violations)
         std::fprintf(stderr, "atrem_link: comparator handshake broken, first at %s\n", link.handshake.first.c_str());
+    if (drifting) {
+        std::printf("held_trim_code = %d\n", moved.held.trim);
+        std::printf("held_dcc_code = %d\n", moved.held.dcc);
+        std::printf("drift_trim_code = %d\n", moved.reached.trim);
+        std::printf("drift_dcc_code = %d\n", moved.reached.dcc);
+        std::printf("drift_clocks = %ld\n", moved.clocks);
+        std::printf("drift_moves = %d\n", moved.moves);
+        std::printf("hot_trim_code = %d\n", hot.trim);
+        std::printf("hot_dcc_code = %d\n", hot.dcc);
+        print("bridge_duty_pct", 100 * moved.bridge_duty(), 2);
+    }
     if (train_only)
         return 0;
 

@@ -34,7 +34,7 @@ void Link::after_edge()
 
         plant.set_zrep(logic->zcal_en);
         decision = plant.decide(Select(logic->cmp_sel), logic->cmp_swap, logic->trim, now);
-        decision_ready = now + tables.decide_ns * 1e-9;
+        decision_ready = now + plant.current().decide_ns * 1e-9;
         strobe_edge = edge;
     } else if (!logic->cmp_strobe && strobe && edge - strobe_edge != 1) {
         if (handshake.violations++ == 0)
@@ -53,7 +53,8 @@ void Link::after_edge()
     logic->reg_addr = reg_status;
     logic->reg_we = false;
     logic->eval(true, true);
-    clocks.push_back({logic->reg_rdata, logic->tap, logic->trim, logic->dcc, logic->park});
+    clocks.push_back({logic->reg_rdata, logic->tap, logic->trim, logic->dcc, logic->park, logic->zcal_en,
+                      logic->cmp_strobe});
     logic->reg_addr = address;
     logic->reg_we = write_enable;
     logic->eval(true, true);
@@ -128,6 +129,8 @@ void Link::start()
                   {reg_ctrl, settings.mode | ctrl_bypass | ctrl_trim_ovr_en | ctrl_dcc_ovr_en}};
     else
         writes = {{reg_tap, settings.tap}, {reg_ctrl, settings.mode}};
+    if (!settings.track)
+        writes.push_back({reg_track, 0});
 
     for (auto& item : writes) {
         write(item.first, item.second);

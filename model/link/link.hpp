@@ -16,10 +16,11 @@ enum State { state_reset = 0, state_bias = 1, state_zcal = 2, state_dcc = 3, sta
 
 enum Register {
     reg_ctrl = 0, reg_tap = 1, reg_trim_ovr = 2, reg_dcc_ovr = 3, reg_bias_wait = 4,
-    reg_status = 5, reg_trim = 6, reg_dcc = 7, reg_err_lo = 8, reg_err_hi = 9
+    reg_status = 5, reg_trim = 6, reg_dcc = 7, reg_err_lo = 8, reg_err_hi = 9, reg_track = 10
 };
 
-enum Status { status_zcal_timeout = 8, status_dcc_timeout = 16, status_rext_fault = 32, status_prbs_lock = 64 };
+enum Status { status_zcal_timeout = 8, status_dcc_timeout = 16, status_rext_fault = 32, status_prbs_lock = 64,
+              status_tracked = 128 };
 
 enum Control { ctrl_bypass = 4, ctrl_trim_ovr_en = 8, ctrl_dcc_ovr_en = 16, ctrl_restart = 32,
                ctrl_inject = 64, ctrl_err_clear = 128 };
@@ -35,6 +36,7 @@ struct LinkSettings {
     bool trained = false;
     int trim = trained_trim;
     int dcc = trained_dcc;
+    bool track = true;
 };
 
 // logic outputs after one wclk edge
@@ -44,6 +46,8 @@ struct Clock {
     int trim;
     int dcc;
     bool park;
+    bool zcal_en;
+    bool strobe;
 
     int state() const { return status & 7; }
 };

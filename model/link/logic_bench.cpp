@@ -318,7 +318,12 @@ public:
         link.write(reg_status, 0xff);
         if ((link.read(reg_status) & ~status_prbs_lock) != status)
             wrong += " status took a write";
-        for (int address = 10; address < 16; ++address)
+        if (link.read(reg_track) != 1)
+            wrong += " track reads " + std::to_string(link.read(reg_track)) + " after reset";
+        link.write(reg_track, 0xfe);
+        if (link.read(reg_track) != 0)
+            wrong += " track reads " + std::to_string(link.read(reg_track)) + " after writing 0xfe";
+        for (int address = 11; address < 16; ++address)
             if (link.read(address) != 0)
                 wrong += " addr " + std::to_string(address) + " reads " + std::to_string(link.read(address));
         expect(wrong.empty(), "read-back:" + wrong);

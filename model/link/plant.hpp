@@ -2,6 +2,8 @@
 
 #include "tables.hpp"
 
+#include <cstdint>
+#include <random>
 #include <utility>
 #include <vector>
 
@@ -12,6 +14,14 @@ enum Select { select_duty = 0, select_bridge = 1, select_range_low = 2, select_r
 class Plant {
 public:
     Plant(const Tables& tables, double rext, double offset_mv);
+
+    // The die moves to another temperature at once: the bridge follows at once and the duty sensor
+    // settles towards the new averages from where it stands.
+    void drift(const Tables& next, double offset_mv, double now);
+    const Tables& current() const { return *tables; }
+
+    // seeded noise at the comparator input, none unless set
+    void set_noise(double rms_mv, uint32_t seed);
 
     // bridge and range check, powered by zcal_en
     void set_zrep(bool enabled) { zrep_on = enabled; }
@@ -31,7 +41,7 @@ public:
 
     // strongarm behind cmpmux
     std::pair<double, double> inputs(Select select, bool swap, int trim, double now) const;
-    bool decide(Select select, bool swap, int trim, double now) const;
+    bool decide(Select select, bool swap, int trim, double now);
 
     double rext() const { return rext_ohm; }
     double offset() const { return offset_v; }
@@ -39,10 +49,13 @@ public:
 private:
     double settle(double start, double target, double since) const;
 
-    const Tables& tables;
+    const Tables* tables;
     double rext_ohm;
     double offset_v;
     double bias_tau;
+    double noise_v = 0;
+    std::mt19937 noise_source;
+    std::normal_distribution<double> gauss;
     bool zrep_on = true;
 
     int dcc_code = -1;
@@ -50,7 +63,13 @@ private:
     double avgp_start = 0;
     double avgn_start = 0;
 
-    std::vector<std::pair<double, bool>> park_edges;
+    // each rise of the tail keeps the time constant of the tables in use when park fell
+    struct ParkEdge {
+        double time;
+        bool park;
+        double tau;
+    };
+    std::vector<ParkEdge> park_edges;
 };
 
 }

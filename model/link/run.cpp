@@ -100,4 +100,36 @@ void run_data(Link& link, LinkRun& run, long bits, const Noise& noise, int batht
     run.wake_clocks = word_edge - run.wake_edge + 1;
 }
 
+DriftRun drift(Link& link, const Tables& next, double offset_mv, long clocks)
+{
+    DriftRun run;
+    run.held = link.last();
+    run.reached = run.held;
+    run.step_edge = link.edge;
+    link.plant.drift(next, offset_mv, link.time(link.edge));
+    extend(link, run, clocks);
+    return run;
+}
+
+void extend(Link& link, DriftRun& run, long clocks)
+{
+    for (long i = 0; i < clocks; ++i) {
+        const Clock before = link.last();
+        link.cycle();
+        const Clock& now = link.last();
+        for (int change : {now.trim - before.trim, now.dcc - before.dcc})
+            if (change != 0) {
+                ++run.moves;
+                run.largest_move = std::max(run.largest_move, std::abs(change));
+                run.last_move_edge = link.edge;
+            }
+        if (now.state() == state_data) {
+            ++run.data_clocks;
+            run.bridge_clocks += now.zcal_en;
+        }
+    }
+    run.reached = link.last();
+    run.clocks = run.last_move_edge < 0 ? 0 : run.last_move_edge - run.step_edge;
+}
+
 }
