@@ -3,6 +3,7 @@
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 1
 tables=${LOGIC_TABLES:-tests/cases/tt}
+hot_tables=${LOGIC_HOT_TABLES:-tests/cases/tt_hot}
 log=build/logic
 mkdir -p "$log"
 
@@ -12,9 +13,10 @@ fail() {
 }
 
 [ -f "$tables/corner.txt" ] || fail "no tables in $tables (tests/cases/generate.sh writes them)"
+[ -f "$hot_tables/corner.txt" ] || fail "no tables in $hot_tables (tests/cases/generate.sh --temp writes them)"
 make -s -C model link > "$log/make.log" 2>&1 || fail "build failed, see $log/make.log"
 
-build/bin/logic_bench --tables "$tables" > "$log/bench.txt" 2> "$log/bench.err" \
+build/bin/logic_bench --tables "$tables" --hot-tables "$hot_tables" > "$log/bench.txt" 2> "$log/bench.err" \
   || fail "logic_bench did not run: $(tail -n 1 "$log/bench.err")"
 grep -E '^(PASS|MISS) ' "$log/bench.txt"
 for name in cases fails reference_timeouts; do

@@ -179,6 +179,15 @@ void test_tables(const std::string& folder)
     checks.refused([&] { read_tables(bad); }, "pulse off its grid", {"pulse_3_odd.txt:3:", "grid"});
 }
 
+// the same tables with the dcc table cut to a window of codes
+Tables window_tables(const Tables& from, int first, int last)
+{
+    Tables cut = from;
+    cut.dcc_first = first;
+    cut.dcc_last = last;
+    return cut;
+}
+
 // a sweep of a window of codes only (24 to 56), as the table writer makes by default with its own window
 std::string window_of(const std::string& from)
 {
@@ -262,6 +271,85 @@ void test_plant(const Tables& tables)
     checks.near(bias.tail(100e-9 + tables.bias_settle_ns * 1e-9), 0.99, 1e-9, "tail within 1 % at settle_ns");
     bias.set_park(true, 500e-9);
     checks.check(bias.tail(501e-9) == 0 && bias.tail(300e-9) > 0.99, "tail history kept");
+}
+
+// the die at another temperature: every duty reading 10 mV up, the bridge 5 mV up, a slower sensor
+void test_drift(const Tables& tables)
+{
+    Tables hot = tables;
+    for (int code = hot.dcc_first; code <= hot.dcc_last; ++code)
+        hot.dcc(code).avgp += 0.01;
+    for (int code = 0; code < trim_codes; ++code)
+        hot.rep[code] += 0.005;
+    hot.sense_tau_ns = 160;
+    hot.offset_mv = -2;
+    hot.bias_settle_ns = 120;
+
+    Plant plant(tables, 400, 3);
+    plant.set_dcc(40, 1e-6);
+    double now = 3e-6;
+    double cold = plant.avgp(now) - plant.avgn(now);
+    plant.drift(hot, hot.offset_mv, now);
+    checks.near(plant.avgp(now) - plant.avgn(now), cold, 1e-12, "sensor starts from where it stood");
+    double tau = hot.sense_tau_ns * 1e-9;
+    checks.near(plant.avgp(now + tau) - plant.avgn(now + tau), cold + 0.01 * (1 - std::exp(-1.0)), 1e-9,
+                "sensor settles with the new time constant");
+    checks.near(plant.rep(13), hot.rep[13], 1e-12, "bridge moves at once");
+    checks.near(plant.offset(), -2e-3, 1e-15, "offset of the new tables");
+    checks.check(&plant.current() == &hot, "plant reads the new tables");
+
+    // the tail keeps the time constant in use when park fell
+    Plant bias(tables, 400, 0);
+    bias.set_park(false, 100e-9);
+    bias.drift(hot, 0, 200e-9);
+    bias.set_park(true, 300e-9);
+    bias.set_park(false, 400e-9);
+    checks.near(bias.tail(100e-9 + tables.bias_settle_ns * 1e-9), 0.99, 1e-9, "tail before the step");
+    checks.near(bias.tail(400e-9 + hot.bias_settle_ns * 1e-9), 0.99, 1e-9, "tail after the step");
+
+    Tables narrow = window_tables(hot, 36, 44);
+    Plant outside(tables, 400, 0);
+    outside.set_dcc(45, 1e-6);
+    checks.refused<TableError>([&] { outside.drift(narrow, 0, 2e-6); }, "drift to a table without the code in use",
+                               {"dcc code 45", "36 to 44"});
+    Plant inside(tables, 400, 0);
+    inside.set_dcc(44, 1e-6);
+    inside.drift(narrow, 0, 2e-6);
+    checks.refused<TableError>([&] { inside.set_dcc(45, 3e-6); }, "step out of the new window",
+                               {"dcc code 45", "36 to 44"});
+}
+
+// seeded comparator noise on a balanced input
+void test_noise(const Tables& tables)
+{
+    Tables trip = tables;
+    trip.dcc(40).avgp = trip.dcc(40).avgn;
+    auto draw = [&](uint32_t seed, double rms_mv) {
+        Plant plant(trip, 400, 0);
+        plant.set_dcc(40, 0);
+        plant.set_noise(rms_mv, seed);
+        std::vector<bool> decisions;
+        for (int i = 0; i < 4000; ++i)
+            decisions.push_back(plant.decide(select_duty, i % 2, 0, 1e-3));
+        return decisions;
+    };
+    std::vector<bool> first = draw(7, 1.0);
+    int high = 0;
+    for (bool decision : first)
+        high += decision;
+    checks.check(high > 1800 && high < 2200, "noise splits a balanced input", std::to_string(high) + " of 4000 high");
+    checks.check(draw(7, 1.0) == first, "same seed, same decisions");
+    checks.check(draw(8, 1.0) != first, "another seed, other decisions");
+
+    // 1 mV rms against 3 mV of input gets about one decision in 740 wrong, Q(3)
+    trip.dcc(41).avgp = trip.dcc(41).avgn + 3e-3;
+    Plant plant(trip, 400, 0);
+    plant.set_dcc(41, 0);
+    plant.set_noise(1.0, 11);
+    int wrong = 0;
+    for (int i = 0; i < 20000; ++i)
+        wrong += !plant.decide(select_duty, false, 0, 1e-3);
+    checks.check(wrong > 10 && wrong < 50, "noise against 3 mV", std::to_string(wrong) + " of 20000 wrong");
 }
 
 void test_farend(const Tables& tables)
@@ -410,6 +498,8 @@ int main(int, char** argv)
         {"tables", [&] { test_tables(folder); }},
         {"plant", [&] { test_plant(read_tables(folder)); }},
         {"window", [&] { test_window(window_of(folder)); }},
+        {"drift", [&] { test_drift(read_tables(folder)); }},
+        {"noise", [&] { test_noise(read_tables(folder)); }},
         {"farend", [&] { test_farend(read_tables(folder)); }},
         {"estimate", test_estimate},
         {"bathtub", [&] { test_bathtub(read_tables(folder)); }}};

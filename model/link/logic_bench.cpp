@@ -59,7 +59,10 @@ private:
 
 class Bench {
 public:
-    explicit Bench(const std::string& folder) : tables(read_tables(folder)) {}
+    Bench(const std::string& folder, const std::string& hot_folder)
+        : tables(read_tables(folder)), hot(read_tables(hot_folder, false))
+    {
+    }
 
     LinkSettings base(double offset_mv) const
     {
@@ -360,12 +363,183 @@ public:
         return "low half first, one clk200 after the word";
     }
 
+    // codes a fresh training finds on the hot tables
+    const Clock& hot_reference()
+    {
+        if (!hot_trained) {
+            LinkSettings settings = base(hot.offset_mv);
+            Link link(hot, settings);
+            hot_trained = train(link).trained;
+        }
+        return *hot_trained;
+    }
+
+    // the die steps from the tt tables to 110 C in DATA
+    std::string drift_track()
+    {
+        const Clock& goal = hot_reference();
+        Link link(tables, base(tables.offset_mv));
+        train(link);
+        DriftRun run = drift(link, hot, hot.offset_mv, drift_settle);
+
+        Clock low = link.last(), high = link.last();
+        for (long i = drift_settle; i < drift_end; ++i) {
+            extend(link, run, 1);
+            low.trim = std::min(low.trim, link.last().trim);
+            low.dcc = std::min(low.dcc, link.last().dcc);
+            high.trim = std::max(high.trim, link.last().trim);
+            high.dcc = std::max(high.dcc, link.last().dcc);
+        }
+        figures["drift_clocks"] = run.clocks;
+        figures["drift_moves"] = run.moves;
+        figures["bridge_duty_pct"] = 100 * run.bridge_duty();
+
+        std::string path = "trim " + std::to_string(run.held.trim) + " to " + std::to_string(run.reached.trim) +
+                           ", dcc " + std::to_string(run.held.dcc) + " to " + std::to_string(run.reached.dcc) +
+                           " against " + std::to_string(goal.trim) + ", " + std::to_string(goal.dcc) + " hot";
+        expect(low.trim >= goal.trim - 1 && high.trim <= goal.trim + 1 && low.dcc >= goal.dcc - 1 &&
+                   high.dcc <= goal.dcc + 1,
+               path + ", codes " + std::to_string(low.trim) + " to " + std::to_string(high.trim) + " and " +
+                   std::to_string(low.dcc) + " to " + std::to_string(high.dcc) + " from " +
+                   std::to_string(drift_settle) + " wclk on");
+        expect(run.largest_move == 1, path + ", a move of " + std::to_string(run.largest_move) + " codes");
+        expect(link.last().status & status_tracked, "status bit 7 clear after " + std::to_string(run.moves) + " moves");
+        expect(run.bridge_duty() <= 0.03, "bridge on for " + std::to_string(100 * run.bridge_duty()) + " % of DATA");
+        expect(link.handshake.violations == 0, "comparator handshake: " + link.handshake.first);
+
+        char text[160];
+        std::snprintf(text, sizeof text, ", last move %ld wclk after the step, %d moves, bridge %.2f %%", run.clocks,
+                      run.moves, 100 * run.bridge_duty());
+        return path + text;
+    }
+
+    // the sensor and the bridge on their trip points at the trained codes, with comparator noise
+    std::string drift_noise()
+    {
+        Link link(tables, base(tables.offset_mv));
+        const Clock start = train(link).trained;
+        Tables trip = tables;
+        DccPoint& point = trip.dcc(start.dcc);
+        point.avgp = point.avgn = (point.avgp + point.avgn) / 2;
+        trip.rep[start.trim] = trip.ref[start.trim];
+
+        link.plant.set_noise(noise_mv, noise_seed);
+        DriftRun run = drift(link, trip, tables.offset_mv, noise_clocks);
+        int worst = 0;
+        for (long e = run.step_edge + 1; e <= link.edge; ++e)
+            worst = std::max({worst, std::abs(link.clocks[e].trim - start.trim), std::abs(link.clocks[e].dcc - start.dcc)});
+        figures["noise_moves"] = run.moves;
+
+        expect(worst <= 1, std::to_string(worst) + " codes from the start (" + codes(start) + "), " +
+                               std::to_string(run.moves) + " moves");
+        expect(link.handshake.violations == 0, "comparator handshake: " + link.handshake.first);
+        char text[128];
+        std::snprintf(text, sizeof text, "%d moves in %ld wclk at %.1f mV rms, %s", run.moves, noise_clocks, noise_mv,
+                      codes(link.last()).c_str());
+        return text;
+    }
+
+    // idle and wake while the loops are still stepping towards the hot codes
+    std::string drift_wake()
+    {
+        Link link(tables, base(tables.offset_mv));
+        train(link);
+        DriftRun tracking = drift(link, hot, hot.offset_mv, wake_after);
+        int moves = tracking.moves;
+        expect(moves > 0, "no code moved in the " + std::to_string(wake_after) + " wclk before idle");
+
+        LinkRun run;
+        run.data_edge = link.edge;
+        run_data(link, run, 1024, Noise());
+        figures["drift_wake_clocks"] = run.wake_clocks;
+
+        const Clock& before = link.clocks.at(run.idle_edge - 1);
+        for (long e = run.idle_edge; e <= run.wake_data_edge; ++e) {
+            const Clock& clock = link.clocks[e];
+            expect(clock.trim == before.trim && clock.dcc == before.dcc,
+                   "codes moved out of DATA at edge " + std::to_string(e) + ": " + codes(clock));
+            expect(!clock.strobe && !clock.zcal_en, "comparator or bridge used out of DATA at edge " + std::to_string(e));
+        }
+        expect(run.wake_clocks <= 32, "wake took " + std::to_string(run.wake_clocks) + " wclk");
+        expect(run.data.bits.errors == 0, std::to_string(run.data.bits.errors) + " bit errors before idle");
+
+        const Clock& goal = hot_reference();
+        extend(link, tracking, drift_settle);
+        const Clock& after = link.last();
+        expect(std::abs(after.trim - goal.trim) <= 1 && std::abs(after.dcc - goal.dcc) <= 1,
+               "after wake " + codes(after) + " against " + std::to_string(goal.trim) + ", " + std::to_string(goal.dcc));
+        expect(link.handshake.violations == 0, "comparator handshake: " + link.handshake.first);
+        return "wake " + std::to_string(run.wake_clocks) + " wclk after " + std::to_string(moves) + " moves, then " +
+               codes(after);
+    }
+
+    // the same step with tracking turned off holds the trained codes
+    std::string drift_held()
+    {
+        LinkSettings settings = base(tables.offset_mv);
+        settings.track = false;
+        Link link(tables, settings);
+        const Clock start = train(link).trained;
+        long strobes = link.handshake.strobes;
+        DriftRun run = drift(link, hot, hot.offset_mv, drift_end);
+        expect(run.moves == 0, std::to_string(run.moves) + " moves, " + codes(link.last()));
+        expect(link.handshake.strobes == strobes, std::to_string(link.handshake.strobes - strobes) + " strobes in DATA");
+        expect(run.bridge_clocks == 0, "bridge on for " + std::to_string(run.bridge_clocks) + " wclk");
+        expect(!(link.last().status & status_tracked), "status bit 7 set");
+        return "held at " + codes(start) + " for " + std::to_string(drift_end) + " wclk";
+    }
+
+    // override codes belong to the register, so tracking leaves them alone
+    std::string drift_override()
+    {
+        LinkSettings settings = base(0);
+        settings.trained = true;
+        Link link(tables, settings);
+        train(link);
+        long strobes = link.handshake.strobes;
+        DriftRun run = drift(link, hot, hot.offset_mv, drift_settle);
+        expect(run.moves == 0 && link.last().trim == trained_trim && link.last().dcc == trained_dcc,
+               std::to_string(run.moves) + " moves, " + codes(link.last()));
+        expect(link.handshake.strobes == strobes && run.bridge_clocks == 0, "comparator or bridge used in DATA");
+        return "override codes " + std::to_string(trained_trim) + ", " + std::to_string(trained_dcc) + " held";
+    }
+
+    // a restart after tracking trains afresh and clears status bit 7
+    std::string drift_restart()
+    {
+        const Clock& goal = hot_reference();
+        Link link(tables, base(tables.offset_mv));
+        train(link);
+        drift(link, hot, hot.offset_mv, drift_settle);
+        expect(link.last().status & status_tracked, "no code moved before the restart");
+        link.write(reg_ctrl, 1 | ctrl_restart);
+        expect(!(link.last().status & status_tracked), "status bit 7 still set after the restart");
+        expect(link.run_until(state_bias, 4) >= 0, "no BIAS after the restart");
+        expect(link.run_until(state_data, train_limit) >= 0, "no DATA after the restart");
+        const Clock& again = link.last();
+        expect(again.trim == goal.trim && again.dcc == goal.dcc,
+               "retrained to " + codes(again) + " against " + std::to_string(goal.trim) + ", " + std::to_string(goal.dcc));
+        expect(!(again.status & status_tracked), "status bit 7 set on reaching DATA");
+        return "retrained to " + codes(again);
+    }
+
     Tables tables;
+    Tables hot;
     std::map<std::string, double> figures;
     int reference_timeouts = 0;
 
+    // The loops reach the hot codes within 25,000 wclk (three trim steps of 8,192), and the case
+    // gives them 40,000 and then holds them within a step for as long again and more.
+    const long drift_settle = 40000;
+    const long drift_end = 100000;
+    const long wake_after = 10000;
+    const long noise_clocks = 200000;
+    const double noise_mv = 1.0;
+    const uint32_t noise_seed = 20261221;
+
 private:
     std::optional<Clock> reference;
+    std::optional<Clock> hot_trained;
 };
 
 }
@@ -373,19 +547,22 @@ private:
 int main(int argc, char** argv)
 {
     std::string folder = "tests/cases/tt";
+    std::string hot_folder = "tests/cases/tt_hot";
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
         if (word == "--tables" && i + 1 < argc) {
             folder = argv[++i];
+        } else if (word == "--hot-tables" && i + 1 < argc) {
+            hot_folder = argv[++i];
         } else {
-            std::fprintf(stderr, "usage: logic_bench [--tables DIR]\n");
+            std::fprintf(stderr, "usage: logic_bench [--tables DIR] [--hot-tables DIR]\n");
             return 2;
         }
     }
 
     std::optional<Bench> bench;
     try {
-        bench.emplace(folder);
+        bench.emplace(folder, hot_folder);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;
@@ -405,7 +582,13 @@ int main(int argc, char** argv)
         {"prbs31_checker", [&] { return bench->checker(31, 3, 300); }},
         {"prbs_dead_input", [&] { return bench->dead_input(); }},
         {"registers", [&] { return bench->registers(); }},
-        {"gearbox", [&] { return bench->gearbox(); }}};
+        {"gearbox", [&] { return bench->gearbox(); }},
+        {"drift_track", [&] { return bench->drift_track(); }},
+        {"drift_noise", [&] { return bench->drift_noise(); }},
+        {"drift_wake", [&] { return bench->drift_wake(); }},
+        {"drift_held", [&] { return bench->drift_held(); }},
+        {"drift_override", [&] { return bench->drift_override(); }},
+        {"drift_restart", [&] { return bench->drift_restart(); }}};
 
     int fails = 0;
     for (auto& item : cases) {
