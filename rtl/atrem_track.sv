@@ -92,6 +92,7 @@ module atrem_track #(
       // the timers hold through idle, so short bursts of DATA still reach every pair
       phase <= REST;
       quiet <= '0;
+      cmp_sel <= DUTY;
       cmp_swap <= 1'b0;
       cmp_strobe <= 1'b0;
       bridge_on <= 1'b0;

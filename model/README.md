@@ -72,9 +72,9 @@ The link model runs the Verilated atrem_logic bit by bit against tables taken fr
 | `make -C model` | every program, the logic verilated twice under build/obj/model |
 | `make -C model link` | build/bin/atrem_link and build/bin/logic_bench only |
 | `make -C model test` | measure_tests and link_tests, each with its own count, then the sum as `N passed, N failed` |
-| `bash benches/logic.sh` | the logic bench on tests/cases/tt and the Icarus reset test |
+| `bash benches/logic.sh` | the logic bench on tests/cases/tt and tests/cases/tt_hot and the Icarus reset test |
 
-The logic is verilated from rtl/*.sv with the clock gate taken from the kit's functional model (primitives.v and sky130_fd_sc_hd.v under $PDK_ROOT with FUNCTIONAL defined). The second build, Vatrem_trained, has bypass, both overrides and PRBS7 as reset values, with trim 21 and dcc 45 as override codes. Both builds take about 40 s.
+The logic is verilated from rtl/*.sv with the clock gate taken from the kit's functional model (primitives.v and sky130_fd_sc_hd.v under $PDK_ROOT with FUNCTIONAL defined). The second build, Vatrem_trained, has bypass, both overrides and PRBS7 as reset values, with trim 21 and dcc 45 as override codes. Both builds take about 40 s. In both, tracking is enabled from reset, and in Vatrem_trained it has no code of its own to move, because both codes are overridden.
 
 ### Tables
 
@@ -104,6 +104,10 @@ The bridge gives rep_v and ref_v of the trim code in use. For a rext other than 
 The duty sensor gives avgp_v and avgn_v of the dcc code in use. After each code change both settle first-order with tau_ns from their values at that moment, so a decision taken too early still sees the old duty. The table writer sweeps only the codes that the loop can reach (28 to 52 by default), so a code outside the table, whether the loop steps to it or `--dcc` asks for it, stops the model with an error and is never extrapolated.
 
 The tail drops to zero while park is high and rises as 1 - exp(-t / tau) after park falls, where tau is settle_ns / ln 100.
+
+The plant can move to another set of tables at any instant, which stands for the die stepping to another temperature. The bridge, the range check, the comparator's offset and decision time, and the bias settling for every later rise of the tail are taken from the new tables at once. The duty sensor starts from the voltages it holds at that instant and settles first-order towards the new table's averages with the new tau_ns. The dcc code in use must lie in the new table, and a later step outside it stops the model as above.
+
+Comparator noise is off unless a run turns it on. It is a Gaussian draw added to every decision, from a seeded generator, so a run repeats exactly.
 
 ### Timing
 
@@ -143,6 +147,9 @@ The pulse responses carry the load of the trim code they were taken at, and the 
 | `--train-only` | stops in DATA after training and needs no pulse responses |
 | `--pulses tap` | reads the pulse pair of the tap code in use alone, for a folder that holds no other (default `all`) |
 | `--bathtub FILE` | writes the error-rate estimate against sampling phase, described below |
+| `--track off` | writes 0 to the track register in BIAS, so both codes stay as trained (default `on`) |
+| `--drift-tables DIR` | moves the plant to the tables in DIR after the run and tracks, described below |
+| `--drift-clocks N` | wclk of tracking after the move (default 200000) |
 
 | Figure | Meaning |
 |---|---|
@@ -157,6 +164,18 @@ The pulse responses carry the load of the trim code they were taken at, and the 
 | jitter_ps, noise_mv | the assumptions of the estimate |
 | zero_level_mv | long-zeros level of the tap code in use |
 | errors, bits | bit check over the window |
+| held_trim_code, held_dcc_code | codes in use when the plant moves, the trained codes after `--train-only` |
+| drift_trim_code, drift_dcc_code | codes in use at the end of the drift run |
+| drift_clocks | wclk from the move to the last code change, 0 when none changed |
+| drift_moves | code changes in the drift run, trim and dcc counted apart |
+| hot_trim_code, hot_dcc_code | codes that a fresh training from reset finds on the second tables |
+| bridge_duty_pct | share of the DATA wclk in the drift run with zcal_en high |
+
+### Drift
+
+With `--drift-tables HOT` the model first does what it does without it, with `--train-only` or without. At the next edge the plant moves to the tables in HOT, and the logic runs on for `--drift-clocks` wclk in DATA. The second tables need no pulse responses. A second model run then trains a fresh logic from reset on HOT with the same options, and gives hot_trim_code and hot_dcc_code. That training starts at dcc code 32 and walks to the trip, so the dcc table in HOT must hold every code from 32 to the hot trip and every code that tracking reaches. A comparator offset given with `--offset-mv` is used on both tables, and otherwise each table's own offset_mv is used.
+
+On the tables at tt, moved to 110 C, the loops step from trim 13 and dcc 39 to 16 and 42, where a fresh training finds 15 and 41. The last step comes 24,589 wclk after the move, and the bridge is on for 2.54 % of DATA (`atrem_link --tables tests/cases/tt --drift-tables tests/cases/tt_hot --train-only`, 2026-12-21). With the same move and `--offset-mv 20` or `-20` the loops stop at trim 14 and dcc 40, and with 10 mV either way they reach 15 and 41, because a pair agrees only where the input exceeds the offset.
 
 ### Bathtub
 
@@ -166,7 +185,7 @@ With `--bathtub FILE` the estimate is repeated with every sample of the window m
 
 ### Logic bench
 
-logic_bench runs the Verilated logic around the plant on the tables in tests/cases/tt (or `--tables DIR`). Each case prints PASS or MISS with its reason, a miss stays in the count, and the bench ends with `cases`, `fails` and `reference_timeouts`. benches/logic.sh builds it with make, runs it and benches/reset_test.sh, and prints the case lines with cases, fails, reference_timeouts and reset_unknowns. It exits non-zero when anything cannot be built or run. The environment variable LOGIC_TABLES points it at another folder while working.
+logic_bench runs the Verilated logic around the plant on the tables in tests/cases/tt (or `--tables DIR`), and its drift cases move the plant to tests/cases/tt_hot (or `--hot-tables DIR`), the same corner at 110 C. Each case prints PASS or MISS with its reason, a miss stays in the count, and the bench ends with `cases`, `fails` and `reference_timeouts`. benches/logic.sh builds it with make, runs it and benches/reset_test.sh, and prints the case lines with cases, fails, reference_timeouts and reset_unknowns. It exits non-zero when anything cannot be built or run. The environment variables LOGIC_TABLES and LOGIC_HOT_TABLES point it at other folders while working.
 
 | Case | Passes when |
 |---|---|
@@ -178,7 +197,13 @@ logic_bench runs the Verilated logic around the plant on the tables in tests/cas
 | idle_wake | parked in IDLE, tap, trim and dcc the same before, during and after, wake within 32 wclk, no bit error before idle |
 | prbs7_checker, prbs15_checker, prbs31_checker | reference words with 13, 29 and 300 bits flipped after lock give exactly that error count in err_lo and err_hi; for PRBS7 the logic's own words looped back count no error, then one after an inject |
 | prbs_dead_input | no prbs_lock on an all-zero word input |
-| registers | the writable registers read back, the override is in use, status ignores a write, addresses 10 to 15 read 0 |
+| registers | the writable registers read back, the override is in use, status ignores a write, track reads 1 after reset and 0 after a write of 0xfe, addresses 11 to 15 read 0 |
 | gearbox | data16 is 0 before DATA, then carries the low half of each mission word one clk200 edge after it is taken and the high half on the next |
+| drift_track | trained on tt and moved to tt_hot in DATA, every code from 40,000 to 100,000 wclk after the move within one step of a fresh training on tt_hot, every change one step, status bit 7 set, the bridge on for at most 3 % of DATA, no handshake violation |
+| drift_noise | the sensor and the bridge balanced at the trained codes, with 1 mV rms of comparator noise (seed 20261221), keep both codes within one step of where they started for 200,000 wclk |
+| drift_wake | 10,000 wclk after the move to tt_hot, with codes already moved, idle and wake: no code change, strobe or bridge out of DATA, wake within 32 wclk, no bit error before idle, and the hot codes within one step 40,000 wclk later |
+| drift_held | the move of drift_track with the track register at 0 changes no code, strobes nothing and leaves the bridge off for 100,000 wclk |
+| drift_override | the trained build moved to tt_hot keeps its override codes, strobes nothing and leaves the bridge off |
+| drift_restart | a restart after tracking clears status bit 7 and trains afresh to the codes of a fresh training on tt_hot |
 
-The tables in tests/cases/tt are written at tt by tests/cases/generate.sh, run as a signoff command bench, from the block-run table writers and from atrem_link, which finds the codes at which the pulse responses are taken. link_tests writes its own synthetic tables (an ideal bridge, a linear duty sensor and a two-pole channel) under build/link_tests, and those serve the unit tests only.
+The tables in tests/cases/tt are written at tt by tests/cases/generate.sh, run as a signoff command bench, from the block-run table writers and from atrem_link, which finds the codes at which the pulse responses are taken. tests/cases/tt_hot holds the same tables with the corner moved to 110 C and no pulse responses. link_tests writes its own synthetic tables (an ideal bridge, a linear duty sensor and a two-pole channel) under build/link_tests, and those serve the unit tests only.
