@@ -53,7 +53,8 @@ and its schematic with cmlmux, tapsw and zload serves LVS.
 ## Logic
 
 The logic is synthesisable SystemVerilog under `rtl/`: atrem_logic (top), atrem_regs, atrem_seq,
-atrem_cal (one loop, used for trim and for dcc), atrem_prbs and atrem_gearbox. It runs on wclk but
+atrem_cal (one loop, used for trim and for dcc), atrem_track with its two atrem_step counters
+(tracking in DATA), atrem_prbs and atrem_gearbox. It runs on wclk but
 for the gearbox output register on clk200. In IDLE the kit clock gate sky130_fd_sc_hd__dlclkp stops
 every register but those of the sequencer, the register block and the synchronisers.
 
@@ -68,10 +69,33 @@ runs into its time-out. DCC decides 40 wclk (400 ns) or more after each code cha
 | BIAS | bias_wait wclk (register, reset value 64) | none |
 | ZCAL | rext in range and trim converged | 1024 wclk, sets zcal_timeout, trim returns to 16 |
 | DCC | dcc converged | 4096 wclk, sets dcc_timeout, dcc returns to 32 |
-| DATA | idle rises | none |
+| DATA | idle rises (both loops track) | none |
 | IDLE | 16 wclk after idle falls, with park low from the start of that wait | none |
 
-The reset values of mode, tap, the overrides, the override codes, bypass and bias_wait are
+Both loops go on deciding in DATA, so the codes follow the die's temperature. zload moves about
+6.5 % from -40 to 110 C at a held trim, and the pad's UI difference about 7 ps from 27 to 110 C at a
+held dcc code. The tracker reads the duty sensor every 64 wclk and the bridge every 512 wclk, each
+as a pair of decisions 4 wclk apart, straight and then swapped. A pair agrees when both orders ask
+for the same direction, so a comparator offset alone splits the pair and cannot move a code. A code
+steps by one after 16 agreeing pairs in a row, in the direction of its last step, and back only
+after 4096, because with no offset a code only tells on which side of it the trip lies and a
+single count would toggle between the two codes either side of the trip. No pair starts within 40
+wclk of entering DATA or of any step, which is the settling the duty sensor needs. zcal_en is high
+for 13 wclk of every bridge pair (8 before the first decision), 2.5 % of DATA, so the bridge is
+powered only while it is read. Nothing tracks in IDLE or its wake wait, where codes, timers and
+counts hold. A code is tracked only when its loop converged in training and its override is off.
+
+The count of 16 assumes 1 mV rms of comparator noise, which ngspice does not simulate. One code of
+error is 8 to 10 mV at the sensor and about 8 mV at the bridge, so a real error passes all 16 pairs,
+while a code at its trip point passes a pair one way with probability 1/4, so a false step comes
+about once in 4^16 pairs (about 20 minutes for dcc and 3 hours for trim), hitless and undone. A
+step back takes 2.6 ms for dcc and 21 ms for trim, against about 35 C of junction temperature per
+dcc step and 44 C per trim step. Tracking rests within about one comparator offset of the trip:
+with the offset forced to plus or minus 20 mV the model's tracked codes at tt reach trim 14 and dcc
+40, one step short of a fresh training at 110 C (15 and 41), against 16 and 42 with no offset
+(`atrem_link` on `tests/cases/tt` and `tests/cases/tt_hot`, 2026-12-21).
+
+The reset values of mode, tap, the overrides, the override codes, bypass, bias_wait and track are
 parameters of atrem_logic. With bypass and both overrides set, reset release reaches DATA in two
 wclk on the override codes. Bypass is read only in RESET, while the register block is still held in
 reset, so only its reset value takes effect and a later write changes only what reads back.
@@ -83,9 +107,13 @@ reset, so only its reset value takes effect and a later write changes only what 
 | 2 | trim_ovr | [4:0] |
 | 3 | dcc_ovr | [5:0] |
 | 4 | bias_wait | [7:0] |
-| 5 | status (read only) | [2:0] state, [3] zcal_timeout, [4] dcc_timeout, [5] rext_fault, [6] prbs_lock |
+| 5 | status (read only) | [2:0] state, [3] zcal_timeout, [4] dcc_timeout, [5] rext_fault, [6] prbs_lock, [7] tracked |
 | 6, 7 | trim, dcc in use (read only) | |
 | 8, 9 | PRBS error count, low and high byte (read only, saturating) | |
+| 10 | track | [0] tracking in DATA (reset value 1) |
+
+tracked is set when tracking moves a code and holds until reset, a write to track, or a write to
+ctrl with restart set.
 
 The PRBS polynomials are x^7+x^6+1, x^15+x^14+1 and x^31+x^28+1. The checker seeds itself from the
 word input and counts every bit that differs.
