@@ -23,7 +23,13 @@ BENCHES = {
     "postcursor": "retime and predrv behind the clock path, into tx_out: post cursor timing",
     "window": "clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach",
     "bitorder": "div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad",
+    "idle": "the whole slice solved parked on the reset codes: idle power where leakage is largest",
 }
+
+# benches run at some crossed corners only, and read there for some of their figures
+LIMITED = {"idle": {"corners": ["ff_hot"], "figures": ["idle.idle_op_mw"],
+                   "reason": "the fast and hot corner holds the largest leakage, and the bench's other rows read "
+                             "its 80 ns idle run on the trained codes, which it makes at tt alone"}}
 
 
 class CrossedError(Exception):
@@ -48,8 +54,16 @@ def merged(path):
     return combined
 
 
-def bench_rows(config, bench):
-    return [row for row in config["spec"] if row["figure"].split(".")[0] == bench and not row.get("samples")]
+def bench_rows(config, bench, every=False):
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] == bench and not row.get("samples")]
+    if bench in LIMITED and not every:
+        rows = [row for row in rows if row["figure"] in LIMITED[bench]["figures"]]
+    return rows
+
+
+def bench_corners(config, bench):
+    corners = [corner["name"] for corner in config["own_corners"]]
+    return [name for name in corners if bench not in LIMITED or name in LIMITED[bench]["corners"]]
 
 
 def check_config(config):
@@ -59,8 +73,8 @@ def check_config(config):
     for name in BENCHES:
         if name not in benches:
             raise CrossedError(f"{CONFIG} has no bench {name}")
-        abouts = [row["about"] for row in bench_rows(config, name)]
-        if not abouts:
+        abouts = [row["about"] for row in bench_rows(config, name, every=True)]
+        if not bench_rows(config, name):
             raise CrossedError(f"no row of {CONFIG} takes a figure of {name}")
         if len(set(abouts)) != len(abouts):
             raise CrossedError(f"two rows of {name} share their text")
@@ -70,6 +84,10 @@ def check_config(config):
         raise CrossedError(f"no crossed bench holds {', '.join(sorted(cells - covered))}")
     if not config["own_corners"]:
         raise CrossedError(f"{CONFIG} names no corner of its own")
+    for name, limits in LIMITED.items():
+        unknown = set(limits["corners"]) - set(corner["name"] for corner in config["own_corners"])
+        if unknown:
+            raise CrossedError(f"{name} is limited to corners {CONFIG} does not name: {', '.join(sorted(unknown))}")
 
 
 # the files that the benches above read besides spice/, signoff/ and the layouts
@@ -124,18 +142,18 @@ def run_commands(runs, jobs):
 def run_all(config, out, jobs, only):
     runs = []
     for bench in BENCHES:
-        for corner in config["own_corners"]:
+        for corner in bench_corners(config, bench):
             if not only or bench in only:
-                base = os.path.join(out, bench, corner["name"])
-                runs.append((f"{bench} at {corner['name']}", command(bench, corner["name"], base), base, None))
+                base = os.path.join(out, bench, corner)
+                runs.append((f"{bench} at {corner}", command(bench, corner, base), base, None))
     run_commands(runs, jobs)
 
 
 # results
 
-def read_run(out, bench, corner, rows):
+def read_run(out, bench, corner, rows, every):
     base = os.path.join(out, bench, corner)
-    run = {"bench": bench, "corner": corner, "folder": base, "rows": {}}
+    run = {"bench": bench, "corner": corner, "folder": base, "rows": {}, "others": {}}
     if not os.path.isfile(base + ".cpu"):
         raise CrossedError(f"{bench} was not run at {corner}: {base}.cpu is missing")
     with open(base + ".cpu") as file:
@@ -164,7 +182,8 @@ def read_run(out, bench, corner, rows):
     for path in (table, values):
         if not os.path.isfile(path):
             raise CrossedError(f"{path} is missing, see {base}.log")
-    by_about = {row["about"]: row["name"] for row in rows}
+    by_about = {row["about"]: row["name"] for row in every}
+    chosen = set(row["name"] for row in rows)
     with open(table) as file:
         lines = [line.strip() for line in file if line.startswith("|")]
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
@@ -173,12 +192,17 @@ def read_run(out, bench, corner, rows):
         name = by_about.get(cells["Row"])
         if name is None:
             raise CrossedError(f"{table}: row '{cells['Row']}' is not a row of {bench}")
+        if name not in chosen:
+            run["others"][name] = cells["Status"]
+            continue
         run["rows"][name] = {"limit": cells["Limit"], "status": cells["Status"], "value": "",
                              "note": notes.get(name, "")}
     with open(values) as file:
         for entry in csv.DictReader(file):
             # a row with its own temperature or supply is run there, moved from this corner
             where = entry["where"].split(" ", 1)
+            if entry["row"] in run["others"]:
+                continue
             if where[0] != corner or entry["row"] not in run["rows"]:
                 raise CrossedError(f"{values}: unexpected entry {entry}")
             value = entry["value"] if len(where) == 1 else f"{entry['value']} at {where[1]}"
@@ -231,13 +255,18 @@ def write_doc(config, runs, path, out, changed):
               "the corner name, so every crossed corner is named after its transistors. These codes were chosen "
               "for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from "
               "where the loop settles at a crossed corner (compare zero_code and dcc_code in the trained run)."]
+    for bench, limits in LIMITED.items():
+        lines += ["", f"{bench} runs at {', '.join(limits['corners'])} only and is read there for "
+                      f"{', '.join(limits['figures'])} only, because {limits['reason']}."]
 
     missed = [(run, name) for run in runs for name, row in run["rows"].items()
               if not row["status"].startswith("met")]
-    # signoff sim also exits 1 on a missed row, so a run failed only if its bench did or no row was missed
+    # signoff sim also exits 1 on a missed row, so a run failed only if its bench did or no row was missed,
+    # counting the rows that a limited bench is not read for
     failed = [run for run in runs if run["error"] or (run["status"] != 0 and
-                                                      all(row["status"].startswith("met")
-                                                          for row in run["rows"].values()))]
+                                                      all(status.startswith("met") for status in
+                                                          [row["status"] for row in run["rows"].values()]
+                                                          + list(run["others"].values())))]
     lines += ["", "## Summary", ""]
     if not failed and not missed and not changed:
         lines.append("Every row is met at every crossed corner.")
@@ -310,8 +339,8 @@ def main():
         raise CrossedError(f"{changed_path} is missing, so the runs cannot be shown to share one design")
     with open(changed_path) as file:
         changed = file.read().split()
-    runs = [read_run(arguments.out, bench, corner["name"], bench_rows(config, bench))
-            for bench in BENCHES for corner in config["own_corners"]]
+    runs = [read_run(arguments.out, bench, corner, bench_rows(config, bench), bench_rows(config, bench, every=True))
+            for bench in BENCHES for corner in bench_corners(config, bench)]
     failed, missed = write_doc(config, runs, arguments.doc, arguments.out, changed)
     print(f"wrote {arguments.doc}: {len(missed)} row results not met or not measured, {len(failed)} runs failed")
     if changed:

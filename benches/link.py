@@ -33,7 +33,12 @@ REXT_HIGH = 560
 OFFSET_MV = 20
 MID_TRIM = 16
 
-PRERUN_CODES = {"tap": 0, "trim": 16, "dcc": 32}
+# the logic's reset values, which a loop's time-out also returns to
+RESET_CODES = {"tap": 0, "trim": 16, "dcc": 32}
+PRERUN_CODES = RESET_CODES
+
+# supply domains of atrem_tx in port order, each on its own source
+DOMAINS = ["clock", "serial", "launch", "driver", "bias", "cal"]
 
 PRERUN = 11.5e-9
 STARTUP_CLOCKS = 3
@@ -198,6 +203,11 @@ def mean_mw(settings, name, start, stop):
     return measure("mean", "--wave", output_path(settings, name), "--start", start, "--stop", stop)["mean"] * 1e3
 
 
+def domain_mw(settings, prefix, start, stop, pattern):
+    return {pattern.format(domain): mean_mw(settings, f"{prefix}power_{domain}.txt", start, stop)
+            for domain in DOMAINS}
+
+
 # block runs and the link model
 
 def figures_of(text):
@@ -322,10 +332,11 @@ def bus(name, width):
 
 
 def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix, max_step=MAX_STEP,
-               clock_to_q=None):
+               clock_to_q=None, controls=()):
     """words[0] is on data16 at the operating point and words[w] from the clk200 edge launches[w - 1] on,
     a rising bit clock_to_q[0] and a falling one clock_to_q[1] after it.
-    park is "low", "held" (high from the operating point) or the time it rises."""
+    park is "low", "held" (high from the operating point) or the time it rises.
+    controls names the comparator controls held high, zcal_en for one."""
     if launches and clock_to_q is None:
         raise BenchError(f"{title}: data launches need the register's clock to q")
     vdd = settings["vdd"]
@@ -334,7 +345,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     lines.append("")
 
     # the boundary buffers run from vlogic, so the power figures count the slice alone
-    lines += ["* supplies", f"vslice vdd 0 {vdd}", f"vlogic vlogic 0 {vdd}", ""]
+    lines += ["* supplies"] + [f"v{domain} vdd_{domain} 0 {vdd}" for domain in DOMAINS]
+    lines += [f"vlogic vlogic 0 {vdd}", ""]
 
     high = settings["clk_high"] * PERIOD
     lines += [f"* 1.6 GHz clock, clk_p high {100 * settings['clk_high']:g} %, 50 ps ramps",
@@ -354,7 +366,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
             level = "vlogic" if codes[name] >> bit & 1 else "0"
             lines.append(f"xb{name}{bit} {level} 0 0 vlogic vlogic {name}{bit} sky130_fd_sc_hd__buf_2")
     for name in ("zcal_en", "cmp_sel1", "cmp_sel0", "cmp_swap", "cmp_strobe"):
-        lines.append(f"xb{name} 0 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2")
+        level = "vlogic" if name in controls else "0"
+        lines.append(f"xb{name} {level} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2")
     lines.append("xbcmp_q cmp_q 0 0 vlogic vlogic cmp_q_logic sky130_fd_sc_hd__buf_2")
     if park == "held":
         lines.append("xbpark vlogic 0 0 vlogic vlogic park sky130_fd_sc_hd__buf_2")
@@ -379,7 +392,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     lines.append("")
 
     ports = " ".join(["clk_p clk_n iref rext txp txn wclk clk200"] + bus("d", 16) + bus("tap", 4) + bus("trim", 5)
-                     + bus("dcc", 6) + ["park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q vdd 0 atrem_tx"])
+                     + bus("dcc", 6) + ["park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q"]
+                     + [f"vdd_{domain}" for domain in DOMAINS] + ["0 atrem_tx"])
     lines += ["* slice", f"xslice {ports}", ""]
 
     if load == "channel":
@@ -392,8 +406,11 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
 
     lines += [".options klu", f".tran {STEP} {stop:.6e} 0 {max_step}", ".control", "set num_threads=1", "run",
               f"let out = {signal}",
-              f"wrdata {prefix}out.txt out",
-              "let power = -v(vdd)*i(vslice)",
+              f"wrdata {prefix}out.txt out"]
+    for domain in DOMAINS:
+        lines += [f"let power_{domain} = -v(vdd_{domain})*i(v{domain})",
+                  f"wrdata {prefix}power_{domain}.txt power_{domain}"]
+    lines += ["let power = " + " + ".join(f"power_{domain}" for domain in DOMAINS),
               f"wrdata {prefix}power.txt power",
               f"wrdata {prefix}clk200.txt v(clk200)",
               f"wrdata {prefix}wclk.txt v(wclk)",
@@ -543,13 +560,15 @@ def lane(settings, codes, data16_words, max_step=MAX_STEP):
     options = ["--wave", far, "--ui", UI, "--start", window[0], "--stop", window[1], "--sent", sent]
     bits = measure("bits", *options)
     eye = measure("eye", *options)
-    return {
+    figures = {
         "errors": bits["errors"],
         "bits": bits["bits"],
         "eye_height_mv": eye["eye_height_mv"],
         "eye_width_ui": eye["eye_width_ui"],
         "energy_pj": mean_mw(settings, "power.txt", start, start + COMPARED_BITS * UI) * UI * 1e9,
     }
+    figures.update(domain_mw(settings, "", start, start + COMPARED_BITS * UI, "power_{}_mw"))
+    return figures
 
 
 # idle: a few words, then park for 80 ns, and a run solved parked
@@ -561,10 +580,23 @@ def prbs7_words(count, seed=0x7F):
     return [sum(bit << k for k, bit in enumerate(bits[16 * w: 16 * w + 16])) for w in range(count)]
 
 
+def parked_run(settings, name, codes, max_step, controls=()):
+    deck = slice_deck(settings, "ATREM idle, operating point solved parked", codes, [0], [], "held", "channel",
+                      PARKED_RUN, name + "_", max_step, controls=controls)
+    return Simulation(settings, name, deck, PARKED_RUN)
+
+
+def parked_figures(settings):
+    start, end = PARKED_RUN / 2, PARKED_RUN - 10e-12
+    figures = {"idle_op_mw": mean_mw(settings, "parked_power.txt", start, end)}
+    figures.update(domain_mw(settings, "parked_", start, end, "idle_op_{}_mw"))
+    return figures
+
+
 def idle(settings, codes, data16_words, max_step=MAX_STEP):
-    parked = slice_deck(settings, "ATREM idle, operating point solved parked", codes, [0], [], "held", "channel",
-                        PARKED_RUN, "parked_", max_step)
-    parked_run = Simulation(settings, "parked", parked, PARKED_RUN)
+    parked = parked_run(settings, "parked", codes, max_step)
+    # the bridge as the tracking loop reads it in DATA, for its share of the calibration domain
+    bridge = parked_run(settings, "bridge", codes, max_step, ("zcal_en", "cmp_sel0"))
 
     first_clk200, first_wclk = settings["prerun"].clocks()
     if first_wclk is None:
@@ -585,15 +617,20 @@ def idle(settings, codes, data16_words, max_step=MAX_STEP):
                       "", max_step, clock_to_q)
     ngspice(settings, "idle", deck, stop)
     check_phase(settings, "", first_clk200, stop)
-    parked_run.wait()
+    parked.wait()
+    bridge.wait()
 
     figures = {}
     end = stop - 10e-12
     figures["idle_mw"] = mean_mw(settings, "power.txt", end - IDLE_WINDOW, end)
     figures["idle_early_mw"] = mean_mw(settings, "power.txt", end - IDLE_WINDOW - IDLE_EARLY, end - IDLE_EARLY)
     figures["idle_window_pct"] = 100 * abs(figures["idle_early_mw"] - figures["idle_mw"]) / figures["idle_mw"]
-    figures["idle_op_mw"] = mean_mw(settings, "parked_power.txt", PARKED_RUN / 2, PARKED_RUN - 10e-12)
+    figures.update(parked_figures(settings))
     figures["full_rate_mw"] = mean_mw(settings, "power.txt", launches[0], park_edge)
+    figures.update(domain_mw(settings, "", launches[0], park_edge, "full_rate_{}_mw"))
+    figures.update(domain_mw(settings, "", end - IDLE_WINDOW, end, "idle_{}_mw"))
+    figures["bridge_cal_mw"] = mean_mw(settings, "bridge_power_cal.txt", PARKED_RUN / 2, PARKED_RUN - 10e-12)
+    figures["bridge_mw"] = figures["bridge_cal_mw"] - figures["idle_op_cal_mw"]
     return figures
 
 
@@ -708,11 +745,21 @@ def trained_bench(settings, arguments):
 
 
 def idle_bench(settings, arguments):
+    max_step = arguments.max_step or IDLE_MAX_STEP
+
+    # only the parked row holds away from tt (finding R27). At tt the parked run read 0.667 mW on the reset
+    # codes against 0.671 mW on the trained ones (2026-12-21), so the other corners make no tables
+    if settings["corner"] != "tt":
+        parked_run(settings, "parked", RESET_CODES, max_step).wait()
+        figures = parked_figures(settings)
+        figures.update({f"{name}_code": code for name, code in RESET_CODES.items()})
+        return figures
+
     settings["prerun"] = Prerun(settings, "channel")
     folder = output_path(settings, "tables")
     wait_all(table_writers(settings, folder))
     codes, _ = trained_codes(folder)
-    figures = idle(settings, codes, prbs7_words(IDLE_WORDS + 4), arguments.max_step or IDLE_MAX_STEP)
+    figures = idle(settings, codes, prbs7_words(IDLE_WORDS + 4), max_step)
     figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
     figures.update(settings["prerun"].figures())
     return figures

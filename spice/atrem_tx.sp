@@ -2,41 +2,42 @@
 .subckt atrem_tx clk_p clk_n iref rext txp txn wclk clk200
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
-+ park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q vdd vss
++ park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q
++ vdd_clock vdd_serial vdd_launch vdd_driver vdd_bias vdd_cal vss
 
 * clock input and duty correction
-xclkrx clk_p clk_n park ck ckb vdd vss clkrx
-xpark park en vdd vss park_inv
-xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd vss dcc
-xclkbuf cko ckbo en ckm ckmb vdd vss clkbuf
+xclkrx clk_p clk_n park ck ckb vdd_clock vss clkrx
+xpark park en vdd_clock vss park_inv
+xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd_clock vss dcc
+xclkbuf cko ckbo en ckm ckmb vdd_clock vss clkbuf
 
 * dividers, taken ahead of the dcc
-xclkdiv ck ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd vss clkdiv
+xclkdiv ck ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd_clock vss clkdiv
 
 * serialiser and retiming
 * de and do cross here because retime sends its do input first, so d0 leaves first at the pad
-xser16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk200 ck400 ck800 park de do vdd vss ser16
-xretime do de ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
+xser16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk200 ck400 ck800 park de do vdd_serial vss ser16
+xretime do de ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd_launch vss retime
 
 * predrivers
-xpdme rme rmeb me meb vdd vss predrv
-xpdmo rmo rmob mo mob vdd vss predrv
-xpdpe rpe rpeb pe peb vdd vss predrv
-xpdpo rpo rpob po pob vdd vss predrv
+xpdme rme rmeb me meb vdd_launch vss predrv
+xpdmo rmo rmob mo mob vdd_launch vss predrv
+xpdpe rpe rpeb pe peb vdd_launch vss predrv
+xpdpo rpo rpob po pob vdd_launch vss predrv
 
 * output stage and its current
 xtx me meb mo mob pe peb po pob ckm ckmb tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
-+ u1 u2 u4 u8 u25 park txp txn vdd vss tx_out
-xtapdac btail park u1 u2 u4 u8 u25 vdd vss tapdac
++ u1 u2 u4 u8 u25 park txp txn vdd_driver vss tx_out
+xtapdac btail park u1 u2 u4 u8 u25 vdd_driver vss tapdac
 * bias en is tied high because the bias and its reference stay alive in idle
-xbias iref vdd park btail bdcc vdd vss bias
+xbias iref vdd_bias park btail bdcc vdd_bias vss bias
 
 * calibration sensors and comparator
 * zrep mirrors the bias block's reference diode through iref, and its range check runs while cmp_sel1 is high
-xzrep trim4 trim3 trim2 trim1 trim0 zcal_en cmp_sel1 iref rext rep ref vlo vhi vdd vss zrep
-xdccsense ckm ckmb avgp avgn vdd vss dccsense
-xcmpmux avgp avgn rep ref rext vlo vhi cmp_sel1 cmp_sel0 cmp_swap cmp_inp cmp_inn vdd vss cmpmux
-xstrongarm cmp_inp cmp_inn cmp_strobe cmp_q vdd vss strongarm
+xzrep trim4 trim3 trim2 trim1 trim0 zcal_en cmp_sel1 iref rext rep ref vlo vhi vdd_cal vss zrep
+xdccsense ckm ckmb avgp avgn vdd_cal vss dccsense
+xcmpmux avgp avgn rep ref rext vlo vhi cmp_sel1 cmp_sel0 cmp_swap cmp_inp cmp_inn vdd_cal vss cmpmux
+xstrongarm cmp_inp cmp_inn cmp_strobe cmp_q vdd_cal vss strongarm
 
 * wire loads at 0.2 fF/um
 
