@@ -451,6 +451,7 @@ def main():
     command.add_argument("--dcc", type=int, required=True)
     command.add_argument("--tap", type=int, default=0)
     command.add_argument("--max-step", type=float, default=MAX_STEP)
+    command.add_argument("--prefix", default="uiskew")
     arguments = parser.parse_args()
 
     settings = environment()
@@ -464,7 +465,8 @@ def main():
     elif arguments.command == "zout":
         figures = zout(settings, arguments.trim, arguments.prefix)
     else:
-        figures = uiskew(settings, arguments.trim, arguments.dcc, arguments.tap, arguments.max_step)
+        figures = uiskew(settings, arguments.trim, arguments.dcc, arguments.tap, arguments.max_step,
+                         arguments.prefix)
     figures["cpu_seconds"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -219,18 +219,35 @@ def block_run(settings, name, *arguments):
     return Job(settings, name + "_run", ["python3", "benches/blockruns.py"] + [str(a) for a in arguments])
 
 
-def table_writers(settings, folder):
-    """The calibration tables of this corner and sample, started together but for the duty sweep,
-    which takes its trim code from the zload table and so starts once that is written."""
+def child_job(settings, name, arguments):
+    """A job on this settings' header and folder. The drift runs give their own in child_environment,
+    and every other job inherits the environment's."""
+    overrides = settings.get("child_environment")
+    prefix = ["env"] + [f"{key}={value}" for key, value in overrides.items()] if overrides else []
+    return Job(settings, name, prefix + [str(argument) for argument in arguments])
+
+
+def start_tables(settings, folder):
+    """Every table writer but the duty sweep, which takes its trim code from the zload table."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "corner.txt"), "w") as file:
         file.write(f"corner = {settings['corner']}\nvdd = {settings['vdd']}\n")
-    jobs = [block_run(settings, "table_zload", "zload", folder),
-            Job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]),
-            Job(settings, "table_zrep", ["bash", "benches/table_zrep.sh", folder]),
-            block_run(settings, "table_bias", "bias", folder)]
+    return [child_job(settings, "table_zload_run", ["python3", "benches/blockruns.py", "zload", folder]),
+            child_job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]),
+            child_job(settings, "table_zrep", ["bash", "benches/table_zrep.sh", folder]),
+            child_job(settings, "table_bias_run", ["python3", "benches/blockruns.py", "bias", folder])]
+
+
+def duty_sweep(settings, folder, window=()):
+    return child_job(settings, "table_dcc", ["bash", "benches/table_dcc.sh", folder, *window])
+
+
+def table_writers(settings, folder):
+    """The calibration tables of this corner and sample, started together but for the duty sweep,
+    which starts once the zload table is written."""
+    jobs = start_tables(settings, folder)
     jobs[0].wait()
-    return jobs[1:] + [Job(settings, "table_dcc", ["bash", "benches/table_dcc.sh", folder])]
+    return jobs[1:] + [duty_sweep(settings, folder)]
 
 
 def mismatch(settings):
@@ -636,6 +653,104 @@ def bitorder(settings):
     return figures
 
 
+# drift: trained at the corner's temperature, then running in DATA at the other end of the junction range
+
+JUNCTION_RANGE = (-40, 110)
+
+# The loop moves dcc one step at a time, about 3 ps of UI difference, and the pad moves by about 7 ps
+# between 27 and 110 C, so tracking ends a few codes from the trained one. 8 codes each side leave room
+# for that and for the 14 codes that the sensor fit reads around the moved zero. The window also holds
+# mid-scale, where the model's fresh training on the moved tables starts, because the model stops on
+# any code outside the table.
+DRIFT_DCC_REACH = 8
+MID_DCC = 32
+# table_dcc.sh sweeps at least this many codes
+DUTY_SWEEP_CODES = 16
+
+
+def drift_settings(settings):
+    """The settings on a copy of the header at the end of the junction range farther from the corner's
+    temperature, with its own folder. Models, resistors, capacitors and vdd stay the corner's."""
+    with open(settings["header"]) as file:
+        lines = file.read().splitlines()
+    found = [i for i, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise BenchError(f"{settings['header']} holds {len(found)} .temp lines, one was expected")
+    words = lines[found[0]].split()
+    try:
+        corner_temp = float(words[1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{settings['header']}: no temperature in '{lines[found[0]]}'")
+    temp = max(JUNCTION_RANGE, key=lambda end: abs(end - corner_temp))
+    lines[found[0]] = f".temp {temp}"
+
+    folder = output_path(settings, "drift")
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as file:
+        file.write("\n".join(lines) + "\n")
+    drift = dict(settings, header=header, dir=folder, temp=temp, tables=os.path.join(folder, "tables"))
+    drift["child_environment"] = {"SIGNOFF_HEADER": header, "SIGNOFF_DIR": folder, "SIGNOFF_TEMP": temp}
+    return drift
+
+
+def drift_window(dcc):
+    first = max(min(dcc - DRIFT_DCC_REACH, MID_DCC), 0)
+    last = min(max(dcc + DRIFT_DCC_REACH, MID_DCC), 63)
+    last = max(last, first + DUTY_SWEEP_CODES - 1)
+    first = min(first, last - DUTY_SWEEP_CODES + 1)
+    return first, last
+
+
+def pad_run(drift, name, codes, label):
+    """zout or uiskew, the block runs of zout_ohm and ui_skew_ps, on the drift header."""
+    arguments = ["python3", "benches/blockruns.py", name, "--trim", codes["trim"], "--prefix", f"{name}_{label}"]
+    if name == "uiskew":
+        arguments += ["--dcc", codes["dcc"]]
+    return child_job(drift, f"{name}_{label}_run", arguments)
+
+
+def check_drift_decks(drift, cold_header):
+    """Every deck of the drift runs must read the moved header, or a writer has ignored SIGNOFF_HEADER."""
+    decks = [os.path.join(path, name) for path, _, names in os.walk(drift["dir"])
+             for name in names if name.endswith(".cir")]
+    if not decks:
+        raise BenchError(f"no deck in {drift['dir']}")
+    for deck in sorted(decks):
+        with open(deck) as file:
+            included = re.findall(r"^\.include\s+(\S+)", file.read(), re.M | re.I)
+        if drift["header"] not in included or cold_header in included:
+            raise BenchError(f"{deck} does not read the header at {drift['temp']} C")
+
+
+def drift_figures(drift, cold_folder, codes, tables, frozen, cold_header):
+    wait_all(tables)
+    model = link_model(cold_folder, "--drift-tables", drift["tables"], "--train-only")
+    held = {"trim": int(model["held_trim_code"]), "dcc": int(model["held_dcc_code"])}
+    if held != {name: codes[name] for name in held}:
+        raise BenchError(f"the drift run trained to trim {held['trim']} and dcc {held['dcc']}, "
+                         f"the plain run to {codes['trim']} and {codes['dcc']}")
+    reached = {"trim": int(model["drift_trim_code"]), "dcc": int(model["drift_dcc_code"])}
+
+    # where tracking left the codes as trained, the frozen run is the same deck and stands for both
+    moved = {"zout": reached["trim"] != held["trim"], "uiskew": reached != held}
+    runs = {name: pad_run(drift, name, reached, "drift") for name in moved if moved[name]}
+    frozen_figures = {name: run.wait() for name, run in frozen.items()}
+    drift_runs = {name: runs[name].wait() if name in runs else frozen_figures[name] for name in frozen}
+    check_drift_decks(drift, cold_header)
+
+    figures = {"drift_temp": drift["temp"], "held_trim_code": held["trim"], "held_dcc_code": held["dcc"],
+               "drift_trim_code": reached["trim"], "drift_dcc_code": reached["dcc"]}
+    for name in ("drift_clocks", "drift_moves", "hot_trim_code", "hot_dcc_code"):
+        figures[name] = int(model[name])
+    figures["bridge_duty_pct"] = model["bridge_duty_pct"]
+    figures["frozen_zout_ohm"] = frozen_figures["zout"]["zout_ohm"]
+    figures["frozen_ui_skew_ps"] = frozen_figures["uiskew"]["ui_skew_ps"]
+    figures["drift_zout_ohm"] = drift_runs["zout"]["zout_ohm"]
+    figures["drift_ui_skew_ps"] = drift_runs["uiskew"]["ui_skew_ps"]
+    return figures
+
+
 # benches
 
 def lane_bench(settings, arguments):
@@ -662,8 +777,14 @@ def lane_bench(settings, arguments):
 
 def trained_bench(settings, arguments):
     folder = output_path(settings, "tables")
+    # no drift row reads a mismatch sample
+    drift = None if mismatch(settings) else drift_settings(settings)
+    drift_tables = start_tables(drift, drift["tables"]) if drift else []
     duty_table = wait_all(table_writers(settings, folder))[-1]
     codes, model = trained_codes(folder)
+    if drift:
+        drift_tables.append(duty_sweep(drift, drift["tables"], drift_window(codes["dcc"])))
+        frozen = {name: pad_run(drift, name, codes, "frozen") for name in ("zout", "uiskew")}
     skew = block_run(settings, "uiskew", "uiskew", "--trim", codes["trim"], "--dcc", codes["dcc"])
     zout = block_run(settings, "zout", "zout", "--trim", codes["trim"])
     figures = {"clk_high_pct": round(100 * settings["clk_high"], 3),
@@ -704,6 +825,8 @@ def trained_bench(settings, arguments):
     offset_zout = [run.wait()["zout_ohm"] for run in offset_runs]
     figures["zout_offset_min_ohm"] = min(offset_zout)
     figures["zout_offset_max_ohm"] = max(offset_zout)
+    if drift:
+        figures.update(drift_figures(drift, folder, codes, drift_tables, frozen, settings["header"]))
     return figures
 
 
