@@ -723,7 +723,15 @@ def check_drift_decks(drift, cold_header):
             raise BenchError(f"{deck} does not read the header at {drift['temp']} C")
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def drift_figures(drift, cold_folder, codes, tables, frozen, cold_header):
+    """Called once every other child has been waited for, so the CPU seconds of the children reaped here
+    are those of the drift runs alone."""
+    start = child_seconds()
     wait_all(tables)
     model = link_model(cold_folder, "--drift-tables", drift["tables"], "--train-only")
     held = {"trim": int(model["held_trim_code"]), "dcc": int(model["held_dcc_code"])}
@@ -748,6 +756,7 @@ def drift_figures(drift, cold_folder, codes, tables, frozen, cold_header):
     figures["frozen_ui_skew_ps"] = frozen_figures["uiskew"]["ui_skew_ps"]
     figures["drift_zout_ohm"] = drift_runs["zout"]["zout_ohm"]
     figures["drift_ui_skew_ps"] = drift_runs["uiskew"]["ui_skew_ps"]
+    figures["drift_cpu_seconds"] = round(child_seconds() - start, 1)
     return figures
 
 
