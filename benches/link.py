@@ -233,7 +233,8 @@ def start_tables(settings, folder):
     with open(os.path.join(folder, "corner.txt"), "w") as file:
         file.write(f"corner = {settings['corner']}\nvdd = {settings['vdd']}\n")
     return [child_job(settings, "table_zload_run", ["python3", "benches/blockruns.py", "zload", folder]),
-            child_job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]),
+            child_job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]
+                      + settings.get("strongarm_max_step", [])),
             child_job(settings, "table_zrep", ["bash", "benches/table_zrep.sh", folder]),
             child_job(settings, "table_bias_run", ["python3", "benches/blockruns.py", "bias", folder])]
 
@@ -666,6 +667,8 @@ DRIFT_DCC_REACH = 8
 MID_DCC = 32
 # table_dcc.sh sweeps at least this many codes
 DUTY_SWEEP_CODES = 16
+# the comparator's latch needs it at ff, 1.89 V and 110 C (table_strongarm.sh)
+DRIFT_STRONGARM_MAX_STEP = "25p"
 
 
 def drift_settings(settings):
@@ -689,7 +692,8 @@ def drift_settings(settings):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as file:
         file.write("\n".join(lines) + "\n")
-    drift = dict(settings, header=header, dir=folder, temp=temp, tables=os.path.join(folder, "tables"))
+    drift = dict(settings, header=header, dir=folder, temp=temp, tables=os.path.join(folder, "tables"),
+                 strongarm_max_step=[DRIFT_STRONGARM_MAX_STEP])
     drift["child_environment"] = {"SIGNOFF_HEADER": header, "SIGNOFF_DIR": folder, "SIGNOFF_TEMP": temp}
     return drift
 

@@ -2,7 +2,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${1:?usage: table_strongarm.sh DIR}
+dir=${1:?usage: table_strongarm.sh DIR [MAX_STEP]}
+max_step=${2:-}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 mkdir -p "$dir"
@@ -13,6 +14,15 @@ source "$root/benches/bench_lib.sh"
 # trip points straight and swapped and the decision time at 0.9 V, no mux check
 deck "$root/benches/comparator.sp" "$dir/strongarm_table.cir"
 sed -i -e "s/@CMS@/0.9/" -e "s/@STEPS@/10/" -e "s/@SLOTS@/0/" "$dir/strongarm_table.cir"
+
+# At ff, 1.89 V and 110 C the latch regenerates within one 50 ps step, and decisions within 1 mV of the
+# trip came out in no order of the input. The drift tables therefore pass a shorter max step, and 25 ps
+# gave one clean trip there.
+if [ -n "$max_step" ]; then
+  [[ $max_step =~ ^[0-9]+(\.[0-9]+)?p$ ]] || fail "max step '$max_step' is not a time in ps"
+  sed -i -E "s/^( *tran 50p [0-9]+n)$/\1 0 $max_step/" "$dir/strongarm_table.cir"
+  [ "$(grep -c " 0 $max_step\$" "$dir/strongarm_table.cir")" -eq 2 ] || fail "no max step set in both transients"
+fi
 run_deck "$dir/strongarm_table.cir" "$dir/strongarm_table.log"
 
 figures=$(awk '
