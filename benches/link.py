@@ -220,8 +220,7 @@ def block_run(settings, name, *arguments):
 
 
 def child_job(settings, name, arguments):
-    """A job on this settings' header and folder. The drift runs give their own in child_environment,
-    and every other job inherits the environment's."""
+    """A job that inherits the environment, but for what settings gives in child_environment."""
     overrides = settings.get("child_environment")
     prefix = ["env"] + [f"{key}={value}" for key, value in overrides.items()] if overrides else []
     return Job(settings, name, prefix + [str(argument) for argument in arguments])
@@ -232,9 +231,11 @@ def start_tables(settings, folder):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "corner.txt"), "w") as file:
         file.write(f"corner = {settings['corner']}\nvdd = {settings['vdd']}\n")
+    strongarm = ["bash", "benches/table_strongarm.sh", folder]
+    if settings.get("strongarm_max_step"):
+        strongarm.append(settings["strongarm_max_step"])
     return [child_job(settings, "table_zload_run", ["python3", "benches/blockruns.py", "zload", folder]),
-            child_job(settings, "table_strongarm", ["bash", "benches/table_strongarm.sh", folder]
-                      + settings.get("strongarm_max_step", [])),
+            child_job(settings, "table_strongarm", strongarm),
             child_job(settings, "table_zrep", ["bash", "benches/table_zrep.sh", folder]),
             child_job(settings, "table_bias_run", ["python3", "benches/blockruns.py", "bias", folder])]
 
@@ -693,7 +694,7 @@ def drift_settings(settings):
     with open(header, "w") as file:
         file.write("\n".join(lines) + "\n")
     drift = dict(settings, header=header, dir=folder, temp=temp, tables=os.path.join(folder, "tables"),
-                 strongarm_max_step=[DRIFT_STRONGARM_MAX_STEP])
+                 strongarm_max_step=DRIFT_STRONGARM_MAX_STEP)
     drift["child_environment"] = {"SIGNOFF_HEADER": header, "SIGNOFF_DIR": folder, "SIGNOFF_TEMP": temp}
     return drift
 
