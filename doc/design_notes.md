@@ -174,6 +174,11 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | Register writes lost in the two wclk after rst_n rises | The reset synchroniser still holds the register block | The model waits four wclk after release and reads back every write |
 | The routed logic missed setup at the slow corner by 3.58 ns in the first flow run | The stock flow maps adders to the kit's full and half adder cells, and the PRBS checker's count of wrong bits in each 32-bit word became a ripple chain of them | The adder map is off, so abc maps the adders from plain gates: setup -0.374 ns (a flow run outside CI, 2026-12-21) |
 | Setup still missed by 0.36 ns with the repair margins raised and the placement density at 0.5 | The checker's history flops that reset to 1 were the kit's set flops, about 0.4 ns slower from clock to Q at the slow corner | The set flops are not used, so those registers become reset flops with inverters: setup +0.105 ns, hold +0.067 ns, no router violation (flow bench in the CI run of 2884c6c). Registering the word comparison ahead of the count would give real margin; not done |
+| A tracking loop that stepped after one count of agreeing pairs either way kept moving: 219 steps in 200,000 wclk at tt with the tables at 110 C, still moving at the end | With no offset a code only tells on which side of it the trip lies, so the loop toggled between the two codes either side of the trip | A step against the direction of the last one needs 4096 agreeing pairs instead of 16 (2.6 ms for dcc, 21 ms for trim, against about 35 C of junction temperature per dcc step and 44 C per trim step). A settled code still tries the other code around its trip about once every 4096 pairs and comes back |
+| Right after training, tracking moves both codes one step with no change of temperature (trim 13 to 14, dcc 39 to 40 at tt on the committed tables) | Training settles at the rounded mean of its two trip codes, which is the lower of the two codes either side of the sensor's zero (39.87 at tt), where both orders of a pair read up | Left. The step is one code, hitless, and lands on the code nearer the zero. For the same reason tracking ends one step past a fresh training at 110 C at tt and ff (trim 16 and dcc 42 against 15 and 41 at tt, 8 and 41 against 7 and 40 at ff), and on it at ss (signoff sim trained at each corner, 2026-12-21) |
+| Tracking rests about one comparator offset from the trip | A pair agrees only where the input exceeds the offset | Left, as the loop must never move on offset alone. With the offset forced to plus or minus 20 mV tracking reached trim 14 and dcc 40 at tt against 15 and 41 for a fresh hot training, one step short (atrem_link on tests/cases/tt and tt_hot, 2026-12-21). The strongarm's offset is 13.3 mV at three sigma |
+| The logic bench's restart case first missed | The bench's run_until returned before the restart had taken effect | The case waits for the state to leave DATA first |
+| The routed logic takes 5.43 mW in DATA against 4.72 mW before tracking, and its area rose from 16,424 to 20,871 um2 (flow bench, 2026-12-21) | About 78 more flops on the gated word clock toggle every wclk, although the two step counters change only on a decision | Left. A clock gate on the step counters would take most of it back. The whole slice stays within its energy goal |
 
 ## Link model and block runs
 
@@ -187,6 +192,8 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | The model's eye at ss was 27 % below the transistor eye (65.7 against 90.4 mVppd) | The pulse tables named a UI by the ck phase that sends it, the model and dcc.txt by the data16 bit it carries, so each pulse took the other UI's width | The tables name each UI by its data16 bit. The same runs then gave 97.6 against 90.4 mVppd (8.0 %) |
 | A jump from tap 0 to tap 15 changed that code's main cursor by 7 % | The tail steering settles slowly after a large code change | Codes are stepped in rising order |
 | The 16 pulse responses cost 460 to 515 CPU s at tt against about 240 s planned | The clock edges set the time step, so a larger maximum step saves nothing | The model and lane benches take the pulse pair of the tap code in use, about 80 CPU s, and the 16-code set is made by `make tables` at tt |
+| The comparator table at 110 C failed at ff (1.89 V) with the 50 ps maximum step: the comparator did not decide 1 mV past its bisected trip (trips at -0.898 and -0.977 mV) | With 50 ps the decisions from either start state were not ordered by input between -0.9 and +0.9 mV, while 25, 10 and 5 ps gave one clean trip within 0.3 mV | The tables at the other end of the junction range run the comparator with a 25 ps maximum step: trips at -0.117 mV both ways, offset 0.000 mV, decision in 0.849 ns. The comparator bench and the trained bench's own tables keep 50 ps, and no CI bench runs the comparator at ff, 1.89 V and 110 C otherwise |
+| The duty sweep at the other temperature of a trained code plus and minus 8 codes failed at ss | The model's fresh training on those tables starts at code 32, outside the window of 36 to 52 around the trained code 44 | The window reaches code 32 and holds at least 16 codes |
 
 ## Lane and faults
 
