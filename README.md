@@ -48,7 +48,7 @@ and its schematic with cmlmux, tapsw and zload serves LVS.
 | cmpmux | transmission gates choosing duty, bridge, range low or range high, straight or swapped |
 | strongarm | StrongARM comparator with a track-and-hold front and an SR latch, a PMOS input pair for 0.5 V of common mode and an NMOS stage beside it for the upper part of the range |
 | tx_out | both cmlmux, tapsw and both zload, drawn in `layout/tx_out.tcl` |
-| atrem_tx | the transistor slice, which crosses de and do between ser16 and retime so that data16 bit 0 leaves first |
+| atrem_tx | the transistor slice, which crosses de and do between ser16 and retime so that data16 bit 0 leaves first, with one supply pin per domain (vdd_clock for clkrx, park_inv, dcc, clkbuf and clkdiv, vdd_serial for ser16, vdd_launch for retime and the predrivers, vdd_driver for tx_out and tapdac, vdd_bias, and vdd_cal for zrep, dccsense, cmpmux and strongarm) |
 
 ## Logic
 
@@ -131,6 +131,7 @@ the layout needs Magic, Netgen and KLayout with its Python module.
 | `make lane` | runs the lane at the typical corner (`CORNER=ss` or `ff` for others) |
 | `make signoff` | the whole sign-off on half the cores, about 40 minutes on an 8-core machine |
 | `make tables` | block-run tables at tt for the logic bench, written to `tests/cases/tt` |
+| `make tables-hot` | the same tables at tt and 110 C without the pulse responses, written to `tests/cases/tt_hot` for the logic bench's tracking cases |
 | `make plots` | the training trace from the last trained run at tt |
 | `make bathtub` | the model's error-rate bathtub at tt on the tables in `tests/cases/tt`, `doc/bathtub_tt.png` |
 | `make flow` | the logic through the stock OpenROAD flow, with its slack, router violations and power |
@@ -150,10 +151,10 @@ that simulates first draws and extracts tx_out when its extraction is missing or
 | Bench | Contents | Corners |
 |---|---|---|
 | lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel | tt, ss, ff |
-| trained | block-run tables with the duty sweep over codes 28 to 52, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling | tt, ss, ff, 5 mismatch samples at tt |
-| idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked | tt |
+| trained | block-run tables with the duty sweep over codes 28 to 52, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
+| idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked, with the power of each supply domain. At ss and ff the parked run alone, on the reset codes | tt, ss, ff |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
-| logic | the Verilated logic around the model on `tests/cases/tt`, 14 cases, and the Icarus reset test | no corners |
+| logic | the Verilated logic around the model on `tests/cases/tt` and, for the tracking cases, `tests/cases/tt_hot`, 20 cases, and the Icarus reset test | no corners |
 | outstage | tx_out, tapdac, bias, pads and 100 ohm, all 16 tap codes at the trim code nearest 50 ohm | tt, ss, ff, 5 mismatch samples |
 | postcursor | retime and tx_out at tap 15 with a single one in an even and then an odd UI | tt, ss, ff |
 | comparator, strongarm_offset | cmpmux and strongarm: trip points both ways, decision time at 1 mV at 0.5, 0.525, 0.85 and 1.2 V of common mode, offset over 20 mismatch samples | tt, ss, ff |
@@ -169,7 +170,7 @@ lane, trained, idle and bitorder are one script, `benches/link.py`, with the blo
 `benches/blockruns.py` and the table writers `benches/table_*.sh`. Benches share no results, so each
 writes the tables of its own corner and sample. The table deck and the pad deck place the shared
 blocks first as one subcircuit (`benches/clocked_tx.sp`), because the kit draws mismatch in the
-order ngspice expands a deck (finding T3). The slice decks load wclk with 50 clock pins (91.7 fF)
+order ngspice expands a deck (finding T3). The slice decks load wclk with 52 clock pins (95.3 fF)
 and clk200 with the clock gate's 4.2 fF, counted on the synthesised netlist by
 `benches/clock_pins.py`, and data16 and park follow each clock edge by the clock to q of
 sky130_fd_sc_hd__dfxtp_1 from a prerun. lane and trained run the pulse pair of the tap code in use
@@ -200,6 +201,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | post_streams_swapped | retime's post output drivers take the wrong latches, pe from the po latch and po from the pe latch | postcursor, post cursor 1.99 UI after the main one at tt |
 | pinned_loop_converges | a calibration loop pinned at an end counts its held decisions as converged (finding R3) | logic, case dcc_pinned |
 | replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | trained, zout 55.16 ohm at ss after ZCAL times out |
+| tracking_off | the tracker never runs in DATA, so the trained codes are held however the die's temperature moves (finding R24) | logic, cases registers, drift_track, drift_wake and drift_restart |
 | post_mux_uncrossed (`signoff/tx_out.toml`) | in the layout, the post mux's drain tracks run to the pads uncrossed, so the post tap adds | lvs |
 
 ## Results
