@@ -9,10 +9,10 @@ while the peak swing holds. The res_high_po loads also form the back termination
 32 codes. A current-starved buffer corrects the duty cycle of the input clock in 64 codes. An idle
 state parks the driver and holds every trained code, so the port wakes without training again.
 
-The slice calibrates itself after reset. One StrongARM comparator compares an impedance replica
+The slice calibrates itself after reset and keeps its codes calibrated while it sends data. One StrongARM comparator compares an impedance replica
 bridge against the external resistor, and an RC duty sensor at the mux clock pins, each in both
 input orders so that its offset cancels. The SystemVerilog logic closes both loops on the word
-clock and then sends data.
+clock, then sends data while both loops go on tracking the die's temperature.
 
 The slice needs the following from outside:
 
@@ -32,7 +32,13 @@ differential stripline as an RLGC ladder with skin and dielectric loss, with 14 
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| vdd, vss | supply | | 1.8 V and ground |
+| vdd_clock | supply | | 1.8 V for clkrx, dcc, clkbuf and clkdiv |
+| vdd_serial | supply | | 1.8 V for ser16 |
+| vdd_launch | supply | | 1.8 V for retime and the four predrivers |
+| vdd_driver | supply | | 1.8 V for tx_out and tapdac, and the back termination of txp and txn |
+| vdd_bias | supply | | 1.8 V for the bias block and its reference |
+| vdd_cal | supply | | 1.8 V for zrep, dccsense, cmpmux and strongarm, and the 2 mA into rext while zcal_en is high |
+| vss | supply | | ground |
 | clk_p, clk_n | input | 1.6 GHz | half-rate clock, complementary phases |
 | iref | input | analog | reference current, mirrored to the tail, the duty corrector and the rext range check |
 | rext | analog | analog | external 400 ohm resistor to vss, read by the replica bridge and the range check |
@@ -94,11 +100,13 @@ name are parameters of atrem_logic, with their defaults in parentheses.
 | 5 | status | [4] dcc_timeout | RO | 0 | DCC ended in its time-out |
 | 5 | status | [5] rext_fault | RO | 0 | rext failed the range check |
 | 5 | status | [6] prbs_lock | RO | 0 | the checker has locked on the word input |
+| 5 | status | [7] tracked | RO | 0 | tracking has moved a code since the last reset, restart or write to track |
 | 6 | trim | [4:0] | RO | 16 | trim code in use |
 | 7 | dcc | [5:0] | RO | 32 | dcc code in use |
 | 8 | err_lo | [7:0] | RO | 0 | PRBS error count, low byte |
 | 9 | err_hi | [7:0] | RO | 0 | PRBS error count, high byte, saturating at 65535 |
-| 10 to 15 | | | | 0 | read 0, writes ignored |
+| 10 | track | [0] enable | RW | TRACK_EN_RESET (1) | both loops track in DATA; any write clears status bit tracked |
+| 11 to 15 | | | | 0 | read 0, writes ignored |
 
 Unused bits read 0. The sequencer reads bypass only in RESET, before the register block leaves
 reset, so only BYPASS_RESET takes effect and a later write changes the read-back alone. With bypass
@@ -143,6 +151,23 @@ A reference resistor 40 % off fails the range check. rext_fault is set, the trim
 starts, and ZCAL ends in its time-out after 1024 wclk with zcal_timeout set and trim at 16. The
 link model showed this with rext at 240 and 560 ohm at tt, ss and ff, and the logic bench in its
 cases rext_240 and rext_560 (CI run, model).
+
+### Tracking in DATA
+
+In DATA the loops go on deciding, so trim and dcc follow the die's temperature. At a held code
+zload moves about 6.5 % from -40 to 110 C and the UI difference at the pad about 7 ps from 27 to
+110 C. The tracker takes a pair of comparator decisions on the duty sensor every 64 wclk and on the
+bridge every 512 wclk, straight and then swapped, 4 wclk apart. A pair agrees when both orders ask
+for the same direction. After 16 agreeing pairs in a row in the direction of its last step a code
+moves by one, and against it only after 4096. One dcc step moves the UI difference by about 3 ps
+and one trim step zload by about 1.9 %, so a step is hitless. No pair starts within 40 wclk of
+entering DATA or of a step. zcal_en is high for 13 wclk of each bridge pair, 2.5 % of the time in
+DATA. A loop that timed out, or whose code is overridden, is not tracked, and nothing tracks in IDLE
+or its wake wait. With track[0] clear the codes hold as trained.
+
+A pure comparator offset splits every pair, so it cannot move a code, and tracking rests within
+about one offset of the trip. The count of 16 assumes 1 mV rms of comparator noise, under which a
+code sitting on its trip takes a false step about once in 4^16 pairs.
 
 ### Idle
 
