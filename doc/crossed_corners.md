@@ -26,26 +26,22 @@ Every cell of signoff/lane.toml is in at least one of these benches.
 | postcursor | retime and predrv behind the clock path, into tx_out: post cursor timing |
 | window | clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach |
 | bitorder | div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad |
+| idle | the whole slice solved parked on the reset codes: idle power where leakage is largest |
 
 The benches set their fixed dcc and trim codes and their data launch by the first two letters of the corner name, so every crossed corner is named after its transistors. These codes were chosen for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from where the loop settles at a crossed corner (compare zero_code and dcc_code in the trained run).
 
+idle runs at ff_hot only and is read there for idle.idle_op_mw only, because the fast and hot corner holds the largest leakage, and the bench's other rows read its 80 ns idle run on the trained codes, which it makes at tt alone.
+
 ## Summary
 
-11 of 160 row results are not met or not measured, and 2 of 28 runs failed.
+4 of 174 row results are not met or not measured, and 0 of 29 runs failed.
 
 | Corner | Row | Figure | Status | Signoff's words |
 |---|---|---|---|---|
-| ss_cold | zout | none | not measured | the bench failed, see Runs |
-| ss_cold | ui_skew | none | not measured | the bench failed, see Runs |
-| ss_cold | wake | none | not measured | the bench failed, see Runs |
-| ss_cold | ber_estimate | none | not measured (stretch) | the bench failed, see Runs |
-| ss_cold | reference_timeout_corners | none | not measured | the bench failed, see Runs |
-| ss_cold | zout_offset_low | none | not measured | the bench failed, see Runs |
-| ss_cold | zout_offset_high | none | not measured | the bench failed, see Runs |
-| ss_cold | dccsense_ripple | none | not measured | the bench failed, see Runs |
-| ss_cold | dccsense_settle | none | not measured | the bench failed, see Runs |
-| ss_cold | bit_order_first | none | not measured | the bench failed, see Runs |
-| ss_cold | bit_order_second | none | not measured | the bench failed, see Runs |
+| ss_cold | return_loss | none | not measured | 1 of 1 runs gave no value: at ss_cold, no line 'sdd11_db = number' was printed (only: swing_mvppd, deemph_code0_db, deemph_top_db, deemph_step_db, deemph_least_step_db, tail_ma, zload_ohm, trim_code) |
+| ff_hot | return_loss | none | not measured | 1 of 1 runs gave no value: at ff_hot, no line 'sdd11_db = number' was printed (only: swing_mvppd, deemph_code0_db, deemph_top_db, deemph_step_db, deemph_least_step_db, tail_ma, zload_ohm, trim_code) |
+| tt_rc_high | return_loss | none | not measured | 1 of 1 runs gave no value: at tt_rc_high, no line 'sdd11_db = number' was printed (only: swing_mvppd, deemph_code0_db, deemph_top_db, deemph_step_db, deemph_least_step_db, tail_ma, zload_ohm, trim_code) |
+| tt_rc_low | return_loss | none | not measured | 1 of 1 runs gave no value: at tt_rc_low, no line 'sdd11_db = number' was printed (only: swing_mvppd, deemph_code0_db, deemph_top_db, deemph_step_db, deemph_least_step_db, tail_ma, zload_ohm, trim_code) |
 
 ## Rows
 
@@ -71,20 +67,23 @@ ss transistors, 1.71 V, -40 C, resistors high, capacitors high.
 | zrep_range_outside | 90.8 | mV | at least 30 | met on the schematic | zrep |
 | zrep_off | 0.0001 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.0242 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
-| zout | none | Ohm | at least 45, at most 55 | not measured | trained |
-| ui_skew | none | ps | at most 10 | not measured | trained |
-| wake | none | clocks | at most 32 | not measured | trained |
-| ber_estimate | none | log10 | at most -12 | not measured (stretch) | trained |
-| reference_timeout_corners | none | cases | at least 2 | not measured | trained |
-| zout_offset_low | none | Ohm | at least 45 | not measured | trained |
-| zout_offset_high | none | Ohm | at most 55 | not measured | trained |
-| dccsense_ripple | none | mV | at most 2 | not measured | trained |
-| dccsense_settle | none | ns | at most 400 | not measured | trained |
+| zout | 50.0404 | Ohm | at least 45, at most 55 | met on the schematic | trained |
+| ui_skew | 4.30619 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 1.42362 | ps | at most 10 | met on the schematic | trained |
+| zout_drift | 48.6299 | Ohm | at least 45, at most 55 | met on the schematic | trained |
+| wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
+| ber_estimate | -286.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
+| zout_offset_low | 50.0404 | Ohm | at least 45 | met on the schematic | trained |
+| zout_offset_high | 50.0404 | Ohm | at most 55 | met on the schematic | trained |
+| dccsense_ripple | 0.0761 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 168.67 | ns | at most 400 | met on the schematic | trained |
 | swing | 726.266 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.16487 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2203 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6053 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.426478 | dB | at least 0.1 | met on the schematic | outstage |
+| return_loss | none | dB | at most -12 | not measured | outstage |
 | post_even | 1.01 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | post_odd | 0.997 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | window_setup | 101.7 | ps | at least 80 | met on the schematic | window |
@@ -93,8 +92,8 @@ ss transistors, 1.71 V, -40 C, resistors high, capacitors high.
 | dcc_reach_ckm_down | 73.0 | ps | at least 45 | met on the schematic | window |
 | dcc_reach_ckmb_up | 145.0 | ps | at least 45 | met on the schematic | window |
 | dcc_reach_ckmb_down | 62.7 | ps | at least 45 | met on the schematic | window |
-| bit_order_first | none | UI | at least 0, at most 0 | not measured | bitorder |
-| bit_order_second | none | UI | at least 1, at most 1 | not measured | bitorder |
+| bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
+| bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
 
 ### ff_hot
 
@@ -120,18 +119,21 @@ ff transistors, 1.71 V, 110 C, resistors low, capacitors low.
 | zrep_off_hot_low_supply | 0.7509 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 49.335 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | ui_skew | 4.47946 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 2.79748 | ps | at most 10 | met on the schematic | trained |
+| zout_drift | 49.9551 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
 | ber_estimate | -294.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 49.335 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 49.335 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.1619 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 89.64 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.1621 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 89.59 | ns | at most 400 | met on the schematic | trained |
 | swing | 761.403 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.134437 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.3599 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6153 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.420032 | dB | at least 0.1 | met on the schematic | outstage |
+| return_loss | none | dB | at most -12 | not measured | outstage |
 | post_even | 1.034 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | post_odd | 1.004 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | window_setup | 144.3 | ps | at least 80 | met on the schematic | window |
@@ -142,6 +144,8 @@ ff transistors, 1.71 V, 110 C, resistors low, capacitors low.
 | dcc_reach_ckmb_down | 49.9 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
+| idle_parked | 0.709772 | mW | at most 2 | met on the schematic | idle |
+| idle_parked_corners | 0.709772 | mW | at most 2 | met on the schematic | idle |
 
 ### tt_rc_high
 
@@ -167,18 +171,21 @@ tt transistors, 1.8 V, 27 C, resistors high, capacitors high.
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 50.3924 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | ui_skew | 5.58011 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 1.81112 | ps | at most 10 | met on the schematic | trained |
+| zout_drift | 48.9125 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
 | ber_estimate | -327.1 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 49.5665 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 49.5665 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.0646 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 159.81 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.0647 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 160.41 | ns | at most 400 | met on the schematic | trained |
 | swing | 776.94 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.123244 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6114 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.422788 | dB | at least 0.1 | met on the schematic | outstage |
+| return_loss | none | dB | at most -12 | not measured | outstage |
 | post_even | 1.012 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | post_odd | 0.993 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | window_setup | 142.8 | ps | at least 80 | met on the schematic | window |
@@ -214,18 +221,21 @@ tt transistors, 1.8 V, 27 C, resistors low, capacitors low.
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 50.2388 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | ui_skew | 5.78888 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 1.92982 | ps | at most 10 | met on the schematic | trained |
+| zout_drift | 48.8188 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
-| ber_estimate | -318.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| ber_estimate | -318.3 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 50.2388 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 50.2388 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.2003 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 91.61 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.1995 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 91.31 | ns | at most 400 | met on the schematic | trained |
 | swing | 777.267 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.118522 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6108 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.42001 | dB | at least 0.1 | met on the schematic | outstage |
+| return_loss | none | dB | at most -12 | not measured | outstage |
 | post_even | 1.014 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | post_odd | 0.996 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
 | window_setup | 143.0 | ps | at least 80 | met on the schematic | window |
@@ -243,33 +253,34 @@ Each run is `signoff sim -j 1 --samples 0 --corner CORNER --out build/crossed/BE
 
 | Bench | Corner | Date | CPU s | Exit | Failure |
 |---|---|---|---|---|---|
-| comparator | ss_cold | 2026-12-21 10:47 UTC | 152 | 0 |  |
-| comparator | ff_hot | 2026-12-21 10:47 UTC | 155 | 0 |  |
-| comparator | tt_rc_high | 2026-12-21 10:47 UTC | 154 | 0 |  |
-| comparator | tt_rc_low | 2026-12-21 10:47 UTC | 157 | 0 |  |
-| zrep | ss_cold | 2026-12-21 10:45 UTC | 34 | 0 |  |
-| zrep | ff_hot | 2026-12-21 10:46 UTC | 36 | 0 |  |
-| zrep | tt_rc_high | 2026-12-21 10:46 UTC | 33 | 0 |  |
-| zrep | tt_rc_low | 2026-12-21 10:47 UTC | 32 | 0 |  |
-| trained | ss_cold | 2026-12-21 10:47 UTC | 28 | 1 | the command of bench trained exited with 1: link: table_bias_run failed (exit 1), see build/crossed/trained/ss_cold/spec/trained/ss_cold/table_bias_run.log |
-| trained | ff_hot | 2026-12-21 10:54 UTC | 419 | 0 |  |
-| trained | tt_rc_high | 2026-12-21 10:54 UTC | 439 | 0 |  |
-| trained | tt_rc_low | 2026-12-21 10:53 UTC | 393 | 0 |  |
-| outstage | ss_cold | 2026-12-21 10:49 UTC | 90 | 0 |  |
-| outstage | ff_hot | 2026-12-21 10:49 UTC | 94 | 0 |  |
-| outstage | tt_rc_high | 2026-12-21 10:50 UTC | 101 | 0 |  |
-| outstage | tt_rc_low | 2026-12-21 10:51 UTC | 101 | 0 |  |
-| postcursor | ss_cold | 2026-12-21 10:51 UTC | 50 | 0 |  |
-| postcursor | ff_hot | 2026-12-21 10:51 UTC | 51 | 0 |  |
-| postcursor | tt_rc_high | 2026-12-21 10:52 UTC | 50 | 0 |  |
-| postcursor | tt_rc_low | 2026-12-21 10:52 UTC | 51 | 0 |  |
-| window | ss_cold | 2026-12-21 10:54 UTC | 141 | 0 |  |
-| window | ff_hot | 2026-12-21 10:55 UTC | 137 | 0 |  |
-| window | tt_rc_high | 2026-12-21 10:55 UTC | 118 | 0 |  |
-| window | tt_rc_low | 2026-12-21 10:55 UTC | 103 | 0 |  |
-| bitorder | ss_cold | 2026-12-21 10:55 UTC | 77 | 1 | the command of bench bitorder exited with 1: link: clk200 does not fall after its first rise in the prerun |
-| bitorder | ff_hot | 2026-12-21 10:58 UTC | 187 | 0 |  |
-| bitorder | tt_rc_high | 2026-12-21 10:58 UTC | 216 | 0 |  |
-| bitorder | tt_rc_low | 2026-12-21 10:59 UTC | 220 | 0 |  |
+| comparator | ss_cold | 2026-12-21 21:24 UTC | 94 | 0 |  |
+| comparator | ff_hot | 2026-12-21 21:24 UTC | 100 | 0 |  |
+| comparator | tt_rc_high | 2026-12-21 21:25 UTC | 92 | 0 |  |
+| comparator | tt_rc_low | 2026-12-21 21:25 UTC | 96 | 0 |  |
+| zrep | ss_cold | 2026-12-21 21:25 UTC | 20 | 0 |  |
+| zrep | ff_hot | 2026-12-21 21:26 UTC | 20 | 0 |  |
+| zrep | tt_rc_high | 2026-12-21 21:26 UTC | 21 | 0 |  |
+| zrep | tt_rc_low | 2026-12-21 21:26 UTC | 24 | 0 |  |
+| trained | ss_cold | 2026-12-21 21:28 UTC | 293 | 0 |  |
+| trained | ff_hot | 2026-12-21 21:29 UTC | 300 | 0 |  |
+| trained | tt_rc_high | 2026-12-21 21:31 UTC | 257 | 0 |  |
+| trained | tt_rc_low | 2026-12-21 21:31 UTC | 259 | 0 |  |
+| outstage | ss_cold | 2026-12-21 21:32 UTC | 59 | 1 |  |
+| outstage | ff_hot | 2026-12-21 21:32 UTC | 56 | 1 |  |
+| outstage | tt_rc_high | 2026-12-21 21:33 UTC | 59 | 1 |  |
+| outstage | tt_rc_low | 2026-12-21 21:33 UTC | 59 | 1 |  |
+| postcursor | ss_cold | 2026-12-21 21:33 UTC | 24 | 0 |  |
+| postcursor | ff_hot | 2026-12-21 21:33 UTC | 26 | 0 |  |
+| postcursor | tt_rc_high | 2026-12-21 21:34 UTC | 25 | 0 |  |
+| postcursor | tt_rc_low | 2026-12-21 21:34 UTC | 23 | 0 |  |
+| window | ss_cold | 2026-12-21 21:35 UTC | 57 | 0 |  |
+| window | ff_hot | 2026-12-21 21:35 UTC | 52 | 0 |  |
+| window | tt_rc_high | 2026-12-21 21:36 UTC | 61 | 0 |  |
+| window | tt_rc_low | 2026-12-21 21:36 UTC | 63 | 0 |  |
+| bitorder | ss_cold | 2026-12-21 21:38 UTC | 135 | 0 |  |
+| bitorder | ff_hot | 2026-12-21 21:38 UTC | 114 | 0 |  |
+| bitorder | tt_rc_high | 2026-12-21 21:39 UTC | 117 | 0 |  |
+| bitorder | tt_rc_low | 2026-12-21 21:40 UTC | 116 | 0 |  |
+| idle | ff_hot | 2026-12-21 21:40 UTC | 49 | 1 |  |
 
-The runs took 3819 CPU seconds in all.
+The runs took 2669 CPU seconds in all.
