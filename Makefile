@@ -2,7 +2,7 @@ CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane step outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -31,6 +31,10 @@ $(EXTRACTED): layout/tx_out.tcl layout/merge_fingers.py spice/tx_out.sp spice/cm
 
 lane: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# the lane with one dcc step and one trim step while data flows, then both across their carry, outside CI
+step: model $(EXTRACTED) $(CLOCK_PINS)
+	signoff sim tests/cases/step.toml step --corner $(CORNER)
 
 outstage: model $(EXTRACTED)
 	signoff sim signoff/lane.toml outstage --corner $(CORNER)

@@ -350,14 +350,26 @@ def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
 
+def flop_pwl(levels, edges, clock_to_q, vdd):
+    """levels[0] from the operating point and levels[k] from the clock edge edges[k - 1] on."""
+    points = [f"0 {levels[0] * vdd}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            # the ramp is centred on the flop's output crossing
+            t = edges[k - 1] + clock_to_q[0 if levels[k] else 1] - RAMP / 2
+            points.append(f"{t:.6e} {levels[k - 1] * vdd} {t + RAMP:.6e} {levels[k] * vdd}")
+    return " ".join(points)
+
+
 def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix, max_step=MAX_STEP,
-               clock_to_q=None, controls=()):
+               clock_to_q=None, controls=(), code_steps=()):
     """words[0] is on data16 at the operating point and words[w] from the clk200 edge launches[w - 1] on,
     a rising bit clock_to_q[0] and a falling one clock_to_q[1] after it.
     park is "low", "held" (high from the operating point) or the time it rises.
-    controls names the comparator controls held high, zcal_en for one."""
-    if launches and clock_to_q is None:
-        raise BenchError(f"{title}: data launches need the register's clock to q")
+    controls names the comparator controls held high, zcal_en for one.
+    code_steps holds (name, code, edge): that code register takes the code on the wclk edge at that time."""
+    if (launches or code_steps) and clock_to_q is None:
+        raise BenchError(f"{title}: data launches and code steps need the register's clock to q")
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in PARENTS]
@@ -381,8 +393,15 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
 
     lines.append("* codes and controls at the logic boundary")
     for name, width in (("tap", 4), ("trim", 5), ("dcc", 6)):
+        steps = sorted((edge, code) for register, code, edge in code_steps if register == name)
         for bit in range(width):
-            level = "vlogic" if codes[name] >> bit & 1 else "0"
+            levels = [codes[name] >> bit & 1] + [code >> bit & 1 for _, code in steps]
+            if len(set(levels)) > 1:
+                edges = [edge for edge, _ in steps]
+                lines.append(f"v{name}{bit} {name}{bit}_source 0 pwl({flop_pwl(levels, edges, clock_to_q, vdd)})")
+                level = f"{name}{bit}_source"
+            else:
+                level = "vlogic" if levels[0] else "0"
             lines.append(f"xb{name}{bit} {level} 0 0 vlogic vlogic {name}{bit} sky130_fd_sc_hd__buf_2")
     for name in ("zcal_en", "cmp_sel1", "cmp_sel0", "cmp_swap", "cmp_strobe"):
         level = "vlogic" if name in controls else "0"
@@ -399,14 +418,8 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
 
     lines.append("* data16 from the gearbox register, launched on clk200")
     for pin in range(16):
-        level = [word >> pin & 1 for word in words]
-        points = [f"0 {level[0] * vdd}"]
-        for w in range(1, len(words)):
-            if level[w] != level[w - 1]:
-                # the ramp is centred on the flop's output crossing
-                t = launches[w - 1] + clock_to_q[0 if level[w] else 1] - RAMP / 2
-                points.append(f"{t:.6e} {level[w - 1] * vdd} {t + RAMP:.6e} {level[w] * vdd}")
-        lines.append(f"vd{pin} d{pin}_source 0 pwl({' '.join(points)})")
+        levels = [word >> pin & 1 for word in words]
+        lines.append(f"vd{pin} d{pin}_source 0 pwl({flop_pwl(levels, launches, clock_to_q, vdd)})")
         lines.append(f"xbd{pin} d{pin}_source 0 0 vlogic vlogic d{pin} sky130_fd_sc_hd__buf_2")
     lines.append("")
 
@@ -692,6 +705,87 @@ def bitorder(settings):
     return figures
 
 
+# step: the lane with the dcc code and then the trim code stepped by one while data flows
+
+# dcc steps one wclk into the compared window and trim three, which leaves 30 ns of window after the second
+STEP_CLOCKS = {"dcc": 1, "trim": 3}
+# every dcc bit changes from 31 to 32, and every trim bit from 15 to 16
+CARRY_STEPS = {"dcc": (31, 32), "trim": (15, 16)}
+PULSE_SPAN = 2e-9
+# ckm's duty alternates by about 3 ps from one period to the next with clkdiv's state, so high times are
+# averaged over an even count of periods
+HIGH_TIME_PERIODS = 4
+CLOCK_NETS = ["ckm", "ckmb"]
+
+
+def pulses(wave, level):
+    """(start, end, high) of every whole pulse between two crossings of level."""
+    crossings = sorted([(t, True) for t in rising(wave, level)] + [(t, False) for t in falling(wave, level)])
+    if any(a[1] == b[1] for a, b in zip(crossings, crossings[1:])):
+        raise BenchError("two crossings of the same sense in a row")
+    return [(a, b, high) for (a, high), (b, _) in zip(crossings, crossings[1:])]
+
+
+def pulse_figures(wave, level, at, label):
+    """High times before and after a code step that reaches the flop's output at time at, and the
+    narrowest pulses that overlap the PULSE_SPAN after it."""
+    found = pulses(wave, level)
+    before = [end - start for start, end, high in found if high and end < at][-HIGH_TIME_PERIODS:]
+    after = [end - start for start, end, high in found if high and start > at + PULSE_SPAN][:HIGH_TIME_PERIODS]
+    near = [(end - start, high) for start, end, high in found if end > at and start < at + PULSE_SPAN]
+    if len(before) < HIGH_TIME_PERIODS or len(after) < HIGH_TIME_PERIODS:
+        raise BenchError(f"{label}: too few whole periods around the step")
+    highs = [width for width, high in near if high]
+    lows = [width for width, high in near if not high]
+    if not highs or not lows:
+        raise BenchError(f"{label}: no whole pulse within {PULSE_SPAN * 1e9:g} ns of the step")
+    return {f"{label}_high_before_ps": 1e12 * sum(before) / len(before),
+            f"{label}_high_after_ps": 1e12 * sum(after) / len(after),
+            f"{label}_high_min_ps": 1e12 * min(highs),
+            f"{label}_low_min_ps": 1e12 * min(lows)}
+
+
+def step_run(settings, name, codes, targets, words, launches, stop):
+    start = settings["step_start"]
+    clock_to_q = settings["prerun"].clock_to_q()
+    steps = [(register, targets[register], start + STEP_CLOCKS[register] * WCLK) for register in STEP_CLOCKS]
+    deck = slice_deck(settings, f"ATREM step, dcc {codes['dcc']} to {targets['dcc']} and trim {codes['trim']} "
+                      f"to {targets['trim']} under PRBS7", codes, words, launches, "low", "channel", stop,
+                      name + "_", MAX_STEP, clock_to_q, code_steps=steps)
+    if deck.count("\n.endc\n") != 1:
+        raise BenchError("the step deck holds no single .endc to put the clock probes before")
+    probes = [f"wrdata {name}_{net}.txt v(xslice.{net})" for net in CLOCK_NETS]
+    deck = deck.replace("\n.endc\n", "\n" + "\n".join(probes) + "\n.endc\n")
+    return Simulation(settings, name, deck, stop), steps
+
+
+def step_figures(settings, name, codes, targets, steps, words, window, stop):
+    prefix = name + "_"
+    check_phase(settings, prefix, settings["prerun"].clocks()[0], stop)
+    sent = output_path(settings, prefix + "sent.txt")
+    with open(sent, "w") as file:
+        for word in words:
+            file.write("".join(str(word >> k & 1) for k in range(16)) + "\n")
+    far = output_path(settings, prefix + "out.txt")
+    read_wave(far, stop)
+    options = ["--wave", far, "--ui", UI, "--start", window[0], "--stop", window[1], "--sent", sent]
+    bits = measure("bits", *options)
+    eye = measure("eye", *options)
+    figures = {f"{prefix}errors": bits["errors"], f"{prefix}bits": bits["bits"],
+               f"{prefix}eye_height_mv": eye["eye_height_mv"], f"{prefix}eye_width_ui": eye["eye_width_ui"]}
+
+    # the step reaches the flop's output at the slower of its two clock to q
+    clock_to_q = max(settings["prerun"].clock_to_q())
+    waves = {net: read_wave(output_path(settings, f"{prefix}{net}.txt"), stop) for net in CLOCK_NETS}
+    for register, target, edge in steps:
+        figures[f"{prefix}{register}_from"] = codes[register]
+        figures[f"{prefix}{register}_to"] = target
+        for net in CLOCK_NETS:
+            figures.update(pulse_figures(waves[net], settings["vdd"] / 2, edge + clock_to_q,
+                                         f"{prefix}{register}_{net}"))
+    return figures
+
+
 # drift: trained at the corner's temperature, then running in DATA at the other end of the junction range
 
 JUNCTION_RANGE = (-40, 110)
@@ -906,8 +1000,56 @@ def bitorder_bench(settings, arguments):
     return bitorder(settings)
 
 
+def step_bench(settings, arguments):
+    settings["prerun"] = Prerun(settings, "channel")
+    folder = output_path(settings, "tables")
+    tables = table_writers(settings, folder)
+    settings["channel_delay"] = channel_delay(settings)
+    wait_all(tables)
+
+    codes, _ = trained_codes(folder)
+    block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
+              "--taps", codes["tap"]).wait()
+    data16 = output_path(settings, "data16.txt")
+    link_model(folder, "--tap", codes["tap"], "--pulses", "tap", "--trim", codes["trim"], "--dcc", codes["dcc"],
+               "--bits", COMPARED_BITS, "--data16", data16)
+
+    # the same window and stop as the lane
+    first_clk200, first_wclk = settings["prerun"].clocks()
+    if first_wclk is None:
+        raise BenchError("wclk does not rise after 1 ns in the prerun")
+    start = first_wclk + STARTUP_CLOCKS * WCLK
+    settings["step_start"] = start
+    delay = settings["channel_delay"]
+    window = (start + delay, start + delay + COMPARED_BITS * UI)
+    stop = window[1] + 2 * UI
+    launches = launch_times(first_clk200, stop)
+    data16_words = read_data16(data16)
+    if len(data16_words) < len(launches) + 1:
+        raise BenchError(f"the step runs need {len(launches) + 1} data16 words, {len(data16_words)} were given")
+    words = data16_words[:len(launches) + 1]
+
+    # the trained codes to the next ones up, then both codes across their carry
+    runs = {"next": (codes, {"dcc": codes["dcc"] + 1, "trim": codes["trim"] + 1}),
+            "carry": (dict(codes, **{register: pair[0] for register, pair in CARRY_STEPS.items()}),
+                      {register: pair[1] for register, pair in CARRY_STEPS.items()})}
+    if runs["next"][1]["dcc"] > 63 or runs["next"][1]["trim"] > 31:
+        raise BenchError(f"no code above trim {codes['trim']} or dcc {codes['dcc']}")
+    started = {name: step_run(settings, name, start_codes, targets, words, launches, stop)
+               for name, (start_codes, targets) in runs.items()}
+
+    figures = {"tap_code": codes["tap"], "trim_code": codes["trim"], "dcc_code": codes["dcc"],
+               "run_bits": round(stop / UI)}
+    for name, (simulation, steps) in started.items():
+        simulation.wait()
+        start_codes, targets = runs[name]
+        figures.update(step_figures(settings, name, start_codes, targets, steps, words, window, stop))
+    figures.update(settings["prerun"].figures())
+    return figures
+
+
 BENCHES = {"lane": lane_bench, "trained": trained_bench, "idle": idle_bench,
-           "bitorder": bitorder_bench}
+           "bitorder": bitorder_bench, "step": step_bench}
 
 
 def main():
@@ -918,7 +1060,7 @@ def main():
 
     settings = environment()
     figures = BENCHES[arguments.bench](settings, arguments)
-    if arguments.bench in ("lane", "idle", "bitorder"):
+    if arguments.bench in ("lane", "idle", "bitorder", "step"):
         figures["sim_bits"] = round(simulated[0] / UI)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
