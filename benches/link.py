@@ -712,7 +712,7 @@ STEP_CLOCKS = {"dcc": 1, "trim": 3}
 # every dcc bit changes from 31 to 32, and every trim bit from 15 to 16
 CARRY_STEPS = {"dcc": (31, 32), "trim": (15, 16)}
 PULSE_SPAN = 2e-9
-# ckm's duty alternates by about 3 ps from one period to the next with clkdiv's state, so high times are
+# ckm's duty alternates by a few ps from one period to the next with clkdiv's state, so high times are
 # averaged over an even count of periods
 HIGH_TIME_PERIODS = 4
 CLOCK_NETS = ["ckm", "ckmb"]
