@@ -139,6 +139,7 @@ the layout needs Magic, Netgen and KLayout with its Python module.
 | `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
 | `make duty` | trained at tt with clk_p high 40, 45, 50, 55 and 60 % of the period, outside CI, written to `doc/duty_range.md` |
+| `make step` | the lane at `CORNER` with the dcc and trim codes stepped by one while data flows, and again across the dcc carry from 31 to 32, outside CI |
 
 `make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep in
 place. CLK_HIGH_PCT sets clk_p's high time in percent of the period (45 by default). Every target

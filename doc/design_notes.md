@@ -179,6 +179,7 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | Tracking rests about one comparator offset from the trip | A pair agrees only where the input exceeds the offset | Left, as the loop must never move on offset alone. With the offset forced to plus or minus 20 mV tracking reached trim 14 and dcc 40 at tt against 15 and 41 for a fresh hot training, one step short (atrem_link on tests/cases/tt and tt_hot, 2026-12-21). The strongarm's offset is 13.3 mV at three sigma |
 | The logic bench's restart case first missed | The bench's run_until returned before the restart had taken effect | The case waits for the state to leave DATA first |
 | The routed logic takes 5.43 mW in DATA against 4.72 mW before tracking, and its area rose from 16,424 to 20,871 um2 (flow bench, 2026-12-21) | About 78 more flops on the gated word clock toggle every wclk, although the two step counters change only on a decision | Left. A clock gate on the step counters would take most of it back. The whole slice stays within its energy goal |
+| The dcc step across its carry, 31 to 32, put one 250 ps UI on the mux at tt (ckmb low 206 ps against about 264, ckm high 290 ps against about 330), with no bit error but a 133 mV, 0.67 UI eye over the 16 UIs it reaches, against 155 to 170 mV over the rest of the run; 8 to 10 ps of edge movement at ss and ff. One-code steps elsewhere (dcc 39 to 40, 44 to 45, 40 to 41, and trim 13 to 14, 23 to 24, 4 to 5) gave no error and moved no ckm or ckmb pulse by more than 2.5 ps from its mean (make step at tt, ss and ff, 2026-12-21) | The code bits leave the kit flops 21 ps apart at tt (clock to q 185.7 ps falling against 207.0 ps rising), so bits 0 to 4 fall before bit 5 rises and the binary-weighted corrector sees code 0 for that long | None made. The loop settles at codes 30 to 32 with clk_p high 47.5 %, so tracking can cross the carry (pending dcc_carry_step). A corrector that cannot lose a pulse, or a code retimed at the slice with matched edges, is left to the corrector's redesign |
 
 ## Link model and block runs
 
