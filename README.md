@@ -420,6 +420,6 @@ the wall time of its longest run here and in the run of 2884c6c. The run is with
 
 `signoff/pending` holds the project's open items: dcc_step, clock_duty_range, clock_tree_roots (the
 decks load the synthesised clock pins, not the routed clock tree's roots), ci_cpu, ci_wall,
-ui_skew_drift and zout_drift (code tracking in DATA, finding R24), return_loss (finding R26), and
-window_retime_drawn and window_predrv_drawn (retime and predrv are not drawn yet). The pre-cursor
-tap is not built.
+return_loss (finding R26), window_retime_drawn and window_predrv_drawn (retime and predrv are not
+drawn yet), narrowest_pulse (finding R25), clkdiv_reset (finding R28) and dcc_carry_step (the dcc
+step across its carry at tt). The pre-cursor tap is not built.
