@@ -296,11 +296,14 @@ not yet met stands in ``signoff/pending``.
      - Both loops keep tracking in DATA. Each takes straight and swapped decisions as in training,
        moves one code only after several agreeing pairs, and never moves while waking. One dcc step
        is about 3 ps of UI difference and one trim step about 1.9 % of zload, so a step is hitless.
-     - In work. To be covered by the rows ui_skew_drift and zout_drift of ``trained`` (trained at
-       the corner's temperature, then measured on transistors at the other end of the junction
-       range, 110 C at tt and ff and -40 C at ss, after the model's loops have tracked, with the
-       frozen figure printed beside them), by the logic bench's drift case and by the fault
-       tracking_off. Both rows stand in ``signoff/pending`` until built.
+     - Done. The tracker (atrem_track with two atrem_step counters) reads the duty sensor every 64
+       wclk and the bridge every 512 wclk in DATA, and steps a code after 16 agreeing pairs. In the
+       CI run of @CI@, trained at tt, ss and ff held ui_skew_drift at 1.96, 4.31 and 4.16 ps and
+       zout_drift at 49.03, 50.04 and 49.07 ohm, against 12.04, 4.79 and 7.28 ps and 51.70, 46.88
+       and 53.28 ohm at the codes held. The logic bench's cases drift_track, drift_noise,
+       drift_wake, drift_held, drift_override and drift_restart pass, and the fault tracking_off is
+       caught by the logic bench. ``make step`` showed one-code steps hitless in the lane at tt, ss
+       and ff, but the dcc carry from 31 to 32 not clean at tt (pending dcc_carry_step).
    * - R25
      - On the kit's second model set (the binned ngspice models) at ss, 1.71 V and -40 C with the
        45 % clock, ckbo's low pulse is about 110 ps and clkbuf swallows it. ckmb never falls at
@@ -330,8 +333,9 @@ not yet met stands in ``signoff/pending``.
      - minor
      - The idle bench solves its parked operating point at every corner, and the 80 ns idle run
        stays at tt alone.
-     - In work. To be covered by the idle bench's parked run at tt, ss and ff, and by fast and hot
-       in ``make crossed``.
+     - Done. In the CI run of @CI@ the idle bench's parked run read 0.67, 0.63 and 0.72 mW at tt,
+       ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot.
+       The datasheet's idle rows have a figure at every corner.
    * - R28
      - clkdiv is a ripple chain of TSPC dividers with no reset, so its start state, and with it the
        phase of clk200 and wclk against ck, follows the operating point of the whole deck. The

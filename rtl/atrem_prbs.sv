@@ -31,10 +31,18 @@ module atrem_prbs #(
     endcase
   endfunction
 
-  function automatic logic [5:0] ones(input logic [31:0] bits);
+  // ones in each byte, four counts of 0 to 8
+  function automatic logic [15:0] byte_ones(input logic [31:0] bits);
+    logic [15:0] counts;
+    counts = '0;
+    for (int i = 0; i < 32; i++) counts[4 * (i / 8) +: 4] = counts[4 * (i / 8) +: 4] + 4'(bits[i]);
+    return counts;
+  endfunction
+
+  function automatic logic [5:0] sum_bytes(input logic [15:0] counts);
     logic [5:0] total;
     total = '0;
-    for (int i = 0; i < 32; i++) total = total + 6'(bits[i]);
+    for (int i = 0; i < 4; i++) total = total + 6'(counts[4 * i +: 4]);
     return total;
   endfunction
 
@@ -44,12 +52,15 @@ module atrem_prbs #(
   logic        seeded;
   logic [31:0] produced;
   logic [31:0] expected;
+  logic [15:0] wrong_bytes;
   logic [5:0]  wrong;
   logic [16:0] total;
 
   assign produced = next_word(mode, tx_history);
   assign generated = {produced[31:1], produced[0] ^ inject};
-  assign expected = next_word(mode, rx_history);
+  // The checker takes its polynomial from seen_mode on its own clock, not from the register block, whose
+  // clock tree arrives about 0.3 ns later at the slow corner. expected is read only while mode == seen_mode.
+  assign expected = next_word(seen_mode, rx_history);
   assign total = {1'b0, errors} + 17'(wrong);
 
   always_ff @(posedge clk or negedge reset_n)
@@ -59,6 +70,7 @@ module atrem_prbs #(
       rx_history <= '1;
       seeded <= 1'b0;
       lock <= 1'b0;
+      wrong_bytes <= '0;
       wrong <= '0;
       errors <= '0;
     end else begin
@@ -84,8 +96,10 @@ module atrem_prbs #(
         end
       end
 
-      // the count of one word is added on the next wclk to keep the input path short
-      wrong <= lock && mode == seen_mode ? ones(expected ^ word) : '0;
+      // a word's wrong bits are counted by byte, summed on the next wclk and added on the one after,
+      // so no path from the word input runs through the whole count
+      wrong_bytes <= lock && mode == seen_mode ? byte_ones(expected ^ word) : '0;
+      wrong <= sum_bytes(wrong_bytes);
       errors <= clear ? '0 : total[16] ? '1 : total[15:0];
     end
 

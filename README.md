@@ -234,10 +234,24 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 80 | | schematic |
-| UIs simulated, CPU seconds of the bench | 346, 668 | 347, 621 | 346, 882 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 499 | 347, 483 | 346, 659 | at most 450 UIs (project row) | |
 
 Both stretch rows of the lane are met. The energy counts every block of the slice and its clock
-buffers, but not the kit buffers at the logic boundary. The routed logic adds 4.72 mW (1.48 pJ/bit)
+buffers, but not the kit buffers at the logic boundary. Each supply domain of atrem_tx has its own
+source in the lane deck, and the domains sum to the energy figure. The bridge is off in the lane's
+window. In DATA the tracker powers it for 2.54 % of the time (bridge_duty_pct of trained), and the
+idle bench reads 4.52 mW in vdd_cal with it on at tt, so tracking adds about 0.11 mW, 0.04 pJ/bit
+(an estimate from the two figures, not a run).
+
+| Power at full rate (mW) | tt | ss | ff |
+|---|---|---|---|
+| vdd_clock: clkrx, dcc, clkbuf, clkdiv | 16.26 | 15.06 | 17.44 |
+| vdd_serial: ser16 | 0.81 | 0.75 | 0.87 |
+| vdd_launch: retime, predrv | 4.22 | 3.87 | 4.67 |
+| vdd_driver: tx_out, tapdac | 24.83 | 22.79 | 26.63 |
+| vdd_bias: bias | 0.26 | 0.24 | 0.27 |
+| vdd_cal: zrep, dccsense, cmpmux, strongarm | 0.00 | 0.00 | 0.00 |
+| slice | 46.37 | 42.71 | 49.87 | The routed logic adds 4.72 mW (1.48 pJ/bit)
 from the flow bench at its typical corner. `doc/eye_tt.png` and `doc/eye_ss.png` are drawn by
 `benches/eye_plot.py` from the far-end waveforms of the run of 2884c6c.
 
@@ -261,6 +275,35 @@ five mismatch samples at tt, zout at the trim code found reads 49.87 to 50.12 oh
 difference at the pad reads 5.36, 4.70, 3.85, 5.59 and 6.24 ps (dcc codes 38, 39, 42, 37 and 40),
 with no time-out. `doc/training_tt.png` is drawn by `benches/trace_plot.py` from the model run at tt
 of trained in the run of 2884c6c.
+
+### Tracking over temperature
+
+trained makes its calibration tables again at the other end of the junction range with the corner's
+process, supply, resistors and capacitors, moves the model's die there as a step in DATA and lets the
+loops track for 200,000 wclk. It then measures zout and the UI difference at the pad on transistors
+at that temperature, at the codes reached and at the trained codes held.
+
+| Figure | tt | ss | ff | Limit | Kind |
+|---|---|---|---|---|---|
+| temperature moved to (C) | 110 | -40 | 110 | | |
+| trim and dcc trained, held | 13, 39 | 23, 44 | 4, 40 | | model |
+| trim and dcc reached by tracking | 16, 42 | 19, 42 | 8, 41 | | model |
+| trim and dcc of a fresh training there | 15, 41 | 19, 42 | 7, 40 | | model |
+| wclk from the step to the last move, moves | 24589, 6 | 32781, 6 | 32781, 5 | | model |
+| output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted tx_out |
+| output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted tx_out |
+| even against odd UI at the pad at the dcc reached (ps) | 1.96 | 4.31 | 4.16 | at most 10 | extracted tx_out |
+| even against odd UI at the pad at the dcc held (ps) | 12.04 | 4.79 | 7.28 | | extracted tx_out |
+
+Held at 110 C, the code trained at tt misses ui_skew by 2 ps. The tables there run the comparator
+with a 25 ps maximum step, because at ff, 1.89 V and 110 C the 50 ps of the trained bench's own
+table did not give a clean trip. The duty sweep there covers the trained code plus and minus 8
+codes and at least code 32, where a fresh training starts. `make step` runs the lane with the codes
+stepped by one while data flows: dcc 39 to 40, 44 to 45 and 40 to 41 and trim 13 to 14, 23 to 24
+and 4 to 5 at tt, ss and ff gave no bit error in 192 and moved no ckm or ckmb pulse by more than
+2.5 ps from its mean (2026-12-21, outside CI). The dcc step from 31 to 32 passes code 0 for the 21
+ps between the kit flops' falling and rising clock to q and put one 250 ps UI on the mux at tt,
+with no bit error (pending dcc_carry_step).
 
 ### Retime window and duty reach
 
@@ -319,9 +362,27 @@ adder cells and set flops are kept out of the mapping (`flow/config.mk`) to avoi
 ### Idle
 
 The idle bench at tt, on the codes the model finds (tap 13, trim 13, dcc 39), reads 0.72 mW over the
-last 30 ns of 80 ns of idle, 0.73 mW 10 ns earlier (1.4 % apart) and 0.67 mW from an operating point
-solved parked, against 2 mW (extracted tx_out). Full rate in the same run is 45.3 mW. With the
-routed logic's 0.45 mW the slice idles at 1.17 mW (goal idle_total_mw, at most 2 mW).
+last 30 ns of 80 ns of idle and 0.73 mW 10 ns earlier (1.4 % apart). From an operating point solved
+parked it reads 0.67 mW at tt, and at ss and ff, where it runs parked alone on the reset codes (tap
+0, trim 16, dcc 32), 0.63 and 0.72 mW, all against 2 mW (extracted tx_out). At tt the parked figure
+read 0.6671 mW on the reset codes against 0.6714 mW on the trained codes, 0.6 % apart, mostly in
+the bias block, so the cheaper run stands for ss and ff (a run at tt outside CI, 2026-12-21). Fast
+and hot (ff, 1.71 V, 110 C) the parked slice takes 0.71 mW (`make crossed`). Full rate in the idle
+run at tt is 45.3 mW. With the routed logic's idle power the slice idles at IDLE_TOTAL mW (goal
+idle_total_mw, at most 2 mW).
+
+| Power in idle (mW) | tt, last 30 ns | tt, parked | ss, parked | ff, parked |
+|---|---|---|---|---|
+| vdd_clock | 0.578 | 0.579 | 0.535 | 0.624 |
+| vdd_serial | 0.000 | 0.000 | 0.000 | 0.000 |
+| vdd_launch | 0.000 | 0.000 | 0.001 | 0.000 |
+| vdd_driver | 0.047 | 0.000 | 0.000 | 0.000 |
+| vdd_bias | 0.094 | 0.094 | 0.089 | 0.099 |
+| vdd_cal | 0.001 | 0.000 | 0.000 | 0.000 |
+| slice | 0.720 | 0.673 | 0.625 | 0.723 |
+
+In idle the clock domain (ck, clkdiv and the ck half of clkrx) takes 86 % of the slice, and the
+driver's 0.047 mW in the 80 ns run is the line still recharging through the loads.
 
 ### Output stage
 
@@ -383,15 +444,14 @@ and the bridge's balance error over 10 reads 0.93 % (zrep_mismatch), both met. T
 
 ### Crossed corners
 
-`make crossed` ran each block's shortest bench once slow and cold, fast and hot, and at tt with
-resistors and capacitors high and then low (`doc/crossed_corners.md`, 2026-12-21, on the design of
-the CI run). Every row of the benches that ran is met, and slow and cold the window bench gives
-101.7 ps of setup and 149.8 ps of hold. trained and bitorder stopped slow and cold and were mended
-afterwards. Run again alone there (`signoff sim -j 1 --samples 0 --corner ss_cold
-tests/cases/crossed.toml BENCH`, 2026-12-21), trained met each of its rows (codes 19 and 42, zout
-50.04 ohm, ui_skew 4.31 ps, wake 19 clocks) and bitorder found bits 0 and 1 in UIs 0 and 1, but
-`make crossed` was not run again. In CI the comparator's trip mean and zrep's off current are held
-fast and hot (0.20 mV and 0.75 uA) and comparator_decide_cold slow and cold (1.99 ns).
+`make crossed` ran each block's shortest bench once slow and cold (ss, 1.71 V, -40 C), fast and hot
+(ff, 1.71 V, 110 C), and at tt with resistors and capacitors high and then low, with the idle
+bench's parked run fast and hot (`doc/crossed_corners.md`, 2026-12-21, on the tracking logic and the
+drift runs, 29 runs, 2669 CPU s). Every row is met at every crossing but return_loss, which no bench
+prints yet. Slow and cold the window bench gives 101.7 ps of setup and 149.8 ps of hold, trained
+gives ui_skew 4.31 ps and, moved to 110 C, ui_skew_drift 1.42 ps and zout_drift 48.63 ohm, and
+bitorder finds bits 0 and 1 in UIs 0 and 1. In CI the comparator's trip mean and zrep's off current
+are held fast and hot and comparator_decide_cold slow and cold.
 
 ### Cost of the sign-off
 

@@ -272,22 +272,62 @@ and the UI difference at the pad read 5.36, 4.70, 3.85, 5.59 and 6.24 ps, with n
 the same limits (extracted). The error rate is estimated from the pulse responses over 4096 bits
 with 2 ps rms random jitter and 2 mV rms differential noise at the far end assumed.
 
+The trained bench then makes the calibration tables again at the other end of the junction range
+(110 C at tt and ff, -40 C at ss), moves the model's die there as a step in DATA, lets the loops
+track, and measures the two calibrated figures on transistors at that temperature, at the codes
+reached and at the trained codes held.
+
+| Figure | tt | ss | ff | Limit | View |
+|---|---|---|---|---|---|
+| junction temperature moved to (C) | 110 | -40 | 110 | | |
+| trim and dcc held, then reached by tracking | 13, 39 to 16, 42 | 23, 44 to 19, 42 | 4, 40 to 8, 41 | | model |
+| word clocks from the step to the last move | 24589 | 32781 | 32781 | | model |
+| output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted |
+| output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted |
+| even against odd UI at the pad at the dcc reached (ps) | 1.96 | 4.31 | 4.16 | at most 10 | extracted |
+| even against odd UI at the pad at the dcc held (ps) | 12.04 | 4.79 | 7.28 | | extracted |
+
 ### Idle
 
 The idle bench runs the slice at tt from full rate into 80 ns of idle, on the codes that the model
-finds at tt (tap 13, trim 13, dcc 39), and once more from an operating point solved parked. The
-bench runs at tt alone, so ss and ff were not simulated. Wake is counted by the trained bench from
-idle falling to the first word after which every bit at the far end is right.
+finds at tt (tap 13, trim 13, dcc 39), and from an operating point solved parked at tt, ss and ff.
+At ss and ff the parked run stands alone on the reset codes (tap 0, trim 16, dcc 32), because the
+parked slice depends little on the codes: at tt the parked figure read 0.6671 mW on the reset codes
+against 0.6714 mW on the trained ones (a run outside CI, 2026-12-21). Wake is counted by the
+trained bench from idle falling to the first word after which every bit at the far end is right.
 
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
 | idle power, last 30 ns of 80 ns (mW) | 0.72 | not simulated | not simulated | at most 2 | extracted |
 | idle power, 10 ns earlier (mW) | 0.73 | not simulated | not simulated | | extracted |
-| idle power from an operating point solved parked (mW) | 0.67 | not simulated | not simulated | | extracted |
+| idle power from an operating point solved parked (mW) | 0.67 | 0.63 | 0.72 | at most 2 (project row at ss and ff) | extracted |
 | full-rate power in the same run (mW) | 45.3 | not simulated | not simulated | | extracted |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
 
-The idle power holds every code and keeps the bias reference alive. It leaves out the logic.
+The idle power holds every code and keeps the bias reference alive. It leaves out the logic. Fast
+and hot (ff, 1.71 V, 110 C), where leakage is largest, the parked slice takes 0.71 mW (`make
+crossed`, 2026-12-21, outside CI).
+
+### Power by supply domain
+
+Each supply domain of atrem_tx is fed by its own source in the lane and idle decks, and the domains
+sum to the totals above. Full rate is the lane's window of 192 compared bits, idle the last 30 ns of
+the 80 ns idle run, both at tt.
+
+| Domain | Blocks | Full rate, tt (mW) | Idle, tt (mW) | Parked, ss (mW) | Parked, ff (mW) |
+|---|---|---|---|---|---|
+| vdd_clock | clkrx, park_inv, dcc, clkbuf, clkdiv | 16.26 | 0.578 | 0.535 | 0.624 |
+| vdd_serial | ser16 | 0.81 | 0.000 | 0.000 | 0.000 |
+| vdd_launch | retime, four predrv | 4.22 | 0.000 | 0.001 | 0.000 |
+| vdd_driver | tx_out, tapdac | 24.83 | 0.047 | 0.000 | 0.000 |
+| vdd_bias | bias | 0.26 | 0.094 | 0.089 | 0.099 |
+| vdd_cal | zrep, dccsense, cmpmux, strongarm | 0.00 | 0.001 | 0.000 | 0.000 |
+| slice | | 46.37 | 0.720 | 0.625 | 0.723 |
+
+The bridge is off in the lane's window. Tracking powers it for 2.54 % of the time in DATA, and with
+it on vdd_cal takes 4.52 mW at tt (idle bench), so tracking adds about 0.11 mW, 0.04 pJ/bit, an
+estimate from those two figures. The clock domain is the largest share at full rate after the
+driver, and 86 % of the slice in idle.
 
 ## Operating conditions
 
@@ -341,12 +381,16 @@ The following stand open on the project's pending list:
   43.5 % and a 14 ps step with 44 %. tt, ss, ff and fast and hot pass at 42.5 % (`make dcc-sweep`,
   2026-12-21, schematic). The loop itself never reaches those codes, but the slice is specified
   from 45 % only.
+- dcc carry step. A tracking step of dcc from 31 to 32 passes code 0 for the 21 ps between the kit
+  flops' falling and rising clock to q, and at tt it put one 250 ps UI on the mux, with no bit
+  error (`make step`, 2026-12-21, outside CI). The loop settles at those codes only with clk_p high
+  near 47.5 %. One-code steps elsewhere gave no error at tt, ss and ff.
 - Duty corrector step. The high times at the mux clock pins step by up to 2.01 ps at tt, 2.21 ps
   at ss, 1.73 ps at ff and 7.38 ps slow and cold per code, against the design's 2 ps (dcc sweep at
   each corner, 2026-12-21, schematic). No CI row measures it. The UI difference at the pad is met
   at every corner.
 - Clock loads. The lane, idle and bit-order benches load wclk and clk200 with the clock pins of the
-  synthesised netlist (50 pins and 91.7 fF on wclk, the clock gate's 4.2 fF on clk200), not with
+  synthesised netlist (52 pins and 95.3 fF on wclk, the clock gate's 4.2 fF on clk200), not with
   the roots of the routed clock tree.
 - Sign-off cost. The CI run cost 136.0 CPU minutes in 40.2 minutes of wall time, against a target
   of about 93 CPU minutes, and the run of 2884c6c on the same machine 169.0, against a budget of 150.
