@@ -368,7 +368,7 @@ parked it reads 0.67 mW at tt, and at ss and ff, where it runs parked alone on t
 read 0.6671 mW on the reset codes against 0.6714 mW on the trained codes, 0.6 % apart, mostly in
 the bias block, so the cheaper run stands for ss and ff (a run at tt outside CI, 2026-12-21). Fast
 and hot (ff, 1.71 V, 110 C) the parked slice takes 0.71 mW (`make crossed`). Full rate in the idle
-run at tt is 45.3 mW. With the routed logic's idle power the slice idles at IDLE_TOTAL mW (goal
+run at tt is 45.3 mW. With the routed logic's idle power the slice idles at 1.17 mW (goal
 idle_total_mw, at most 2 mW).
 
 | Power in idle (mW) | tt, last 30 ns | tt, parked | ss, parked | ff, parked |
