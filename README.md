@@ -207,11 +207,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 81ae388 (2026-12-21, 40 minutes 14 seconds
-of wall time, signoff on 4 of 8 cores, 136.0 CPU minutes, exit 0), called the CI run. Both
-configurations ended SIGNOFF PASS, with the 63 rows of the specification that signoff judged and
-both goals of the slice met. The rows added to the locked limits on 2026-12-21 came after that run
-(see Open items). Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction
+The figures are from `.ci/run` on a clean clone of commit 9e80268 (2026-12-21, 32 minutes 33 seconds
+of wall time, signoff on 4 of 8 cores, 124.5 CPU minutes, exit 0), called the CI run. The lane
+configuration ended SIGNOFF OPEN, with 66 of the 67 rows of the specification that signoff judged
+met, both goals of the slice met and every fault caught. The row left open is return_loss, which no
+bench prints yet (see Open items). The tx_out configuration ended SIGNOFF PASS. Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction
 in place of its schematic) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. A run this short proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -230,7 +230,7 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 | eye height of the model (mVppd) | 162.8 | 150.6 | 163.5 | | model |
 | model against transistors (%) | 2.0 | 1.0 | 1.3 | at most 20 | both |
 | energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt (stretch 22) | extracted tx_out |
-| energy with the routed logic (pJ/bit) | 16.0 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
+| energy with the routed logic (pJ/bit) | 16.1 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 80 | | schematic |
@@ -251,9 +251,11 @@ idle bench reads 4.52 mW in vdd_cal with it on at tt, so tracking adds about 0.1
 | vdd_driver: tx_out, tapdac | 24.83 | 22.79 | 26.63 |
 | vdd_bias: bias | 0.26 | 0.24 | 0.27 |
 | vdd_cal: zrep, dccsense, cmpmux, strongarm | 0.00 | 0.00 | 0.00 |
-| slice | 46.37 | 42.71 | 49.87 | The routed logic adds 4.72 mW (1.48 pJ/bit)
-from the flow bench at its typical corner. `doc/eye_tt.png` and `doc/eye_ss.png` are drawn by
-`benches/eye_plot.py` from the far-end waveforms of the run of 2884c6c.
+| slice | 46.37 | 42.71 | 49.87 |
+
+The routed logic adds 5.11 mW (1.60 pJ/bit) from the flow bench at its typical corner.
+`doc/eye_tt.png` and `doc/eye_ss.png` are drawn by `benches/eye_plot.py` from the far-end waveforms
+of the run of 2884c6c, whose lane figures are the same.
 
 ### Training, wake and calibrated codes
 
@@ -338,7 +340,7 @@ out (116 ps at the pad), and with 60 % a phase is lost from code 35 up.
 
 ### Logic bench and flow
 
-The 14 cases of the logic bench are listed in `model/README.md`, and synthesis in Yosys leaves no
+The 20 cases of the logic bench are listed in `model/README.md`, and synthesis in Yosys leaves no
 latch but the kit clock gate. The flow bench times wclk at 100 MHz and clk200 at 200 MHz as related
 clocks at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
 Power is estimated at tt from the routed netlist's activity in Icarus over 200 word clocks of PRBS7
@@ -347,17 +349,22 @@ fails as installed.
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic bench cases, failed | 14, 0 | at least 8, at most 0 |
+| logic bench cases, failed | 20, 0 | at least 8, at most 0 |
 | reference resistor 40 % low and high ending in zcal_timeout | 2 | at least 2 |
 | outputs unknown after reset in Icarus | 0 | 0 |
-| worst setup slack, slow and fast corners (ns) | 0.105 | at least 0 |
-| worst hold slack (ns) | 0.067 | at least 0 |
+| worst setup slack, slow and fast corners (ns) | 0.468 | at least 0 |
+| worst hold slack (ns) | 0.108 | at least 0 |
 | router violations | 0 | 0 |
-| power in DATA, tt (mW, estimate) | 4.72 | |
+| power in DATA, tt (mW, estimate) | 5.11 | |
 | power in idle, tt (mW, estimate) | 0.45 | |
 
-The worst setup path runs from the PRBS checker's history to its count of wrong bits. The kit's
-adder cells and set flops are kept out of the mapping (`flow/config.mk`) to avoid missing setup.
+The worst setup path runs from reg_addr through the register read mux to reg_rdata, within the
+port budgets of the SDC. The PRBS checker counts a word's wrong bits by byte and sums them one wclk
+later, and takes its polynomial from its own mode register, so its count no longer limits the
+clock. The kit's adder cells and set flops are kept out of the mapping (`flow/config.mk`). The
+tracker added about 450 cells (20,871 um2 of cells against 16,424 before, in a flow run on the
+tracking logic before the checker change) and 0.4 mW in DATA, since its step counters are clocked
+every wclk.
 
 ### Idle
 

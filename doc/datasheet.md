@@ -191,10 +191,11 @@ tx_out (both CML muxes, their loads and the tap switches) is the only block draw
 that holds it gives extracted figures. The limits are the specification's unless marked as a project
 row. A stretch row gates nothing.
 
-Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 81ae388
-(2026-12-21, exit 0), called the CI run below. The run of 2884c6c gave the same figures. In the CI run the lane configuration ended SIGNOFF
-PASS, with every specification row that signoff judges met and only the project's own items on
-the pending list, and the tx_out configuration ended SIGNOFF PASS.
+Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 9e80268
+(2026-12-21, exit 0), called the CI run below. Its slice figures are the same as those of the run of
+81ae388 before the tracking logic, in every row that both runs hold. In the CI run the lane
+configuration ended SIGNOFF OPEN, with 66 of the 67 specification rows that signoff judges met and
+return_loss open because no bench prints it yet, and the tx_out configuration ended SIGNOFF PASS.
 
 ### Logic and whole slice
 
@@ -205,12 +206,12 @@ idle. The routed logic is not checked by DRC or LVS.
 
 | Figure | Value | Limit | View |
 |---|---|---|---|
-| worst setup slack, slow and fast corners (ns) | 0.105 | at least 0 | routed logic |
-| worst hold slack (ns) | 0.067 | at least 0 | routed logic |
+| worst setup slack, slow and fast corners (ns) | 0.468 | at least 0 | routed logic |
+| worst hold slack (ns) | 0.108 | at least 0 | routed logic |
 | router violations | 0 | 0 | routed logic |
-| logic power in DATA, tt (mW) | 4.72 | | routed logic, estimate |
+| logic power in DATA, tt (mW) | 5.11 | | routed logic, estimate |
 | logic power in idle, tt (mW) | 0.45 | | routed logic, estimate |
-| energy of the slice with the logic, tt (pJ/bit) | 16.0 | at most 30 | extracted and routed logic |
+| energy of the slice with the logic, tt (pJ/bit) | 16.1 | at most 30 | extracted and routed logic |
 | idle power of the slice with the logic, tt (mW) | 1.17 | at most 2 | extracted and routed logic |
 
 ### Full rate
