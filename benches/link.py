@@ -898,7 +898,8 @@ def drift_figures(drift, cold_folder, codes, tables, frozen, cold_header):
 
 # benches
 
-def lane_bench(settings, arguments):
+def trained_start(settings):
+    """Prerun, tables, channel delay and the model's codes and data16 for a lane started trained."""
     settings["prerun"] = Prerun(settings, "channel")
     folder = output_path(settings, "tables")
     tables = table_writers(settings, folder)
@@ -911,8 +912,12 @@ def lane_bench(settings, arguments):
     data16 = output_path(settings, "data16.txt")
     model = link_model(folder, "--tap", codes["tap"], "--pulses", "tap", "--trim", codes["trim"], "--dcc",
                        codes["dcc"], "--bits", COMPARED_BITS, "--data16", data16)
+    return codes, model, read_data16(data16)
 
-    figures = lane(settings, codes, read_data16(data16), arguments.max_step or MAX_STEP)
+
+def lane_bench(settings, arguments):
+    codes, model, data16_words = trained_start(settings)
+    figures = lane(settings, codes, data16_words, arguments.max_step or MAX_STEP)
     figures["model_eye_height_mv"] = model["eye_height_mv"]
     figures["model_error_pct"] = 100 * abs(model["eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
     figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
@@ -1001,18 +1006,7 @@ def bitorder_bench(settings, arguments):
 
 
 def step_bench(settings, arguments):
-    settings["prerun"] = Prerun(settings, "channel")
-    folder = output_path(settings, "tables")
-    tables = table_writers(settings, folder)
-    settings["channel_delay"] = channel_delay(settings)
-    wait_all(tables)
-
-    codes, _ = trained_codes(folder)
-    block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
-              "--taps", codes["tap"]).wait()
-    data16 = output_path(settings, "data16.txt")
-    link_model(folder, "--tap", codes["tap"], "--pulses", "tap", "--trim", codes["trim"], "--dcc", codes["dcc"],
-               "--bits", COMPARED_BITS, "--data16", data16)
+    codes, _, data16_words = trained_start(settings)
 
     # the same window and stop as the lane
     first_clk200, first_wclk = settings["prerun"].clocks()
@@ -1024,7 +1018,6 @@ def step_bench(settings, arguments):
     window = (start + delay, start + delay + COMPARED_BITS * UI)
     stop = window[1] + 2 * UI
     launches = launch_times(first_clk200, stop)
-    data16_words = read_data16(data16)
     if len(data16_words) < len(launches) + 1:
         raise BenchError(f"the step runs need {len(launches) + 1} data16 words, {len(data16_words)} were given")
     words = data16_words[:len(launches) + 1]
