@@ -298,7 +298,7 @@ not yet met stands in ``signoff/pending``.
        is about 3 ps of UI difference and one trim step about 1.9 % of zload, so a step is hitless.
      - Done. The tracker (atrem_track with two atrem_step counters) reads the duty sensor every 64
        wclk and the bridge every 512 wclk in DATA, and steps a code after 16 agreeing pairs. In the
-       CI run of 9e80268, trained at tt, ss and ff held ui_skew_drift at 1.96, 4.31 and 4.16 ps and
+       CI run of 9aa2601, trained at tt, ss and ff held ui_skew_drift at 1.96, 4.31 and 4.16 ps and
        zout_drift at 49.03, 50.04 and 49.07 ohm, against 12.04, 4.79 and 7.28 ps and 51.70, 46.88
        and 53.28 ohm at the codes held. The logic bench's cases drift_track, drift_noise,
        drift_wake, drift_held, drift_override and drift_restart pass, and the fault tracking_off is
@@ -333,7 +333,7 @@ not yet met stands in ``signoff/pending``.
      - minor
      - The idle bench solves its parked operating point at every corner, and the 80 ns idle run
        stays at tt alone.
-     - Done. In the CI run of 9e80268 the idle bench's parked run read 0.67, 0.63 and 0.72 mW at tt,
+     - Done. In the CI run of 9aa2601 the idle bench's parked run read 0.67, 0.63 and 0.72 mW at tt,
        ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot.
        The datasheet's idle rows have a figure at every corner.
    * - R28

@@ -207,8 +207,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 9e80268 (2026-12-21, 32 minutes 33 seconds
-of wall time, signoff on 4 of 8 cores, 124.5 CPU minutes, exit 0), called the CI run. The lane
+The figures are from `.ci/run` on a clean clone of commit 9aa2601 (2026-12-22, 28 minutes 55 seconds
+of wall time, signoff on 4 of 8 cores, 115.4 CPU minutes, exit 0), called the CI run. The lane
 configuration ended SIGNOFF OPEN, with 66 of the 67 rows of the specification that signoff judged
 met, both goals of the slice met and every fault caught. The row left open is return_loss, which no
 bench prints yet (see Open items). The tx_out configuration ended SIGNOFF PASS. Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction
@@ -234,7 +234,7 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 | tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 80 | | schematic |
-| UIs simulated, CPU seconds of the bench | 346, 499 | 347, 483 | 346, 659 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 346, 525 | 347, 456 | 346, 739 | at most 450 UIs (project row) | |
 
 Both stretch rows of the lane are met. The energy counts every block of the slice and its clock
 buffers, but not the kit buffers at the logic boundary. Each supply domain of atrem_tx has its own
@@ -462,26 +462,28 @@ are held fast and hot and comparator_decide_cold slow and cold.
 
 ### Cost of the sign-off
 
-The CI run cost 136.0 CPU minutes, the user and system time of every child that `.ci/run` waited
-for. signoff ran on 4 of the 8 cores (`-j`, half the cores and at least two), because a deck costs
-about half again as much CPU with eight decks side by side as with four. The CPU time of one deck
-moves by up to a factor of 1.85 from run to run, and each bench's time-out is at least three times
-the wall time of its longest run here and in the run of 2884c6c. The run is within the budget of
-150 CPU minutes but not within the aims `ci_cpu` and `ci_wall` on the pending list.
+The CI run cost 115.4 CPU minutes in 28 minutes 55 seconds of wall time, the user and system time
+of every child that `.ci/run` waited for. signoff ran on 4 of the 8 cores (`-j`, half the cores and
+at least two). The landed commit before this work, 82ab2d7, cost 84.5 CPU minutes in 24 minutes 10
+seconds from a clean clone on the same machine half an hour earlier, so this run costs 37 % more
+(pending ci_cpu). The landed trained bench at tt alone, the yardstick, read 157.5 CPU s on the same
+machine between the two runs. Each bench's time-out is at least three times the wall time of its
+longest run here.
 
-| Bench | Runs | CPU s | Wall s of the longest run |
-|---|---|---|---|
-| lane | tt, ss, ff | 2171 (668, 621, 882) | 739 |
-| trained | tt, ss, ff and 5 samples | 1547 (221, 259, 360, then 120 to 170 a sample) | 311 |
-| trained under the replica fault | tt, ss, ff | 939 (298, 237, 404) | 551 |
-| idle | tt | 647 | 461 |
-| flow | one run, two threads | not printed, 484 s of wall (about 870 CPU s in the flow's own logs of the run of 2884c6c) | 484 |
-| bitorder | tt | 215 | 215 |
-| window | tt, ss, ff | 251 | 94 |
-| outstage | tt, ss, ff and 5 samples | not printed, 472 s of wall in all | 71 |
-| zrep, comparator, strongarm_offset | 14, 5 and 20 runs | not printed, 201, 202 and 216 s of wall | 47 |
-| postcursor, with its fault | 6 runs | not printed, 246 s of wall | 74 |
-| outstage of `signoff/tx_out.toml` | tt, ss, ff | not printed, 109 s of wall | 37 |
+| Bench | Runs | CPU s, this run | CPU s, 82ab2d7 | Wall s of the longest run |
+|---|---|---|---|---|
+| lane | tt, ss, ff | 1720 (525, 456, 739) | 1533 | 634 |
+| trained | tt, ss, ff | 961 (271, 312, 378), of which the drift runs about 350 | 461 | 233 |
+| trained | 5 samples at tt | 599 | 399 | 134 |
+| trained under the replica fault | tt, ss, ff | 767 | 506 | |
+| idle | tt, ss, ff | 652 (530, 55, 68) | 323 (tt alone) | 329 |
+| bitorder | tt | 140 | 102 | 139 |
+| window | tt, ss, ff | 151 | 129 | 54 |
+| flow | one run, two threads | not printed | not printed | 405 |
+
+The drift runs, idle at ss and ff and the new fault are the added work. The samples, window,
+bitorder and lane run the same decks as before and still cost 12 to 50 % more here than in the
+run of 82ab2d7, which is the spread of CPU time between runs with different benches side by side.
 
 ## Open items
 

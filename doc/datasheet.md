@@ -191,8 +191,8 @@ tx_out (both CML muxes, their loads and the tap switches) is the only block draw
 that holds it gives extracted figures. The limits are the specification's unless marked as a project
 row. A stretch row gates nothing.
 
-Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 9e80268
-(2026-12-21, exit 0), called the CI run below. Its slice figures are the same as those of the run of
+Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 9aa2601
+(2026-12-22, exit 0), called the CI run below. Its slice figures are the same as those of the run of
 81ae388 before the tracking logic, in every row that both runs hold. In the CI run the lane
 configuration ended SIGNOFF OPEN, with 66 of the 67 specification rows that signoff judges met and
 return_loss open because no bench prints it yet, and the tx_out configuration ended SIGNOFF PASS.

@@ -238,6 +238,10 @@ Each figure in the README names the clean-clone CI run of 81ae388 (2026-12-21). 
 | 2884c6c | 169.0 | 47 minutes 41 seconds | 259.2 | lane 3172 CPU s |
 | 81ae388 | 136.0 | 40 minutes 14 seconds | 250.1 | lane 2171 CPU s for the same decks as in 2884c6c |
 | 50aec7a | 148.1 | 41 minutes 46 seconds | 311.2 | differs from 81ae388 in the model tests and documents only, with the same figures |
+| a707eee | 121.0 | 34 minutes 51 seconds | | tracking in DATA; SIGNOFF FAIL on setup_slack (-0.051 ns), mended in 947c702 |
+| 9e80268 | 124.5 | 32 minutes 33 seconds | 157.5 (trained of 82ab2d7) | SIGNOFF OPEN (return_loss not built), 4 of 4 faults caught |
+| 82ab2d7 | 84.5 | 24 minutes 10 seconds | 157.5 (trained of 82ab2d7) | the landed main before tracking, run again on the machine of 9e80268 as the reference for the cost of tracking |
+| 9aa2601 | 115.4 | 28 minutes 55 seconds | 157.5 (trained of 82ab2d7) | the figures of 9e80268; the README and datasheet quote this run |
 
 The yardstick is the landed trained bench of dd3bc30, run alone at tt from a clean clone right after a CI run (`signoff sim signoff/lane.toml trained --corner tt --samples 0`). dd3bc30 itself was not run through CI on the machine of the later runs. Scaled by the yardstick of 250.1 s from its 199 CPU minutes on a machine where the same bench read about 270 s, half of dd3bc30 is about 93 CPU minutes there, which no run has reached (pending ci_cpu). The budget of 150 CPU minutes, the flow included, is met by the run of 81ae388 but not by the run of 2884c6c an hour earlier on the same machine.
 
