@@ -559,7 +559,8 @@ def launch_times(first_clk200, stop):
 
 # lane: PRBS through pads and channel, started trained
 
-def lane(settings, codes, data16_words, max_step=MAX_STEP):
+def lane_schedule(settings, data16_words, run):
+    """Start, compared window, stop, launches and words of a lane run started trained."""
     first_clk200, first_wclk = settings["prerun"].clocks()
     if first_wclk is None:
         raise BenchError("wclk does not rise after 1 ns in the prerun")
@@ -570,8 +571,12 @@ def lane(settings, codes, data16_words, max_step=MAX_STEP):
 
     launches = launch_times(first_clk200, stop)
     if len(data16_words) < len(launches) + 1:
-        raise BenchError(f"the lane needs {len(launches) + 1} data16 words, {len(data16_words)} were given")
-    words = data16_words[:len(launches) + 1]
+        raise BenchError(f"the {run} needs {len(launches) + 1} data16 words, {len(data16_words)} were given")
+    return first_clk200, start, window, stop, launches, data16_words[:len(launches) + 1]
+
+
+def lane(settings, codes, data16_words, max_step=MAX_STEP):
+    first_clk200, start, window, stop, launches, words = lane_schedule(settings, data16_words, "lane")
 
     deck = slice_deck(settings, "ATREM lane, PRBS7 through pads and channel", codes, words, launches, "low",
                       "channel", stop, "", max_step, settings["prerun"].clock_to_q())
@@ -1008,19 +1013,8 @@ def bitorder_bench(settings, arguments):
 def step_bench(settings, arguments):
     codes, _, data16_words = trained_start(settings)
 
-    # the same window and stop as the lane
-    first_clk200, first_wclk = settings["prerun"].clocks()
-    if first_wclk is None:
-        raise BenchError("wclk does not rise after 1 ns in the prerun")
-    start = first_wclk + STARTUP_CLOCKS * WCLK
+    first_clk200, start, window, stop, launches, words = lane_schedule(settings, data16_words, "step run")
     settings["step_start"] = start
-    delay = settings["channel_delay"]
-    window = (start + delay, start + delay + COMPARED_BITS * UI)
-    stop = window[1] + 2 * UI
-    launches = launch_times(first_clk200, stop)
-    if len(data16_words) < len(launches) + 1:
-        raise BenchError(f"the step runs need {len(launches) + 1} data16 words, {len(data16_words)} were given")
-    words = data16_words[:len(launches) + 1]
 
     # the trained codes to the next ones up, then both codes across their carry
     runs = {"next": (codes, {"dcc": codes["dcc"] + 1, "trim": codes["trim"] + 1}),
