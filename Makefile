@@ -2,7 +2,7 @@ CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane step outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane step phase outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -35,6 +35,10 @@ lane: model $(EXTRACTED) $(CLOCK_PINS)
 # the lane with one dcc step and one trim step while data flows, then both across their carry, outside CI
 step: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim tests/cases/step.toml step --corner $(CORNER)
+
+# the lane at tap 8 on a channel 30 % shorter than the bench's, for the clock phase check, outside CI
+phase: model $(EXTRACTED) $(CLOCK_PINS)
+	signoff sim tests/cases/phase.toml phase --corner $(CORNER)
 
 outstage: model $(EXTRACTED)
 	signoff sim signoff/lane.toml outstage --corner $(CORNER)

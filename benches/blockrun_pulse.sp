@@ -49,12 +49,17 @@ xbdo dos vss vss vdd vdd do sky130_fd_sc_hd__buf_2
 cw_de de vss 20f
 cw_do do vss 20f
 
+* divider reset, released at 1.6 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.6n {vdd} 1.66n 0)
+xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
+cw_div_reset div_reset vss 40f
+
 * clock path
 xclkrx clk_p clk_n zero ck ckb vdd vss clkrx
 xpark zero en vdd vss park_inv
 xdcc ck ckb @DCC_PINS@ en bdcc cko ckbo vdd vss dcc
 xclkbuf cko ckbo en ckm ckmb vdd vss clkbuf
-xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
+xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 
 * retime and predrivers
 xretime de do ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime

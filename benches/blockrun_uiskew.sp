@@ -28,13 +28,18 @@ rclkn clkns clk_n 50
 xpath clk_p clk_n zero one zero @DCC_PINS@ @TAP_PINS@ @TRIM_PINS@ iref ck ckm ckmb txp txn vdd vss clocked_tx
 
 * the rest after it: the divider on ck and the duty sensor on the mux clock pins, as in the slice
-xclkdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
+xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 xsense ckm ckmb avgp avgn vdd vss dccsense
 
 * logic boundary
 * static lines share two kit buffers, and their wire loads are left out because they carry no current
 xbone vdd vss vss vdd vdd one sky130_fd_sc_hd__buf_2
 xbzero vss vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
+
+* divider reset, released at 1.6 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.6n {vdd} 1.66n 0)
+xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
+cw_div_reset div_reset vss 40f
 
 * pads and termination
 xtxpad txp txn txpad

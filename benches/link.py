@@ -40,6 +40,8 @@ PRERUN_CODES = RESET_CODES
 # supply domains of atrem_tx in port order, each on its own source
 DOMAINS = ["clock", "serial", "launch", "driver", "bias", "cal"]
 
+# the logic's divider reset, asserted from the operating point and released here in every slice deck
+DIVIDER_RELEASE = 1.6e-9
 PRERUN = 11.5e-9
 STARTUP_CLOCKS = 3
 COMPARED_BITS = 192
@@ -59,7 +61,8 @@ ROOT = os.getcwd()
 MEASURE = os.path.join(ROOT, "build", "bin", "atrem_measure")
 LINK = os.path.join(ROOT, "build", "bin", "atrem_link")
 CLOCK_PINS = os.path.join(ROOT, "build", "rtl", "clock_pins.txt")
-PARENTS = ["spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp", "benches/channel.sp"]
+PARENTS = ["spice/clkdiv.sp", "spice/ser16.sp", "spice/atrem_tx.sp"]
+CHANNEL = "benches/channel.sp"
 
 simulated = [0.0]
 running = []
@@ -88,6 +91,7 @@ def environment():
     if not {"wclk_pf", "clk200_pf"} <= set(pins) or min(pins["wclk_pf"], pins["clk200_pf"]) <= 0:
         raise BenchError(f"{CLOCK_PINS} gives no clock pin capacitance")
     settings["clock_pins_pf"] = pins
+    settings["channel"] = os.path.join(ROOT, CHANNEL)
     return settings
 
 
@@ -319,7 +323,7 @@ def read_data16(path):
 def channel_delay(settings):
     stop = 30e-9
     deck = f"""channel step response, 50 ohm source per line
-.include {os.path.join(ROOT, 'benches/channel.sp')}
+.include {settings['channel']}
 vp sp 0 pwl(0 0 100p 0 150p 1)
 vn sn 0 pwl(0 1 100p 1 150p 0)
 rp sp txp 50
@@ -373,6 +377,7 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in PARENTS]
+    lines.append(f".include {settings['channel']}")
     lines.append("")
 
     # the boundary buffers run from vlogic, so the power figures count the slice alone
@@ -414,6 +419,9 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     else:
         lines.append(f"vpark park_source 0 pwl(0 0 {park:.6e} 0 {park + RAMP:.6e} {vdd})")
         lines.append("xbpark park_source 0 0 vlogic vlogic park sky130_fd_sc_hd__buf_2")
+    release = f"{DIVIDER_RELEASE:.6e} {vdd} {DIVIDER_RELEASE + RAMP:.6e} 0"
+    lines.append(f"vdiv_reset div_reset_source 0 pwl(0 {vdd} {release})")
+    lines.append("xbdiv_reset div_reset_source 0 0 vlogic vlogic div_reset sky130_fd_sc_hd__buf_2")
     lines.append("")
 
     lines.append("* data16 from the gearbox register, launched on clk200")
@@ -424,7 +432,7 @@ def slice_deck(settings, title, codes, words, launches, park, load, stop, prefix
     lines.append("")
 
     ports = " ".join(["clk_p clk_n iref rext txp txn wclk clk200"] + bus("d", 16) + bus("tap", 4) + bus("trim", 5)
-                     + bus("dcc", 6) + ["park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q"]
+                     + bus("dcc", 6) + ["park div_reset zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q"]
                      + [f"vdd_{domain}" for domain in DOMAINS] + ["0 atrem_tx"])
     lines += ["* slice", f"xslice {ports}", ""]
 
@@ -466,10 +474,11 @@ class Prerun:
         if self.phases is None:
             self.simulation.wait()
             half = self.settings["vdd"] / 2
-            clk200 = rising(read_wave(output_path(self.settings, "prerun_clk200.txt"), self.stop), half, 1e-9)
-            wclk = rising(read_wave(output_path(self.settings, "prerun_wclk.txt"), self.stop), half, 1e-9)
+            clk200 = rising(read_wave(output_path(self.settings, "prerun_clk200.txt"), self.stop), half,
+                            DIVIDER_RELEASE)
+            wclk = rising(read_wave(output_path(self.settings, "prerun_wclk.txt"), self.stop), half, DIVIDER_RELEASE)
             if not clk200:
-                raise BenchError("clk200 does not rise after 1 ns in the prerun")
+                raise BenchError("clk200 does not rise after the divider's release in the prerun")
             self.phases = (clk200[0], wclk[0] if wclk else None)
         return self.phases
 
@@ -545,7 +554,7 @@ wrdata flop_q.txt v(q)
 
 def check_phase(settings, prefix, first_clk200, stop):
     half = settings["vdd"] / 2
-    edges = rising(read_wave(output_path(settings, prefix + "clk200.txt"), stop), half, 1e-9)
+    edges = rising(read_wave(output_path(settings, prefix + "clk200.txt"), stop), half, DIVIDER_RELEASE)
     if not edges or abs(edges[0] - first_clk200) > 20e-12:
         found = f"{edges[0]:.4g} s" if edges else "no edge"
         raise BenchError(f"clk200 first rises at {found} in the {prefix.rstrip('_')} run "
@@ -563,7 +572,7 @@ def lane_schedule(settings, data16_words, run):
     """Start, compared window, stop, launches and words of a lane run started trained."""
     first_clk200, first_wclk = settings["prerun"].clocks()
     if first_wclk is None:
-        raise BenchError("wclk does not rise after 1 ns in the prerun")
+        raise BenchError("wclk does not rise after the divider's release in the prerun")
     delay = settings["channel_delay"]
     start = first_wclk + STARTUP_CLOCKS * WCLK
     window = (start + delay, start + delay + COMPARED_BITS * UI)
@@ -637,7 +646,7 @@ def idle(settings, codes, data16_words, max_step=MAX_STEP):
 
     first_clk200, first_wclk = settings["prerun"].clocks()
     if first_wclk is None:
-        raise BenchError("wclk does not rise after 1 ns in the prerun")
+        raise BenchError("wclk does not rise after the divider's release in the prerun")
 
     # park and the zero word follow idle on the first wclk edge after the data words
     clocks = math.ceil((first_clk200 + IDLE_WORDS * WORD - first_wclk) / WCLK - 1e-3)
@@ -903,7 +912,7 @@ def drift_figures(drift, cold_folder, codes, tables, frozen, cold_header):
 
 # benches
 
-def trained_start(settings):
+def trained_start(settings, tap=TAP_CODE):
     """Prerun, tables, channel delay and the model's codes and data16 for a lane started trained."""
     settings["prerun"] = Prerun(settings, "channel")
     folder = output_path(settings, "tables")
@@ -912,6 +921,7 @@ def trained_start(settings):
     wait_all(tables)
 
     codes, _ = trained_codes(folder)
+    codes["tap"] = tap
     block_run(settings, "pulse", "pulse", folder, "--trim", codes["trim"], "--dcc", codes["dcc"],
               "--taps", codes["tap"]).wait()
     data16 = output_path(settings, "data16.txt")
@@ -921,10 +931,18 @@ def trained_start(settings):
 
 
 def lane_bench(settings, arguments):
-    codes, model, data16_words = trained_start(settings)
+    if arguments.channel:
+        settings["channel"] = os.path.join(ROOT, arguments.channel)
+        if not os.path.isfile(settings["channel"]):
+            raise BenchError(f"no channel deck {settings['channel']}")
+    codes, model, data16_words = trained_start(settings, TAP_CODE if arguments.tap is None else arguments.tap)
     figures = lane(settings, codes, data16_words, arguments.max_step or MAX_STEP)
-    figures["model_eye_height_mv"] = model["eye_height_mv"]
-    figures["model_error_pct"] = 100 * abs(model["eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
+
+    # the pulse block run, and so the model's eye, is taken on the bench channel alone
+    if not arguments.channel:
+        figures["model_eye_height_mv"] = model["eye_height_mv"]
+        figures["model_error_pct"] = (100 * abs(model["eye_height_mv"] - figures["eye_height_mv"])
+                                      / figures["eye_height_mv"])
     figures["tap_code"], figures["trim_code"], figures["dcc_code"] = codes["tap"], codes["trim"], codes["dcc"]
     figures.update(settings["prerun"].figures())
     return figures
@@ -1043,7 +1061,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--max-step", type=float)
+    parser.add_argument("--tap", type=int, choices=range(16), metavar="CODE", help="lane: tap code in place of 13")
+    parser.add_argument("--channel", help="lane: channel deck in place of the bench channel")
     arguments = parser.parse_args()
+    if (arguments.tap is not None or arguments.channel) and arguments.bench != "lane":
+        parser.error("--tap and --channel apply to the lane alone")
 
     settings = environment()
     figures = BENCHES[arguments.bench](settings, arguments)

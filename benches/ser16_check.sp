@@ -20,8 +20,10 @@ xrx2 ckn vss vss vdd vdd ck sky130_fd_sc_hd__clkinv_4
 cw_ck ck 0 20f  $ wire, 200 um to the divider
 
 * the first ck edge raises every divided clock, so word 0 is taken at ck edge 0
-xdiv ck ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd_div vss clkdiv
+* the stages start as the reset leaves them, with the reset already released
+xdiv ck vss ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd_div vss clkdiv
 .ic v(xdiv.xdiv800.state)=0 v(xdiv.xdiv400.state)=0 v(xdiv.xdiv200.state)=0 v(xdiv.xdiv100.state)=0
+.ic v(xdiv.xrelease.xsync1.state)=0 v(xdiv.xrelease.xsync2.state)=0
 
 * logic loads, clk200 also clocks the data flops
 xroot200 ck200 vss vss vdd vdd clk200 sky130_fd_sc_hd__buf_2

@@ -24,12 +24,12 @@ module activity_tb;
   logic [3:0]  tap;
   logic [4:0]  trim;
   logic [5:0]  dcc;
-  logic        park, zcal_en, cmp_swap, cmp_strobe;
+  logic        park, zcal_en, cmp_swap, cmp_strobe, div_reset;
   logic [1:0]  cmp_sel;
 
   atrem_logic dut (
     .wclk, .clk200, .rst_n, .idle, .word, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .data16, .tap, .trim, .dcc, .park, .zcal_en, .cmp_sel, .cmp_swap, .cmp_strobe, .cmp_q(1'b0)
+    .data16, .tap, .trim, .dcc, .park, .zcal_en, .cmp_sel, .cmp_swap, .cmp_strobe, .cmp_q(1'b0), .div_reset
   );
 
   int fails = 0;

@@ -28,8 +28,10 @@ set_timing_derate -late 1.05
 
 # ports on wclk
 # rst_n is asserted asynchronously but released on wclk, so its release is timed like any input.
+# div_reset is rst_n through one gate and the slice releases the divider on ck, so the word budget
+# only bounds the gate's delay.
 set word_inputs [all_inputs -no_clocks]
-set word_outputs [get_ports {reg_rdata[*] tap[*] trim[*] dcc[*] park zcal_en cmp_sel[*] cmp_swap cmp_strobe}]
+set word_outputs [get_ports {reg_rdata[*] tap[*] trim[*] dcc[*] park zcal_en cmp_sel[*] cmp_swap cmp_strobe div_reset}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $word_inputs
 set_input_delay -clock wclk -max [expr 0.3 * $word_period] $word_inputs

@@ -17,7 +17,8 @@ module atrem_logic #(
   output logic [3:0]  tap,  output logic [4:0] trim,  output logic [5:0] dcc,
   output logic        park, zcal_en,
   output logic [1:0]  cmp_sel,  output logic cmp_swap, cmp_strobe,
-  input  logic        cmp_q
+  input  logic        cmp_q,
+  output logic        div_reset
 );
 
   logic        reset_meta, reset_n;
@@ -48,6 +49,11 @@ module atrem_logic #(
   logic [31:0] generated, outgoing;
   logic [15:0] errors;
   logic        prbs_lock, inject_taken;
+
+  // divider reset
+  // Taken from rst_n and not from reset_n, because wclk stops while the divider is held and reset_n
+  // would never be released. The slice releases the divider on ck.
+  assign div_reset = !rst_n;
 
   // synchronisers
   always_ff @(posedge wclk or negedge rst_n)

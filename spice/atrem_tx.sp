@@ -2,7 +2,7 @@
 .subckt atrem_tx clk_p clk_n iref rext txp txn wclk clk200
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
-+ park zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q
++ park div_reset zcal_en cmp_sel1 cmp_sel0 cmp_swap cmp_strobe cmp_q
 + vdd_clock vdd_serial vdd_launch vdd_driver vdd_bias vdd_cal vss
 
 * clock input and duty correction
@@ -12,7 +12,7 @@ xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd_clock vss dcc
 xclkbuf cko ckbo en ckm ckmb vdd_clock vss clkbuf
 
 * dividers, taken ahead of the dcc
-xclkdiv ck ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd_clock vss clkdiv
+xclkdiv ck div_reset ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd_clock vss clkdiv
 
 * serialiser and retiming
 * de and do cross here because retime sends its do input first, so d0 leaves first at the pad
@@ -89,6 +89,9 @@ cw_dcc0 dcc0 vss 40f
 
 * wire, park 400 um from the logic edge past every parked block
 cw_park park vss 80f
+
+* wire, div_reset 200 um from the logic edge to clkdiv
+cw_div_reset div_reset vss 40f
 
 * wire, iref 150 um on to zrep
 cw_iref iref vss 30f

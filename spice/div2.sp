@@ -1,4 +1,4 @@
-.subckt div2 ck q qb vdd vss
+.subckt div2_core ck x state eval_mid q qb vdd vss
 
 * input stage, follows the feedback while ck is low
 xp_in in_mid state vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ two in series pull x up within the ck low phase at ss
@@ -26,4 +26,8 @@ xn_bufb bufb buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xp_qb qb bufb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no slice load on the complements, sized for 20 fF
 xn_qb qb bufb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ no slice load on the complements, sized for 20 fF
 
+.ends div2_core
+
+.subckt div2 ck q qb vdd vss
+xcore ck x state eval_mid q qb vdd vss div2_core
 .ends div2

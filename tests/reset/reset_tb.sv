@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUT_BITS = 45;
+  localparam int OUTPUT_BITS = 46;
   localparam int CLOCKS = 400;
 
   logic        wclk = 1'b0;
@@ -25,7 +25,8 @@ module reset_tb;
     .wclk, .clk200, .rst_n, .idle, .word, .reg_addr, .reg_wdata, .reg_we,
     .reg_rdata(plain_out[44:37]), .data16(plain_out[36:21]), .tap(plain_out[20:17]),
     .trim(plain_out[16:12]), .dcc(plain_out[11:6]), .park(plain_out[5]), .zcal_en(plain_out[4]),
-    .cmp_sel(plain_out[3:2]), .cmp_swap(plain_out[1]), .cmp_strobe(plain_out[0]), .cmp_q
+    .cmp_sel(plain_out[3:2]), .cmp_swap(plain_out[1]), .cmp_strobe(plain_out[0]), .cmp_q,
+    .div_reset(plain_out[45])
   );
 
   atrem_logic #(
@@ -36,7 +37,7 @@ module reset_tb;
     .reg_rdata(trained_out[44:37]), .data16(trained_out[36:21]), .tap(trained_out[20:17]),
     .trim(trained_out[16:12]), .dcc(trained_out[11:6]), .park(trained_out[5]),
     .zcal_en(trained_out[4]), .cmp_sel(trained_out[3:2]), .cmp_swap(trained_out[1]),
-    .cmp_strobe(trained_out[0]), .cmp_q
+    .cmp_strobe(trained_out[0]), .cmp_q, .div_reset(trained_out[45])
   );
 
   // wclk rises with every other clk200 rise

@@ -121,7 +121,7 @@ module smoke_tb;
   logic [3:0]  trained_tap;
   logic [4:0]  trained_trim;
   logic [5:0]  trained_dcc;
-  logic        trained_park, trained_zcal_en, trained_swap, trained_strobe;
+  logic        trained_park, trained_zcal_en, trained_swap, trained_strobe, trained_div_reset;
   logic [1:0]  trained_sel;
 
   atrem_logic #(
@@ -131,7 +131,7 @@ module smoke_tb;
     .wclk, .clk200, .rst_n(trained_rst_n), .idle, .word, .reg_addr(trained_addr), .reg_wdata(trained_wdata),
     .reg_we(trained_we), .reg_rdata(trained_rdata), .data16(trained_data16), .tap(trained_tap),
     .trim(trained_trim), .dcc(trained_dcc), .park(trained_park), .zcal_en(trained_zcal_en), .cmp_sel(trained_sel),
-    .cmp_swap(trained_swap), .cmp_strobe(trained_strobe), .cmp_q(1'b0)
+    .cmp_swap(trained_swap), .cmp_strobe(trained_strobe), .cmp_q(1'b0), .div_reset(trained_div_reset)
   );
 
   task automatic trained_write(input logic [3:0] address, input logic [7:0] value);
@@ -276,7 +276,9 @@ module smoke_tb;
 
     // trained start
     repeat (2) @(negedge wclk);
+    expect_that(trained_div_reset === 1'b1, "divider reset asserted while rst_n is low");
     trained_rst_n = 1'b1;
+    #1 expect_that(trained_div_reset === 1'b0, "divider reset follows rst_n without a clock");
     @(posedge wclk);
     @(posedge wclk);
     #1 expect_that(trained.state == 3'd4 && trained_park == 1'b0 && trained_trim == 13 && trained_dcc == 47 && trained_tap == 13,
