@@ -49,8 +49,8 @@ xbdo dos vss vss vdd vdd do sky130_fd_sc_hd__buf_2
 cw_de de vss 20f
 cw_do do vss 20f
 
-* divider reset, released at 1.6 ns as in the slice decks
-vdiv_reset div_resets 0 pwl(0 {vdd} 1.6n {vdd} 1.66n 0)
+* divider reset, released at 1.5 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
 xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
 cw_div_reset div_reset vss 40f
 

@@ -11,13 +11,13 @@ PERIOD = 625e-12
 RAMP = 60e-12
 # the divider runs from its start state, then the reset is asserted and released, each about midway
 # between two rising edges of ck so that the release flop sees it with margin at every corner
-ASSERT = 0.9e-9
-RELEASE = 2.2e-9
-STOP = 7e-9
+ASSERT = 0.25e-9
+RELEASE = 1.5e-9
+STOP = 5.6e-9
 STAGES = ["xdiv800", "xdiv400", "xdiv200", "xdiv100"]
 STARTS = 1 << len(STAGES)
 # ck's current into clkdiv is read over this many periods at the end of the run
-LOAD_PERIODS = 4
+LOAD_PERIODS = 2
 
 ROOT = os.getcwd()
 CLOCK_PINS = os.path.join(ROOT, "build", "rtl", "clock_pins.txt")

@@ -41,8 +41,8 @@ PRERUN_CODES = RESET_CODES
 DOMAINS = ["clock", "serial", "launch", "driver", "bias", "cal"]
 
 # the logic's divider reset, asserted from the operating point and released here in every slice deck
-DIVIDER_RELEASE = 1.6e-9
-PRERUN = 11.5e-9
+DIVIDER_RELEASE = 1.5e-9
+PRERUN = 7.5e-9
 STARTUP_CLOCKS = 3
 COMPARED_BITS = 192
 LANE_WORDS = 40

@@ -16,8 +16,8 @@ xn_clear state clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xp_preset eval_mid clearb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum
 .ends div2_ripple
 
-* tspc flop, q follows d on the rising edge of ck
-.subckt tspc_flop ck d q vdd vss
+* tspc flop, q follows d on the rising edge of ck and is held low while run is low
+.subckt tspc_flop ck d run q vdd vss
 xp_in in_mid d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_in_ck x ck in_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_in x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,18 +29,20 @@ xn_out_ck state ck out_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xn_out out_mid pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_q q state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_q q state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_hold state run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tspc_flop
 
 * reset release for clkdiv
-* reset asserts clear at once, and clear falls after the second rising edge of ck that sees reset low.
-* Both flops rest with d high once released, where a tspc stage neither precharges nor glitches.
+* reset asserts clear and empties both flops at once, and clear falls after the second rising edge of ck
+* that sees reset low, however short the reset was. Both flops rest with d high once released, where a
+* tspc stage neither precharges nor glitches.
 .subckt div2_release ck reset clear clearb vdd vss
 xp_run run reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_run run reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * two flops on ck, all minimum on the clock
-xsync1 ck run run1 vdd vss tspc_flop
-xsync2 ck run1 run2 vdd vss tspc_flop
+xsync1 ck run run run1 vdd vss tspc_flop
+xsync2 ck run1 run run2 vdd vss tspc_flop
 
 * clear = not (run and run2)
 xp_clear_run clear run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
