@@ -40,8 +40,12 @@ PRERUN_CODES = RESET_CODES
 # supply domains of atrem_tx in port order, each on its own source
 DOMAINS = ["clock", "serial", "launch", "driver", "bias", "cal"]
 
-# the logic's divider reset, asserted from the operating point and released here in every slice deck
+# the logic's divider reset, asserted from the operating point and released here in every slice deck,
+# midway between two rising edges of ck at the release flop
 DIVIDER_RELEASE = 1.5e-9
+# the prerun must hold clk200's first rise and the fall 2.5 ns after it with its edge. The release puts
+# that rise at 3.95 ns at tt (lane prerun) and near 4.1 ns at ss and slow and cold (clkdiv bench, same
+# release time), so the fall ends before 7 ns (2026-12-22)
 PRERUN = 7.5e-9
 STARTUP_CLOCKS = 3
 COMPARED_BITS = 192
@@ -51,9 +55,6 @@ IDLE = 80e-9
 IDLE_WINDOW = 30e-9
 IDLE_EARLY = 10e-9
 PARKED_RUN = 20e-9
-# the prerun must hold clk200's first rise after 1 ns and the fall after it with its edge: slow and cold
-# (ss, 1.71 V, -40 C) that rise comes at 4.1 ns and the fall ends near 6.9 ns (make crossed, 2026-12-21)
-BITORDER_PRERUN = 8.5e-9
 BITORDER_WORDS = [0x0000, 0x00FF, 0x0001, 0x0002, 0x0000]
 BITORDER_TAIL = 16e-9
 
@@ -684,7 +685,7 @@ def idle(settings, codes, data16_words, max_step=MAX_STEP):
 
 def bitorder(settings):
     codes = {"tap": 0, "trim": 16, "dcc": BITORDER_DCC[settings["corner"][:2]]}
-    prerun = Prerun(settings, "termination", BITORDER_PRERUN)
+    prerun = Prerun(settings, "termination")
     first_clk200, _ = prerun.clocks()
     launches = [first_clk200 + w * WORD for w in range(len(BITORDER_WORDS) - 1)]
     # the last word is launched on the edge that takes the bit 1 word, which leaves the pad 8 to 13 ns later
