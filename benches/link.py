@@ -44,8 +44,8 @@ DOMAINS = ["clock", "serial", "launch", "driver", "bias", "cal"]
 # midway between two rising edges of ck at the release flop
 DIVIDER_RELEASE = 1.5e-9
 # the prerun must hold clk200's first rise and the fall 2.5 ns after it with its edge. The release puts
-# that rise at 3.95 ns at tt (lane prerun) and near 4.1 ns at ss and slow and cold (clkdiv bench, same
-# release time), so the fall ends before 7 ns (2026-12-22)
+# that rise at 3.95 ns at tt and 4.16 ns at ss (lane preruns, 2026-12-22), and slow and cold within 20 ps
+# of ss (clkdiv bench), so the fall ends before 7 ns
 PRERUN = 7.5e-9
 STARTUP_CLOCKS = 3
 COMPARED_BITS = 192

@@ -3,7 +3,7 @@
 * state low. clear overcomes the series pull-up of x while ck is low, which costs current only in reset.
 .subckt div2_first ck clear q qb vdd vss
 xcore ck x state eval_mid q qb vdd vss div2_core
-xn_clear x clear vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ x near 0.3 V against the pull-up at tt
+xn_clear x clear vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ x stays below 0.25 V against the pull-up at tt
 .ends div2_first
 
 * later stages of clkdiv

@@ -9,3 +9,15 @@ With `--temp T` generate.sh writes its own copy of the corner's header with the 
 The committed tables were made on 2026-12-21 by `make tables` (trim 13 and dcc 39 found, 582 s of wall time for the whole run), after the retime, predriver and strongarm changes of that day.
 
 The tables in tt_hot were made on 2026-12-21 by `signoff sim tests/cases/tables.toml tables_hot --corner tt`, the command of `make tables-hot`, on the same circuits as the tt tables (trim 15 and dcc 41 found at 110 C, 4 minutes 25 seconds of wall time).
+
+## Lane phase case
+
+phase.toml runs the lane bench at tap code 8 on channel_short.sp, the bench channel with every ladder section and the lossless delay cut to 0.7 of their length (0.56 ns in all against 0.8 ns). The prerun still runs at the reset codes (tap 0, trim 16, dcc 32), so the lane's check that clk200 first rises at the same time in both runs is made at other codes and on another channel than in CI (finding R28). `make phase CORNER=tt` runs it outside CI. The model's eye is not printed, because the pulse block run that feeds it holds the bench channel.
+
+The runs below were made on 2026-12-22 with `signoff sim tests/cases/phase.toml phase --corner CORNER`, the command of `make phase`, one corner at a time. Each compared 192 bits and passed the phase check.
+
+| Corner | Bit errors | Eye height (mVppd) | Eye width (UI) | First clk200 rise, prerun and lane (ns) | Trim, dcc | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 0 | 263.31 | 0.914 | 3.94956, 3.94966 | 13, 39 | 560 |
+| ss | 0 | 251.27 | 0.917 | 4.15643, 4.15640 | 23, 44 | 612 |
+| ff | 0 | 270.06 | 0.912 | 3.79826, 3.79864 | 4, 40 | 743 |
