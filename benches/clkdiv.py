@@ -100,14 +100,14 @@ def deck(settings):
         for name, net in (("clk200", "ck200"), ("wclk", "ck100")):
             lines.append(f"meas tran {name}_{start} when v(xstart{start}.{net})={half:g} rise=1 from={RELEASE:.6e}")
             lines.append(f"echo {name}_{start} = $&{name}_{start}")
-    lines += [f"let ck_current = abs(i(v.xstart0.vck))",
+    lines += ["let ck_current = abs(i(v.xstart0.vck))",
               f"meas tran ck_charge integ ck_current from={load_from:.6e} to={STOP:.6e}",
               "echo ck_charge = $&ck_charge",
               f"meas tran clear_fall when v(xstart0.xclkdiv.clear)={half:g} fall=1 from={RELEASE:.6e}",
               "echo clear_fall = $&clear_fall",
               f"meas tran x_high when v(xstart0.xclkdiv.xdiv800.x)={0.9 * vdd:g} rise=1 from={RELEASE:.6e}",
               "echo x_high = $&x_high",
-              "meas tran start_edge when v(xstart0.ck)=" + f"{half:g} rise=1 from=x_high",
+              f"meas tran start_edge when v(xstart0.ck)={half:g} rise=1 from=x_high",
               "echo start_edge = $&start_edge",
               ".endc", ".end", ""]
     return "\n".join(lines)
