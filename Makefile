@@ -2,7 +2,7 @@ CORNER ?= tt
 EXTRACTED = build/extracted/tx_out_merged.spice
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane step outstage flow signoff dcc-sweep tables tables-hot crossed duty plots bathtub gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane step outstage flow signoff dcc-sweep dccsweep dcc-sweep-binned tables tables-hot crossed duty plots bathtub gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -52,6 +52,14 @@ signoff: model $(EXTRACTED) $(CLOCK_PINS)
 dcc-sweep: $(EXTRACTED)
 	bash benches/dcc_sweep.sh $(CORNER)
 
+# the same sweep as the sign-off bench, with the slow and cold sweep at ss
+dccsweep: $(EXTRACTED)
+	signoff sim signoff/lane.toml dccsweep --corner $(CORNER)
+
+# the sweep slow and cold on the kit's binned models with clk_p high 40 to 55 %, outside CI, written up in doc/binned_models.md
+dcc-sweep-binned: $(EXTRACTED)
+	python3 benches/binned_models.py
+
 # block-run tables at tt that the logic bench reads, committed in tests/cases/tt
 tables: model $(EXTRACTED) $(CLOCK_PINS)
 	signoff sim tests/cases/tables.toml tables --corner tt
@@ -64,7 +72,7 @@ tables-hot: model $(EXTRACTED) $(CLOCK_PINS)
 crossed: model $(EXTRACTED) $(CLOCK_PINS)
 	python3 benches/crossed.py
 
-# trained at tt with clk_p high 40 to 60 % of the period, outside CI, written up in doc/duty_range.md
+# trained at tt, ss and ff and the dcc sweep at five conditions with clk_p high 40 to 55 %, outside CI, written up in doc/duty_range.md
 duty: model $(EXTRACTED) $(CLOCK_PINS)
 	python3 benches/duty_range.py
 

@@ -1,8 +1,7 @@
-dcc code sweep in the slice, high time of each phase at the mux clock pins for one input clock duty
+dcc code sweep in the slice, high times at the mux clock pins and pulses inside dcc and clkbuf for one input clock duty
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tx_out.sp
 .include @ROOT@/benches/clocked_tx.sp
 
 .option klu
@@ -68,12 +67,13 @@ cpadp txp 0 200f
 cpadn txn 0 200f
 rterm txp txn 100
 
+.include @DIR@/dcc_sweep_save.inc
+
 .control
 set num_threads=1
-* 4 ps steps, because at 8 ps the edges wander by 0.3 ps as the code moves them past the time points,
-* which reads as 0.4 ps of false step
-tran 4p @STOP@
-wrdata @DIR@/dcc_sweep.txt v(ckm) v(ckmb) v(xpath.cko) v(xpath.ckbo)
+set filetype=binary
+tran @STEP@ @STOP@
+write @DIR@/dcc_sweep.raw
 .endc
 
 .end
