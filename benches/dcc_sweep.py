@@ -255,13 +255,16 @@ def analyse(folder, vdd, suffix):
         for code in range(64):
             out.write("%d %s\n" % (code, " ".join("%.3f" % table[phase][code] for phase in PHASES)))
 
-    # narrowest pulses on every net that toggles inside a period somewhere in the sweep
+    # narrowest pulses on every net that toggles: it swings over half the supply for most of the sweep and
+    # crosses mid-rail twice within a period somewhere. The bias node bl rides near mid-rail at ff with 80 mV
+    # of ripple, and the code lines swing fully but hold each level for a whole code.
     pulses = {}
     for name, y in waves.items():
         intervals = levels(time, y)
         starts, ends, _ = intervals
         inner = (ends - starts)[1:-1]
-        if name not in phase_names.values() and not np.any(inner < 2 * PERIOD):
+        low, high = np.percentile(y, [5, 95])
+        if name not in phase_names.values() and not (high - low > vdd / 2 and np.any(inner < 2 * PERIOD)):
             continue
         pulses[name] = np.array([narrowest(intervals, a, b) for a, b in windows]) * 1e12
 
