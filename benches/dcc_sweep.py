@@ -20,9 +20,8 @@ class SweepError(Exception):
 
 # schedule
 
+# six periods a code, ten after a change of four bits or more, whose kick moves the dcc bias for a few ns
 def schedule(folder, vdd):
-    """six periods a code, ten after a change of four bits or more, whose kick moves the dcc bias for a few
-    ns; every code is read after SETTLED, up to its next change."""
     changes, time = [0.0], START
     for code in range(1, 64):
         changes.append(time)
@@ -44,7 +43,6 @@ def schedule(folder, vdd):
 # nets of dcc and clkbuf
 
 def cards(path):
-    """Lines of a netlist with comments dropped and continuations joined, in lower case."""
     lines = []
     with open(path) as file:
         for raw in file:
@@ -93,7 +91,7 @@ def instance(cards_of, model):
 
 
 def node_names(netlists, deck):
-    """Every net of dcc and clkbuf as ngspice names it in the sweep deck, from their device lines."""
+    """every net of dcc and clkbuf as ngspice names it in the sweep deck, from their device lines"""
     cells = {}
     for netlist in netlists:
         cells.update(subcircuits(cards(netlist)))
@@ -191,8 +189,8 @@ def high_time(edges, begin, end):
 
 
 def levels(time, y):
-    """Intervals between mid-rail crossings, linear between time points: start, end and level (True high).
-    The first and last run to the ends of the record."""
+    """start, end and level (True high) of each stretch between mid-rail crossings, the first and last
+    running to the ends of the record"""
     above = y > 0
     k = np.nonzero(above[:-1] != above[1:])[0]
     cross = time[k] - y[k] * (time[k + 1] - time[k]) / (y[k + 1] - y[k])
@@ -202,9 +200,8 @@ def levels(time, y):
 
 
 def narrowest(intervals, begin, end):
-    """Narrowest high and low pulse inside one code's window. A level held longer than a period inside the
-    window swallowed a pulse of the other level, and a level with no whole pulse there has none, so both
-    read 0."""
+    """narrowest high and low pulse inside one code's window. A level held longer than a period there
+    swallowed a pulse of the other level, which then reads 0, as does a level with no whole pulse."""
     starts, ends, high = intervals
     overlap = np.minimum(ends, end) - np.maximum(starts, begin)
     seen = overlap > 0
