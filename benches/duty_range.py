@@ -74,6 +74,17 @@ def printed_figures(base, corner):
     return figures
 
 
+def spans(codes):
+    """3,4,5,9 as 3 to 5 and 9"""
+    values = sorted(int(code) for code in codes.split(","))
+    runs, first = [], values[0]
+    for previous, code in zip(values, values[1:] + [None]):
+        if code != previous + 1:
+            runs.append(str(first) if first == previous else f"{first} to {previous}")
+            first = code
+    return ", ".join(runs[:-1]) + " and " + runs[-1] if len(runs) > 1 else runs[0]
+
+
 def read_sweep(base):
     """Figures, status and CPU of one dcc_sweep.sh run whose log is base.log and whose folders lie under base."""
     if not os.path.isfile(base + ".cpu"):
@@ -105,7 +116,7 @@ def read_sweep(base):
         rows = [line.split() for line in file if not line.startswith(("#", "largest"))]
     # narrowest LEVEL pulse VALUE ps on NODE at code CODE
     sweep["level"], sweep["node"] = first[1], first[6]
-    lost = [f"{row[0]} at {row[5].replace(',', ', ')}" for row in rows if row[0] in ("ckm", "ckmb") and row[5] != "-"]
+    lost = [f"{row[0]} at {spans(row[5])}" for row in rows if row[0] in ("ckm", "ckmb") and row[5] != "-"]
     sweep["lost"] = "; ".join(lost)
     if int(sweep["figures"]["lost_phase_codes"]) and not lost:
         raise CrossedError(f"{base}.log counts lost codes that {path} does not name")
