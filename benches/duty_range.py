@@ -197,7 +197,8 @@ def write_doc(trained, sweeps, path, out):
             passed.append(duty)
     lines += ["", "## Range", ""]
     if passed and passed == duties[duties.index(passed[0]):duties.index(passed[0]) + len(passed)]:
-        lines.append(f"Every run passes with clk_p high from {passed[0]} to {passed[-1]} % of the period.")
+        span = f"at {passed[0]} %" if len(passed) == 1 else f"from {passed[0]} to {passed[-1]} %"
+        lines.append(f"Every run passes with clk_p high {span} of the period.")
     else:
         lines.append("The runs do not pass over one unbroken range of the duties run: "
                      f"they pass at {', '.join(map(str, passed)) or 'none'} %.")
