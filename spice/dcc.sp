@@ -54,7 +54,7 @@ xagpb a0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xagna a0 ck xag vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on ck
 xagnb xag en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as agna
 xaf1p af1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x nmos for equal edges
-xaf1n af1 a0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out 3
+xaf1n af1 a0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out 2
 xaf2p af2 af1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x nmos for equal edges
 xaf2n af2 af1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out 2
 xaf3p af3 af2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x nmos for equal edges
@@ -71,13 +71,13 @@ xar1p ar1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xar1n ar1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on the starved node
 xar2p ar2 ar1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, delays the edge that a1's fast rise sends, which widens the join window and the shortest phase
 xar2n ar2 ar1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out 2
-xar3p ar3 ar2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x nmos for equal edges
+xar3p ar3 ar2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp rise into the join and ar4
 xar3n ar3 ar2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, as ar2p
 xar4p ar4 ar3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, as ar2p
 xar4n ar4 ar3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so ckbo falls about 30 ps after cko rises at tt, as in the corrector that the retime window was set with. At 8 ps setup at ss fell to 77.2 ps
 
 * a code caps
-xac0 dcc0t a1 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, 1.1 fF from off to on
+xac0 dcc0t a1 dcc0t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cap, about 1.05 fF from off to on
 xac1 dcc1t a1 dcc1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units
 xac2 dcc2t a1 dcc2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units
 xac3 dcc3t a1 dcc3t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units
@@ -90,7 +90,7 @@ xac5 dcc5t a1 dcc5t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 m=32 mult=32 ad=0.
 * are low and through two pmos while they are high. Handed over the other way, two nmos passed the high level
 * alone, and slow and cold mo dropped for 10 ps
 xc1p c1 af2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos for equal edges
-xc1n c1 af2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on af2. four stages put c5 about 270 ps after ck at tt, some 50 ps inside the join window each way
+xc1n c1 af2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on af2. c5 comes about 270 ps after ck's rise at tt, some 50 ps inside the join window each way
 xc2p c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as c1p
 xc2n c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as c1n
 xc3p c3 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as c1p
