@@ -14,12 +14,12 @@ bench=table_dcc
 source "$root/benches/bench_lib.sh"
 
 # codes in the table
-# The loop starts at code 32 and stops at the sensor's zero, at 39 to 44 on the nominal corners and
-# 37 to 42 over the tt samples, and the 20 mV comparator offset moved none of them (CI run of ffebd87).
-# The window leaves four codes below the start and eight above the highest zero, which also holds the
-# fourteen codes around the zero that the sensor fit below reads. 0 63 gives the whole table, and
+# The loop starts at code 32 and steps down to the sensor's zero, at 25 to 31 on the nominal corners with
+# the corrector that takes each edge from its own starved path (dccsweep, 2026-12-22). The window leaves
+# seven codes above the start and twelve below the lowest zero, which also holds the fourteen codes around
+# the zero that the sensor fit below reads and a spread of mismatch samples. 0 63 gives the whole table, and
 # DCC_TABLE_CODES (FIRST-LAST) sets the window for runs away from the sign-off clock, such as make duty.
-window=${DCC_TABLE_CODES:-28-52}
+window=${DCC_TABLE_CODES:-13-39}
 first=${2:-${window%-*}}
 last=${3:-${window#*-}}
 [[ $first =~ ^[0-9]+$ && $last =~ ^[0-9]+$ ]] || fail "codes '$first' and '$last' are not whole numbers"
