@@ -13,7 +13,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_CELLS ?= -DFUNCTIONAL -DUNIT_DELAY=\#0 -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 VFLAGS = --cc --build -j 4 -O3 --timescale 1ns/1ps --top-module atrem_logic -Wno-fatal -Wno-lint -Wno-style $(KIT_CELLS)
 TRAINED = -GMODE_RESET=1 -GBYPASS_RESET=1 -GTRIM_OVR_EN_RESET=1 -GDCC_OVR_EN_RESET=1 \
-          -GTRIM_OVR_RESET=21 -GDCC_OVR_RESET=45
+          -GTRIM_OVR_RESET=21 -GDCC_OVR_RESET=30
 
 LINK_HEADERS := $(wildcard link/*.hpp) measure.hpp checks.hpp
 PLANT_OBJECTS := $(OBJ)/link/tables.o $(OBJ)/link/plant.o $(OBJ)/link/farend.o $(OBJ)/measure.o

@@ -33,7 +33,7 @@ public:
 
 // The trained build has bypass, both overrides and PRBS7 as reset values.
 const int trained_trim = 21;
-const int trained_dcc = 45;
+const int trained_dcc = 30;
 
 std::unique_ptr<Logic> make_logic(bool trained);
 

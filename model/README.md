@@ -74,7 +74,7 @@ The link model runs the Verilated atrem_logic bit by bit against tables taken fr
 | `make -C model test` | measure_tests and link_tests, each with its own count, then the sum as `N passed, N failed` |
 | `bash benches/logic.sh` | the logic bench on tests/cases/tt and tests/cases/tt_hot and the Icarus reset test |
 
-The logic is verilated from rtl/*.sv with the clock gate taken from the kit's functional model (primitives.v and sky130_fd_sc_hd.v under $PDK_ROOT with FUNCTIONAL defined). The second build, Vatrem_trained, has bypass, both overrides and PRBS7 as reset values, with trim 21 and dcc 45 as override codes. Both builds take about 40 s. In both, tracking is enabled from reset, and in Vatrem_trained it has no code of its own to move, because both codes are overridden.
+The logic is verilated from rtl/*.sv with the clock gate taken from the kit's functional model (primitives.v and sky130_fd_sc_hd.v under $PDK_ROOT with FUNCTIONAL defined). The second build, Vatrem_trained, has bypass, both overrides and PRBS7 as reset values, with trim 21 and dcc 30 as override codes. Both builds take about 40 s. In both, tracking is enabled from reset, and in Vatrem_trained it has no code of its own to move, because both codes are overridden.
 
 ### Tables
 
@@ -193,7 +193,7 @@ logic_bench runs the Verilated logic around the plant on the tables in tests/cas
 | rext_240, rext_560 | rext_fault and zcal_timeout set and trim at 16 (these two make reference_timeouts) |
 | offset_plus_20mv, offset_minus_20mv | trim and dcc within one code of a run with no offset |
 | dcc_pinned | with avgp 50 mV above avgn at every code, dcc_timeout set and dcc at 32 |
-| bypass | the trained build in DATA two wclk after reset release with trim 21 and dcc 45 |
+| bypass | the trained build in DATA two wclk after reset release with trim 21 and dcc 30 |
 | idle_wake | parked in IDLE, tap, trim and dcc the same before, during and after, wake within 32 wclk, no bit error before idle |
 | prbs7_checker, prbs15_checker, prbs31_checker | reference words with 13, 29 and 300 bits flipped after lock give exactly that error count in err_lo and err_hi; for PRBS7 the logic's own words looped back count no error, then one after an inject |
 | prbs_dead_input | no prbs_lock on an all-zero word input |
