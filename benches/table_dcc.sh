@@ -14,12 +14,13 @@ bench=table_dcc
 source "$root/benches/bench_lib.sh"
 
 # codes in the table
-# The loop starts at code 32 and steps down to the sensor's zero, at 25 to 31 on the nominal corners with
-# the corrector that takes each edge from its own starved path (dccsweep, 2026-12-22). The window leaves
-# seven codes above the start and twelve below the lowest zero, which also holds the fourteen codes around
-# the zero that the sensor fit below reads and a spread of mismatch samples. 0 63 gives the whole table, and
-# DCC_TABLE_CODES (FIRST-LAST) sets the window for runs away from the sign-off clock, such as make duty.
-window=${DCC_TABLE_CODES:-13-39}
+# The loop starts at code 32 and stops at the sensor's zero, at 28 to 34 on the nominal corners with the
+# corrector that takes each edge from its own starved path (trained at each corner, 2026-12-22). The
+# window leaves twelve codes below the lowest zero and eight above the highest, which holds the fourteen
+# codes around the zero that the sensor fit below reads and a spread of mismatch samples. 0 63 gives the
+# whole table, and DCC_TABLE_CODES (FIRST-LAST) sets the window for runs away from the sign-off clock,
+# such as make duty.
+window=${DCC_TABLE_CODES:-16-42}
 first=${2:-${window%-*}}
 last=${3:-${window#*-}}
 [[ $first =~ ^[0-9]+$ && $last =~ ^[0-9]+$ ]] || fail "codes '$first' and '$last' are not whole numbers"
@@ -78,6 +79,12 @@ deck "$root/benches/dccsense_sweep.sp" "$dir/dccsense_sweep.cir"
 sed -i "s/@STOP@/$stop/" "$dir/dccsense_sweep.cir"
 run_deck "$dir/dccsense_sweep.cir" "$dir/dccsense_sweep.log"
 [ -s "$dir/dccsense_sweep.txt" ] || fail "missing waveform $dir/dccsense_sweep.txt"
+
+# the sensor's dc transfer: avgp settles below the ckm mean by the divider of its resistor to vss
+deck "$root/benches/dccsense_dc.sp" "$dir/dccsense_dc.cir"
+run_deck "$dir/dccsense_dc.cir" "$dir/dccsense_dc.log"
+awk '$1 == "sense_transfer" && NF == 3 {print $2, $3; found = 1} END {exit !found}' "$dir/dccsense_dc.log" \
+  > "$dir/dccsense_transfer.txt" || fail "no dc transfer in $dir/dccsense_dc.log"
 
 # readings per code, and the clock for the settling run
 python3 - "$dir" "$supply" "$first" "$last" <<'EOF' || fail "no table from $dir/dccsense_sweep.txt"
@@ -201,13 +208,15 @@ rows = [(code, *[np.interp(code + lag, axis, table[:, n]) for n in range(3)]) fo
 with open(f"{folder}/dccsense_lag.txt", "w") as out:
     out.write(f"lag_codes = {lag:.3f}\n")
 
+# the table holds what the sensor settles to, the clock means through its dc transfer
+transfer_p, transfer_n = (float(x) for x in open(f"{folder}/dccsense_transfer.txt").read().split())
 with open(f"{folder}/dccsense_codes.txt", "w") as out:
-    for row in rows:
-        out.write("%d %.4f %.6f %.6f\n" % row)
+    for code, ui, mean_p, mean_n in rows:
+        out.write("%d %.4f %.6f %.6f\n" % (code, ui, mean_p * transfer_p, mean_n * transfer_n))
 
 # the settling run steps from the last code with avgp below avgn to the next, or from the end code
 # nearest to that crossing when the sensor does not cross inside the table
-sense = np.array([r[2] - r[3] for r in rows])
+sense = np.array([r[2] * transfer_p - r[3] * transfer_n for r in rows])
 below = np.nonzero(sense < 0)[0]
 trip = min(int(below[-1]) if len(below) else 0, len(rows) - 2)
 period_count = 34
@@ -232,7 +241,7 @@ for name, column, high in (("vckms", 2, high_p), ("vckmbs", 3, high_n)):
     lines.append(f"{name} {name[1:]} 0 pwl(")
     lines += ["+ " + " ".join("%.5e %.5f" % p for p in points[i:i + 8]) for i in range(0, len(points), 8)]
     lines.append("+ )")
-start_p, start_n = rows[trip][2], rows[trip][3]
+start_p, start_n = rows[trip][2] * transfer_p, rows[trip][3] * transfer_n
 lines.insert(0, f".ic v(avgp)={start_p:.6f} v(xsense.avgp1)={start_p:.6f} v(avgn)={start_n:.6f} v(xsense.avgn1)={start_n:.6f}")
 lines.insert(0, f"* code {first + trip}, step to {first + trip + 1} at {step * 1e9:.3f} ns")
 with open(f"{folder}/dccsense_clock.inc", "w") as out:
@@ -242,8 +251,8 @@ with open(f"{folder}/dccsense_trip.txt", "w") as out:
 EOF
 
 # one-code step at the trip code, sensor loaded by the comparator
-# after the step the pins hold the new clock mean, which the linear sensor settles to exactly as to
-# the clock itself, at a tenth of the run time; the ripple is read before the step
+# after the step the pins hold the new clock mean, which the linear sensor settles to through its dc
+# transfer exactly as to the clock itself, at a tenth of the run time; the ripple is read before the step
 deck "$root/benches/dccsense_settle.sp" "$dir/dccsense_settle.cir"
 sed -i "s/@STOP@/$(awk '{print $3 + 1e-9}' "$dir/dccsense_trip.txt")/" "$dir/dccsense_settle.cir"
 run_deck "$dir/dccsense_settle.cir" "$dir/dccsense_settle.log"
@@ -313,7 +322,7 @@ EOF
 {
   echo "# code ui_diff_ps avgp_v avgn_v"
   echo "# even UI (ckm low, first at the pad) minus odd UI at the mux clock pins with the 45 % clock"
-  echo "# avgp and avgn are the ckm and ckmb means over one settled period, which the sensor settles to"
+  echo "# avgp and avgn are what the sensor settles to, the ckm and ckmb means over one settled period through its dc transfer $(cat "$dir/dccsense_transfer.txt")"
   [ "$first" -eq 0 ] && [ "$last" -eq 63 ] || echo "# codes $first to $last only, the window the loop can reach"
   missing=$(cat "$dir/dccsense_missing.txt")
   [ -z "$missing" ] || echo "# codes $missing extrapolated: ckm and ckmb did not cross in their read window"

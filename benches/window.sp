@@ -12,7 +12,7 @@ xpath clk_p clk_n park de do dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 tap3 tap2 tap1 tap0 t
 + iref ck ckm ckmb txp txn vdd vss clocked_tx
 
 * loads on ck and on the mux clock pins
-* the sensor takes no dc current, so its settled outputs are the means of ckm and ckmb that the control reads
+* the sensor settles to the means of ckm and ckmb through its dc transfer, which a copy held at mid-rail gives
 xdiv800 ck ck800 ck800b vdd vss div2
 xsense ckm ckmb avgp avgn vdd vss dccsense
 
@@ -76,6 +76,10 @@ cpadp txp 0 200f
 cpadn txn 0 200f
 rterm txp txn 100
 
+* sensor copy at mid-rail for its dc transfer, placed last so a mismatch sample draws the devices above as before
+xsense_dc mid mid avgp_dc avgn_dc vdd vss dccsense
+vmid mid 0 {vdd/2}
+
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -102,8 +106,8 @@ alterparam launch=$launchtext
 echo "window_launch $launchtext"
 
 * reach codes, then the trained code by false position on whole codes
-* a reading is the mean of ckm - ckmb over the last two periods of a run, which is what avgp - avgn settles
-* to. Two periods are taken because clkdiv's load on ck makes ckm's duty alternate from one period to the next.
+* a reading is the mean of ckm - ckmb through the sensor's dc transfer over the last two periods of a run,
+* which is what avgp - avgn settles to. Two periods are taken because clkdiv's load on ck makes ckm's duty alternate from one period to the next.
 let from = 3.1e-9
 let to = 4.35e-9
 let lo = 0
@@ -179,7 +183,7 @@ foreach step 0 63 32 @SEARCH@ -2 -3 -4
     alterparam code=$codetext
     reset
     tran 4p 4.8n
-    let diff = v(ckm) - v(ckmb)
+    let diff = v(ckm) * v(avgp_dc) / v(mid) - v(ckmb) * v(avgn_dc) / v(mid)
     meas tran reading avg diff from=$&from to=$&to
     set readingtext = "$&reading"
     wrdata @DIR@/window_code_$codetext v(ckm) v(ckmb) v(xpath.me) v(xpath.meb) v(xpath.mo) v(xpath.mob) v(xpath.pe) v(xpath.peb) v(xpath.po) v(xpath.pob)

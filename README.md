@@ -152,7 +152,7 @@ that simulates first draws and extracts tx_out when its extraction is missing or
 | Bench | Contents | Corners |
 |---|---|---|
 | lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel | tt, ss, ff |
-| trained | block-run tables with the duty sweep over codes 13 to 39, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
+| trained | block-run tables with the duty sweep over codes 16 to 42, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
 | idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked, with the power of each supply domain. At ss and ff the parked run alone, on the reset codes | tt, ss, ff |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
 | logic | the Verilated logic around the model on `tests/cases/tt` and, for the tracking cases, `tests/cases/tt_hot`, 20 cases, and the Icarus reset test | no corners |
@@ -177,7 +177,7 @@ and clk200 with the clock gate's 4.2 fF, counted on the synthesised netlist by
 sky130_fd_sc_hd__dfxtp_1 from a prerun. lane and trained run the pulse pair of the tap code in use
 only (and trained none in its mismatch samples), because the 16 codes cost about 500 CPU s a corner.
 
-The duty sweep (`benches/table_dcc.sh`) covers codes 13 to 39 at the trim code nearest 50 ohm, with
+The duty sweep (`benches/table_dcc.sh`) covers codes 16 to 42 at the trim code nearest 50 ohm, with
 clkdiv's first divider on ck as in the slice. The loop starts at code 32 and settles at the sensor's
 zero, at codes 39 to 44 on the nominal corners and 37 to 42 over the mismatch samples at tt, and the
 comparator offset moved none of them in the CI run. The model stops with an error on a code outside

@@ -101,7 +101,7 @@ The comparator decides q = v(inp) - v(inn) + offset > 0 at the rising edge of cm
 
 The bridge gives rep_v and ref_v of the trim code in use. For a rext other than 400 ohm the replica resistance is recovered from rep_v = vdd rext / (rext + replica) and placed over the new rext. The range check takes v_rext, vlo and vhi interpolated linearly in rext between the three rows, and beyond them from the nearest two. While zcal_en is low the bridge and range inputs are at 0 V.
 
-The duty sensor gives avgp_v and avgn_v of the dcc code in use. After each code change both settle first-order with tau_ns from their values at that moment, so a decision taken too early still sees the old duty. The table writer sweeps only the codes that the loop can reach (13 to 39 by default), so a code outside the table, whether the loop steps to it or `--dcc` asks for it, stops the model with an error and is never extrapolated.
+The duty sensor gives avgp_v and avgn_v of the dcc code in use. After each code change both settle first-order with tau_ns from their values at that moment, so a decision taken too early still sees the old duty. The table writer sweeps only the codes that the loop can reach (16 to 42 by default), so a code outside the table, whether the loop steps to it or `--dcc` asks for it, stops the model with an error and is never extrapolated.
 
 The tail drops to zero while park is high and rises as 1 - exp(-t / tau) after park falls, where tau is settle_ns / ln 100.
 
