@@ -38,6 +38,26 @@ With bo1p in four units the dcc reaches 60.6/62.7 ps (ckm) and 56.5/59.4 ps (ckm
 
 The loop never reaches the codes that slow and cold loses below 45 %, because it starts at code 32 and slow and cold ckm and ckmb are high equally long at code 51 with clk_p high 43.5 % and at 48 with 44 %, but the duty sweep does, so the wider input range stands on the pending list as clock_duty_range. That equal code lies at 30 to 32 with 47.5 % over tt, ss, ff, slow and cold and fast and hot, and at 50 to 58 with 42.5 % over the four that pass (make dcc-sweep with CLK_HIGH_PCT, DCC_TEMP and DCC_VDD, 2026-12-21).
 
+### Corrector with one starved stage per edge (finding R25)
+
+The corrector of 2026-12-21 ate its code's delay out of a phase twice in series, and slow and cold (ss models, -40 C, 1.71 V) the narrowest pulse on a node of dcc and clkbuf was 120.36 ps (am3, code 63) and the largest step 8.38 ps (dccsweep at ss, 2026-12-22, on that corrector). Three attempts were made, each recorded with its figures. All sweeps are in place with the bias block and real loads at the 45 % clock unless a duty is named.
+
+| Attempt | Change | Figures | Kept |
+|---|---|---|---|
+| 1, the starved stages repaired | lvt af1n at w=2.5 so ck's fall reaches af2 about 20 ps sooner at ss, with ao3n at w=0.62 and ao4p at w=1.32 giving that time back after the starved stages, where the pulses are wide | Reach 56.3/59.4 and 54.2/57.4 ps at tt, 52.5/55.4 and 47.4/59.0 at ss, 46.7/50.8 and 46.8/49.5 at ff (ckm and ckmb, up and down); largest step 1.90, 2.11 and 1.65 ps, and 7.66 ps slow and cold. Every dcc node stayed above 150 ps slow and cold (am3 156.2 ps), but ckmb, ckmb3 and ckmb1 in clkbuf read 131.9, 134.1 and 146.4 ps at code 0. Window setup at ss 85.6 ps, hold at ff 84.1 ps (dcc sweep and window at each corner, 2026-12-22). Variants not kept: nmos-heavier restores (ckm lost at codes 32 to 63 slow and cold), sources of 0.84/0.3 um (ckmb lost at code 0 slow and cold), lvt pull-ups in ar1, br1, ao1 and bo1 (ckmb's low pulse 47 ps at code 0), a faster front (UIs moved 45 ps at ss) | No |
+| 2, each edge from its own path | cko rises on ck's rise delayed by one starved node (a1, 63 - n units) and falls on ckb's rise delayed by another (b1, n units and 46 fixed), and pass gates switched by a fixed copy of ck (taken at af2) join the two paths while both of their inputs rest at the same level, so the join holds no state and no code can drop a phase; the restores are weak on the edge the fast pull-up sends, which widens the select window | Reach 57.22/57.98 and 56.80/57.94 ps at tt, 59.03/58.05 and 56.51/60.75 at ss, 47.86/49.16 and 47.60/48.70 at ff; largest step 1.96, 2.07 and 1.61 ps, and 2.56 ps slow and cold; narrowest pulse on any node 192.23, 206.80 and 212.64 ps, and 189.67 ps slow and cold (code 0); no phase lost at any code (dccsweep at each corner, 2026-12-22). Window setup at ss 87.6 ps, hold at ff 91.6 ps (window, 2026-12-22). Slice power at tt 39.2 mW against 40.3 mW in a short deck at code 32 | Yes |
+| 3, the range widened | The step at ff is 0.85 of tt at the mux clock pins: the l=0.15 starving sources give 1.38 times their diode's current at ff against 1.11 at tt, because they run at about 1.8 V of drain-source voltage while the diode sits near 0.87 V. A cascode on each starved node, sources of 0.84/0.3 um, both, and an lvt cascode were tried | The cascode raised ff to 1.71 ps per code but tt and ss to 2.30 and 2.27; the longer sources left ff/tt at 0.85 and raised ss to 2.02 at code 63; both together gave ff/tt 0.834 at ckm once the restore and clkbuf were counted; the lvt cascode raised the ff current ratio to 1.37 (short decks at five conditions, 2026-12-22) | No |
+
+Attempt 2 keeps its steps under 2 ps at tt and ff but reads 2.07 ps at ss at code 1, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17. Fewer fixed units on b1 raise that step (2.21 ps with 30 units, 2.08 with 36, 2.00 with 42, 1.97 with 46 on the schematic tx_out) and move the code of equal high times up, so the step at ss and the input duty range pull against each other. The row dcc_step stands on the pending list at ss with 2.07 ps.
+
+The input duty range 40 to 55 % is out of reach with 64 codes and steps of at most 2 ps. The clock path passes a change of the input duty with a gain of about 1.18 (ckm's high time at code 32 is 299 ps with clk_p high 40 % and 410 ps with 55 % at tt, attempt 1), so the UI difference to be cancelled spans about 220 ps, and codes 4 to 59 at exactly 2 ps per phase give 220 ps with no margin even if the step held at every condition. With attempt 2 the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1 (fast and hot) with 40 %, and below code 0 with 55 % at all five (short decks, 2026-12-22). The range that is met is given in doc/duty_range.md, and clock_duty_range stays on the pending list.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With attempt 2 the loop settled where the pad's UIs differed by 12.63 (tt), 14.57 (ss) and 9.13 ps (ff), against 10 ps, while the mux clock pins read -0.3, -0.1 and -0.2 ps at the sensor's zero (trained at each corner, 2026-12-22) | The pad's UIs are equal about 13 ps away from equal high times at the pins, and the old corrector's sensor zero sat 3 to 6 ps off the pins' zero, which had hidden part of it | A 0.99 Mohm resistor from avgp to vss in dccsense moves the sensor's zero by about 35 mV, a ratio against rp1 and rp2 that holds over corners. The duty sweep and the window search read the sensor through its dc transfer, taken from an operating point of a copy held at mid-rail. ui_skew then read 2.45, 3.67 and 2.60 ps and ui_skew_drift 5.61, 0.95 and 5.22 ps (trained at each corner, 2026-12-22) |
+| The lane and trained stopped: the model asked for dcc code 45, outside the new table window | The trained build of the logic has dcc 45 as its override reset value, which reaches the plant for the two wclk before the overrides are written | The override reset value is 30, inside the window of codes 16 to 42 |
+| The duty sweep's window of codes 28 to 52 no longer held the codes found (24 to 30 before the sensor change) | The new corrector moves equal high times to codes 25 to 31 at the 45 % clock | The window is codes 16 to 42 |
+
 ## Divider and serializer (div2, mux2_tspc)
 
 | Failure | Cause | Fix |
@@ -46,6 +66,10 @@ The loop never reaches the codes that slow and cold loses below 45 %, because it
 | ck200 rose in 0.5 ns at tt | The first output inverter of div2 was too small for about 100 fF | A 1.2/0.6 um stage in front of a 4/2 um inverter |
 | de and do edges of 115 ps | Weak output stage of mux2_tspc | 6/3 um output with a 2/1 um driver, which widened the tt window from 434 to 486 ps |
 | clkdiv idle power 362 uW | qb of div2 was as strong as q but drives almost nothing | A light qb chain, 309 uW in park at tt |
+| The first clk200 edge after the deck's start followed its operating point, and a lane at ff with another tap code and another channel started the divider 2.5 ns apart in clk200 (finding R28) | clkdiv had no reset | clkdiv holds its first stage by pulling x low and the later three by pulling state low while clear is high, and clear falls after the second rising ck edge that sees div_reset low, from two minimum tspc flops on ck. The logic drives div_reset from its rst_n, because wclk stops while the divider is held. Every start state then gives the same first clk200 and wclk edges within 0.2 ps at tt, ss, ff, slow and cold and fast and hot (clkdiv bench, 2026-12-22) |
+| A reset shorter than about two ck periods left the second release flop high, and the hold fell with the reset, 240 ps after it and not on ck | The flops were not emptied by the reset | The reset holds each flop's q low, so the release comes two ck edges after the reset falls however short it was |
+| The first edge still moved with the start state by up to 5.77 ps at tt | The middle node of the later stages' evaluation stack crept up during the hold from wherever the last evaluation left it | A minimum pfet ties that node to vdd while clear is high; the spread fell to 0.16 ps |
+| ck's load grew by 3.6 fF, from the eight minimum clock gates of the release flops | The flops sit on ck | Left. The decks that hold a lone div2 on ck do not see it, and the trained bench's ui_skew is read with the whole clkdiv |
 
 ## Retime and predriver
 
@@ -225,6 +249,8 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | The window of codes 24 to 56 swept eight codes that no loop reached: the codes found lie between 37 and 44 at every corner and sample, and the comparator offset moved none of them | The window was set from the older reach of 34 to 44 with two codes of offset each way | The sweep reads codes 28 to 52, four codes below the start and eight above the highest zero, in 71 ns of the clocked path instead of 91 ns. At tt the new table lies within 0.044 ps and 0.21 mV of the old at every code it holds (0.166 ps in the worst sample), and the codes found, the offset codes, zout, ui_skew, wake and the error-rate estimate stayed the same at tt, ss and ff and in the five samples (signoff sim trained at each corner and with five samples, against the clean-clone CI run of 8f1131b, 2026-12-21) |
 | The CI run on all 8 cores cost about half again the CPU of the same benches run with fewer beside each other: one duty sweep deck cost 71 CPU s alone, 79 s with four copies side by side and 114 s with eight | The 8 cores share the host's caches and memory bandwidth, and ngspice with the kit's models leans on both | .ci/run and make signoff give signoff half the cores, at least two (see the README, cost of the sign-off, for the run) |
 | The device bypass of ngspice (.options bypass=1) was tried for the CPU target: it cut the lane deck at tt from 450 to 356 CPU s and the pulse deck from 127 to 87 s, run side by side outside signoff | With bypass a device keeps its last evaluation while its terminal voltages move less than the tolerances, and in the serializer and divider that moved the far-end record by 4 UI and cut the eye from 157.5 to 154.9 mVppd and its width from 0.843 to 0.804 UI against the same deck without it | Not kept. The decks keep ngspice's default of full evaluation |
+| The dccsweep bench read every code at a 4 ps step for 366 CPU s at tt | 64 codes of six periods in place with the extracted tx_out | Steps of 8, 6 and 5 ps moved a high time by up to 0.8, 0.42 and 0.24 ps and a step between codes by 0.25, 0.14 and 0.087 ps (224, 295 and 366 CPU s), so the bench keeps 4 ps (dccsweep at tt, 2026-12-22) |
+| The first dccsweep read the dcc bias node bl as a clock at ff, a 178.82 ps pulse at code 0 | bl rides near mid-rail with 80 mV of ripple | A net counts as toggling only if it swings over half the supply (5th to 95th percentile) |
 
 ## Sign-off runs
 

@@ -6,9 +6,9 @@ generate.sh runs the table writers of the comparator, the bridge and range check
 
 With `--temp T` generate.sh writes its own copy of the corner's header with the `.temp` line replaced by T, and the table writers run on that copy, so the corner's models, resistors, capacitors and supply stay as they are. The pulse responses and levels.txt are left out, because the drift cases need only the loops' tables.
 
-The committed tables were made on 2026-12-21 by `make tables` (trim 13 and dcc 39 found, 582 s of wall time for the whole run), after the retime, predriver and strongarm changes of that day.
+The committed tables were made on 2026-12-22 by `make tables` (trim 13 and dcc 28 found, 481 s of wall time for the whole run), after the duty corrector that takes each edge from its own starved path, the sensor's resistor to vss and the divider's reset.
 
-The tables in tt_hot were made on 2026-12-21 by `signoff sim tests/cases/tables.toml tables_hot --corner tt`, the command of `make tables-hot`, on the same circuits as the tt tables (trim 15 and dcc 41 found at 110 C, 4 minutes 25 seconds of wall time).
+The tables in tt_hot were made on 2026-12-22 by `signoff sim tests/cases/tables.toml tables_hot --corner tt`, the command of `make tables-hot`, on the same circuits as the tt tables (trim 15 and dcc 30 found at 110 C, 3 minutes of wall time).
 
 ## Lane phase case
 
