@@ -24,6 +24,7 @@ BENCHES = {
     "window": "clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach",
     "bitorder": "div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad",
     "idle": "the whole slice solved parked on the reset codes: idle power where leakage is largest",
+    "clkdiv": "clkdiv with clkrx and ser16's clock pins: the first clk200 and wclk edges after reset from every start state",
 }
 
 # benches run at some crossed corners only, and read there for some of their figures
