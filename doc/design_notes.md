@@ -250,6 +250,8 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | The CI run on all 8 cores cost about half again the CPU of the same benches run with fewer beside each other: one duty sweep deck cost 71 CPU s alone, 79 s with four copies side by side and 114 s with eight | The 8 cores share the host's caches and memory bandwidth, and ngspice with the kit's models leans on both | .ci/run and make signoff give signoff half the cores, at least two (see the README, cost of the sign-off, for the run) |
 | The device bypass of ngspice (.options bypass=1) was tried for the CPU target: it cut the lane deck at tt from 450 to 356 CPU s and the pulse deck from 127 to 87 s, run side by side outside signoff | With bypass a device keeps its last evaluation while its terminal voltages move less than the tolerances, and in the serializer and divider that moved the far-end record by 4 UI and cut the eye from 157.5 to 154.9 mVppd and its width from 0.843 to 0.804 UI against the same deck without it | Not kept. The decks keep ngspice's default of full evaluation |
 | The dccsweep bench read every code at a 4 ps step for 366 CPU s at tt | 64 codes of six periods in place with the extracted tx_out | Steps of 8, 6 and 5 ps moved a high time by up to 0.8, 0.42 and 0.24 ps and a step between codes by 0.25, 0.14 and 0.087 ps (224, 295 and 366 CPU s), so the bench keeps 4 ps (dccsweep at tt, 2026-12-22) |
+| The clkdiv bench cost 167 CPU s at ff against 70 at tt | Its operating point of 16 copies needs gmin stepping at ff | Started without an operating point (uic) the ff run passed 341 CPU s and 4.2 GB before it was stopped, so the operating point stays (2026-12-22) |
+| The clean-clone CI run of 4692988 cost 138.7 CPU minutes against 116.9 for the landed 03bac9d on the same machine | The dccsweep bench (1334 CPU s at tt, ss and ff with the slow and cold sweep) and the clkdiv bench (295 CPU s) are new; the other benches cost 5.4 CPU minutes less | Not mended, 18.6 % against the 10 % allowed (pending ci_cpu). Five periods a code in the sweep instead of six is the next step |
 | The first dccsweep read the dcc bias node bl as a clock at ff, a 178.82 ps pulse at code 0 | bl rides near mid-rail with 80 mV of ripple | A net counts as toggling only if it swings over half the supply (5th to 95th percentile) |
 
 ## Sign-off runs
@@ -268,6 +270,8 @@ Each figure in the README names the clean-clone CI run of 81ae388 (2026-12-21). 
 | 9e80268 | 124.5 | 32 minutes 33 seconds | 157.5 (trained of 82ab2d7) | SIGNOFF OPEN (return_loss not built), 4 of 4 faults caught |
 | 82ab2d7 | 84.5 | 24 minutes 10 seconds | 157.5 (trained of 82ab2d7) | the landed main before tracking, run again on the machine of 9e80268 as the reference for the cost of tracking |
 | 9aa2601 | 115.4 | 28 minutes 55 seconds | 157.5 (trained of 82ab2d7) | the figures of 9e80268; the README and datasheet quote this run |
+| 03bac9d | 116.9 | 29 minutes 26 seconds | 258.0 (trained of 03bac9d) | the landed main before the corrector's redesign, run from a clean clone on 2026-12-22 as the reference for its cost; the yardstick now holds the drift runs |
+| 4692988 | 138.7 | 36 minutes 52 seconds | 258.0 (trained of 03bac9d) | the corrector with one starved stage per edge, the divider's reset and the dccsweep and clkdiv benches; SIGNOFF OPEN (dcc_step at ss and return_loss), 4 of 4 faults caught; the README and datasheet quote this run |
 
 The yardstick is the landed trained bench of dd3bc30, run alone at tt from a clean clone right after a CI run (`signoff sim signoff/lane.toml trained --corner tt --samples 0`). dd3bc30 itself was not run through CI on the machine of the later runs. Scaled by the yardstick of 250.1 s from its 199 CPU minutes on a machine where the same bench read about 270 s, half of dd3bc30 is about 93 CPU minutes there, which no run has reached (pending ci_cpu). The budget of 150 CPU minutes, the flow included, is met by the run of 81ae388 but not by the run of 2884c6c an hour earlier on the same machine.
 
