@@ -36,9 +36,9 @@ not yet met stands in ``signoff/pending``.
      - serious
      - dcc[5:0] with at least 45 ps each way of mid-scale in steps of at most 2 ps.
      - The window bench holds the reach at the mux clock pins at every corner (rows
-       ``dcc_reach_*``), and ``make dcc-sweep CORNER=...`` prints the reach and the steps.
-       ``trained`` prints the code the loop finds (39, 44 and 40 at tt, ss and ff in the CI run of
-       81ae388). The steps at the mux pins are up to 2.21 ps (pending ``dcc_step``).
+       ``dcc_reach_*``), and ``trained`` prints the code the loop finds (28, 33 and
+       30 at tt, ss and ff in the CI run of 4692988). The dccsweep bench holds the steps at the mux pins over every code (row
+       ``dcc_step``), met at tt and ff and 2.07 ps at ss (pending ``dcc_step``).
    * - R3
      - A loop pinned at an end code counted as converged, so the reference time-out never fired.
      - serious
@@ -162,8 +162,8 @@ not yet met stands in ``signoff/pending``.
      - The dcc table comes from the clock path with the bias block, retime and tx_out as its load
        (``benches/table_dcc.sh``). The window bench prints the reach at the mux clock pins, with
        rows ``dcc_reach_ckm_up``, ``_ckm_down``, ``_ckmb_up`` and ``_ckmb_down`` of at least
-       45 ps at every corner, and ``make dcc-sweep`` runs the whole code range in place. The
-       steps at the mux pins reach 2.21 ps against 2 ps (pending ``dcc_step``).
+       45 ps at every corner, and the dccsweep bench runs the whole code range in place. The
+       steps at the mux pins reach 2.07 ps at ss against 2 ps (pending ``dcc_step``).
    * - T1
      - The duty sensor's balance point was not the point of equal UIs. ck drives clkdiv and its
        wire and ckb does not, so ckmb led ckm by about 30 ps, the overlaps of the two phases were
@@ -266,9 +266,11 @@ not yet met stands in ``signoff/pending``.
        ramp crawled through bo1's trip. bo1's pull-up is now lvt, b1 carries 8 fixed units in
        place of 16 and the ckb load is doubled, so every code passes both phases at every corner
        and crossing with the 45 % clock (dcc sweep at each, 2026-12-21), and the window bench
-       runs slow and cold (``make crossed``). ``make duty`` runs trained at tt with clk_p high
-       from 40 to 60 % (``doc/duty_range.md``). Away from 45 % the sweep loses a phase at some
-       corner, so the input duty range stands as ``clock_duty_range`` in ``signoff/pending``.
+       runs slow and cold (``make crossed``). ``make duty`` then ran trained at tt with clk_p high
+       from 40 to 60 %. Away from 45 % the sweep lost a phase at some corner, so the input duty
+       range stands as ``clock_duty_range`` in ``signoff/pending``. With the corrector of finding
+       R25, setup and hold read 133.9 and 124.5, 82.6 and 163.8, 177.5 and 91.6 ps at tt, ss and
+       ff in the CI run of 4692988.
    * - R22
      - The strongarm's PMOS input pair runs out of headroom near 1.0 V of common mode at ss,
        1.71 V and -40 C, so it does not decide at 1.2 V.
@@ -298,12 +300,14 @@ not yet met stands in ``signoff/pending``.
        is about 3 ps of UI difference and one trim step about 1.9 % of zload, so a step is hitless.
      - Done. The tracker (atrem_track with two atrem_step counters) reads the duty sensor every 64
        wclk and the bridge every 512 wclk in DATA, and steps a code after 16 agreeing pairs. In the
-       CI run of 9aa2601, trained at tt, ss and ff held ui_skew_drift at 1.96, 4.31 and 4.16 ps and
-       zout_drift at 49.03, 50.04 and 49.07 ohm, against 12.04, 4.79 and 7.28 ps and 51.70, 46.88
+       CI run of 4692988, trained at tt, ss and ff held ui_skew_drift at 5.61, 0.95 and 5.22 ps and
+       zout_drift at 49.03, 50.04 and 49.07 ohm, against 5.54, 13.71 and 15.50 ps and 51.70, 46.88
        and 53.28 ohm at the codes held. The logic bench's cases drift_track, drift_noise,
        drift_wake, drift_held, drift_override and drift_restart pass, and the fault tracking_off is
        caught by the logic bench. ``make step`` showed one-code steps hitless in the lane at tt, ss
-       and ff, but the dcc carry from 31 to 32 not clean at tt (pending dcc_carry_step).
+       and ff, but the dcc carry from 31 to 32 not clean at tt, with the corrector before its
+       redesign (2026-12-21, pending dcc_carry_step). The present corrector settles at codes 28 to
+       33, and at ss tracking crosses that carry.
    * - R25
      - On the kit's second model set (the binned ngspice models) at ss, 1.71 V and -40 C with the
        45 % clock, ckbo's low pulse is about 110 ps and clkbuf swallows it. ckmb never falls at
@@ -315,9 +319,19 @@ not yet met stands in ``signoff/pending``.
      - A corrector whose pulses cannot collapse, by a floor on the starving current, fewer starved
        stages in series, or each edge of ckm from its own delay path joined by a set-reset stage.
        The slice is then specified over a wider input duty.
-     - Open, not built. To be covered by a row on the narrowest high and low pulse at every node of
-       dcc and clkbuf over every code slow and cold, the duty sweep slow and cold on both model sets
-       outside CI, and ``dcc_step`` and ``clock_duty_range`` leaving the pending list.
+     - Partly done. cko now rises on ck's rise delayed by one starved node and falls on ckb's rise
+       delayed by another, ckbo the other way, and pass gates on a fixed copy of ck join the two
+       paths while both inputs rest at the same level, so the join holds no state. The design notes
+       (corrector with one starved stage per edge) record this and two other attempts. The dccsweep bench runs every code in place at each
+       corner and slow and cold inside the ss run. In the CI run of 4692988 narrowest_pulse reads
+       189.67 ps slow and cold at code 0 (at least 150 ps, met), and no code lost a
+       phase. dcc_step is met at tt and ff (1.96 and 1.61 ps) and reads 2.07 ps at ss, where
+       clkbuf stretches the step of ckmb's shortest low pulse by about 1.17, so ``dcc_step`` stays
+       pending. The input duty range is met in part and ``clock_duty_range`` stays pending. The
+       clock path passes a change of input duty with a gain of about 1.18, so 40 to 55 % asks for
+       about 220 ps of correction, which 55 codes at exactly 2 ps would give with no margin. The
+       range that is met is given in ``doc/duty_range.md`` (``make duty``). The sweep slow and cold
+       on the kit's binned models runs as ``make dcc-sweep-binned`` (``doc/binned_models.md``).
    * - R26
      - zout is held at DC only. The pads' 200 fF and tx_out's extracted 152 fF per side lower the
        match at Nyquist and above, where reflections between the slice and the retimer add to the
@@ -333,8 +347,9 @@ not yet met stands in ``signoff/pending``.
      - minor
      - The idle bench solves its parked operating point at every corner, and the 80 ns idle run
        stays at tt alone.
-     - Done. In the CI run of 9aa2601 the idle bench's parked run read 0.67, 0.63 and 0.72 mW at tt,
-       ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot.
+     - Done. In the CI run of 4692988 the idle bench's parked run read 0.69, 0.64 and 0.75 mW at tt,
+       ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot
+       with the corrector and divider before their redesign (2026-12-21).
        The datasheet's idle rows have a figure at every corner.
    * - R28
      - clkdiv is a ripple chain of TSPC dividers with no reset, so its start state, and with it the
@@ -348,6 +363,11 @@ not yet met stands in ``signoff/pending``.
      - serious
      - clkdiv gets a reset that holds every stage in a known state until the slice leaves reset and
        releases it on a known edge of ck, so the start is defined in silicon and in every deck.
-     - Open, not built. To be covered by the lane at each corner with another tap code and another
-       channel passing its phase check, and by a bench of clkdiv showing the same first clk200 edge
-       from every start.
+     - Done. clkdiv holds every stage while div_reset is high and releases them after the second
+       rising ck edge that sees it low, from two minimum TSPC flops on ck. atrem_logic drives
+       div_reset from rst_n, and every slice deck releases it at 1.5 ns. The clkdiv bench at tt, ss
+       and ff gives the same first clk200 and wclk edges from all 16 start states (row
+       clkdiv_start, 0 ps of spread in the CI run of 4692988), and every lane, idle and
+       bitorder run checks that clk200 first rises within 20 ps of its prerun. ``make phase`` runs
+       the lane at tap 8 on the bench channel 30 % shorter. It passed its phase check with no bit
+       error in 192 at tt, ss and ff (2026-12-22, with the corrector before its redesign).

@@ -5,8 +5,8 @@ switch ASIC. It serializes a 32-bit word at 100 MHz through a TSPC mux tree into
 streams, retimes them onto a 1.6 GHz half-rate clock and drives a pair of CML pads through a two-tap
 FFE, b[n] = (1-a) d[n] - a d[n-1]. The main and post CML muxes share one 12.5 mA tail, split in 40
 units by a 4-bit tap code, so the peak swing holds while a runs from 0 to 0.375. The loads are
-res_high_po with 32 trim codes, a current-starved buffer corrects the duty cycle of the input clock,
-and an idle state parks the driver while every trained code is held.
+res_high_po with 32 trim codes, a duty corrector delays each clock edge through its own
+current-starved node, and an idle state parks the driver while every trained code is held.
 
 The slice trains itself. A StrongARM comparator behind an input mux reads an impedance replica
 bridge against the external 400 ohm resistor and an RC duty sensor at the mux clock pins, each in
@@ -18,7 +18,7 @@ the registers and the calibration sequence, is `doc/datasheet.md`.
 ```
 word[31:0] -> logic (wclk) -> gearbox 32:16 (clk200) -> ser16, TSPC 16:2 -> retime -> predrv x4 -> main and post cmlmux -> zload x2 -> txp/txn
 clk_p/clk_n 1.6 GHz -> clkrx -> dcc -> clkbuf -> ckm/ckmb (cmlmux, retime, dccsense)
-                         \-> clkdiv /2 /4 /8 /16 -> ser16 clocks, clk200, wclk
+                         \-> clkdiv /2 /4 /8 /16 (held by div_reset) -> ser16 clocks, clk200, wclk
 iref -> bias -> tapdac -> tapsw (main/post split)        rext -> zrep -> cmpmux -> strongarm -> logic
 txp/txn -> pads 200 fF -> FR-4 stripline model, 14 dB at 1.6 GHz -> pads 200 fF -> 100 ohm receiver
 ```
@@ -33,9 +33,9 @@ and its schematic with cmlmux, tapsw and zload serves LVS.
 | Block | Function |
 |---|---|
 | clkrx | two-phase clock input buffers, the ckb half parks in idle |
-| dcc | current-starved buffer on both phases, 64 codes |
+| dcc | each clock edge from its own starved node, 64 codes. cko rises on ck's rise delayed by a1 (63 - n units) and falls on ckb's rise delayed by b1 (n units and 46 fixed), ckbo the other way, and pass gates on a fixed copy of ck join the two paths while both inputs rest at the same level |
 | clkbuf | drives ckm and ckmb to both muxes and the retime latches |
-| div2, clkdiv | TSPC divide-by-two, four in a chain (800, 400, 200, 100 MHz) |
+| div2, clkdiv | TSPC divide-by-two, four in a chain (800, 400, 200, 100 MHz). While div_reset is high the first stage is held with x low and the later three with their state low, and two minimum TSPC flops on ck release them after the second rising ck edge that sees div_reset low |
 | mux2_tspc, ser16 | TSPC 2:1 stage with its latches and park, three stages form the 16:2 tree |
 | retime | me and mo on opposite phases, pe and po latched one UI later |
 | predrv | rail-to-rail complementary drive of the cmlmux data gates |
@@ -44,19 +44,21 @@ and its schematic with cmlmux, tapsw and zload serves LVS.
 | zload | res_high_po load with trim[4:0], 0.75 to 1.33 of nominal, evenly spaced in conductance |
 | bias | mirrors iref to the tail and the duty corrector, parks the tail |
 | zrep | bridge of an 8-times zload replica on the same trim against rext, ref at vdd/2, and the rext range check (2 mA into rext against vdd/3 and 5 vdd/9) |
-| dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins |
+| dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins, with a 0.99 Mohm res_high_po from avgp to vss that moves the zero by about 35 mV (about 12 ps of UI difference) to where the pad's UIs are equal |
 | cmpmux | transmission gates choosing duty, bridge, range low or range high, straight or swapped |
 | strongarm | StrongARM comparator with a track-and-hold front and an SR latch, a PMOS input pair for 0.5 V of common mode and an NMOS stage beside it for the upper part of the range |
 | tx_out | both cmlmux, tapsw and both zload, drawn in `layout/tx_out.tcl` |
-| atrem_tx | the transistor slice, which crosses de and do between ser16 and retime so that data16 bit 0 leaves first, with one supply pin per domain (vdd_clock for clkrx, park_inv, dcc, clkbuf and clkdiv, vdd_serial for ser16, vdd_launch for retime and the predrivers, vdd_driver for tx_out and tapdac, vdd_bias, and vdd_cal for zrep, dccsense, cmpmux and strongarm) |
+| atrem_tx | the transistor slice with its divider reset pin div_reset, which crosses de and do between ser16 and retime so that data16 bit 0 leaves first, with one supply pin per domain (vdd_clock for clkrx, park_inv, dcc, clkbuf and clkdiv, vdd_serial for ser16, vdd_launch for retime and the predrivers, vdd_driver for tx_out and tapdac, vdd_bias, and vdd_cal for zrep, dccsense, cmpmux and strongarm) |
 
 ## Logic
 
 The logic is synthesisable SystemVerilog under `rtl/`: atrem_logic (top), atrem_regs, atrem_seq,
 atrem_cal (one loop, used for trim and for dcc), atrem_track with its two atrem_step counters
-(tracking in DATA), atrem_prbs and atrem_gearbox. It runs on wclk but
-for the gearbox output register on clk200. In IDLE the kit clock gate sky130_fd_sc_hd__dlclkp stops
-every register but those of the sequencer, the register block and the synchronisers.
+(tracking in DATA), atrem_prbs and atrem_gearbox. It runs on wclk but for the gearbox output
+register on clk200. In IDLE the kit clock gate sky130_fd_sc_hd__dlclkp stops every register but
+those of the sequencer, the register block and the synchronisers. div_reset, which holds the slice's
+divider, is rst_n inverted. It is taken ahead of the reset synchroniser, because wclk stops while
+the divider is held and the synchronised reset would never be released.
 
 The sequencer goes from reset through BIAS, ZCAL and DCC to DATA, and between DATA and IDLE. ZCAL
 starts the trim loop only when the 2 mA drop across rext lies between vdd/3 and 5 vdd/9. Each loop
@@ -72,28 +74,30 @@ runs into its time-out. DCC decides 40 wclk (400 ns) or more after each code cha
 | DATA | idle rises (both loops track) | none |
 | IDLE | 16 wclk after idle falls, with park low from the start of that wait | none |
 
-Both loops go on deciding in DATA, so the codes follow the die's temperature. zload moves about
-6.5 % from -40 to 110 C at a held trim, and the pad's UI difference about 7 ps from 27 to 110 C at a
-held dcc code. The tracker reads the duty sensor every 64 wclk and the bridge every 512 wclk, each
-as a pair of decisions 4 wclk apart, straight and then swapped. A pair agrees when both orders ask
-for the same direction, so a comparator offset alone splits the pair and cannot move a code. A code
-steps by one after 16 agreeing pairs in a row, in the direction of its last step, and back only
-after 4096, because with no offset a code only tells on which side of it the trip lies and a
-single count would toggle between the two codes either side of the trip. No pair starts within 40
-wclk of entering DATA or of any step, which is the settling the duty sensor needs. zcal_en is high
-for 13 wclk of every bridge pair (8 before the first decision), 2.5 % of DATA, so the bridge is
-powered only while it is read. Nothing tracks in IDLE or its wake wait, where codes, timers and
-counts hold. A code is tracked only when its loop converged in training and its override is off.
+Both loops go on deciding in DATA, so the codes follow the die's temperature. zload moves about 6.5
+% from -40 to 110 C at a held trim. At a held dcc code the pad's UI difference reads 13.7 ps at ss
+moved to -40 C and 15.5 ps at ff moved to 110 C (trained in the CI run of 4692988). The tracker
+reads the duty sensor every 64 wclk and the bridge every 512 wclk, each as a pair of decisions 4
+wclk apart, straight and then swapped. A pair agrees when both orders ask for the same direction, so
+a comparator offset alone splits the pair and cannot move a code. A code steps by one after 16
+agreeing pairs in a row, in the direction of its last step, and back only after 4096, because with
+no offset a code only tells on which side of it the trip lies and a single count would toggle
+between the two codes either side of the trip. No pair starts within 40 wclk of entering DATA or of
+any step, which is the settling the duty sensor needs. zcal_en is high for 13 wclk of every bridge
+pair (8 before the first decision), 2.5 % of DATA, so the bridge is powered only while it is read.
+Nothing tracks in IDLE or its wake wait, where codes, timers and counts hold. A code is tracked only
+when its loop converged in training and its override is off.
 
 The count of 16 assumes 1 mV rms of comparator noise, which ngspice does not simulate. One code of
 error is 8 to 10 mV at the sensor and about 8 mV at the bridge, so a real error passes all 16 pairs,
 while a code at its trip point passes a pair one way with probability 1/4, so a false step comes
-about once in 4^16 pairs (about 20 minutes for dcc and 3 hours for trim), hitless and undone. A
-step back takes 2.6 ms for dcc and 21 ms for trim, against about 35 C of junction temperature per
-dcc step and 44 C per trim step. Tracking rests within about one comparator offset of the trip:
-with the offset forced to plus or minus 20 mV the model's tracked codes at tt reach trim 14 and dcc
-40, one step short of a fresh training at 110 C (15 and 41), against 16 and 42 with no offset
-(`atrem_link` on `tests/cases/tt` and `tests/cases/tt_hot`, 2026-12-21).
+about once in 4^16 pairs (about 20 minutes for dcc and 3 hours for trim), hitless and undone. A step
+back takes 2.6 ms for dcc and 21 ms for trim, against about 35 C of junction temperature per dcc
+step and 44 C per trim step. Tracking rests within about one comparator offset of the trip: with the
+offset forced to plus or minus 20 mV the model's tracked codes at tt reach trim 14 and dcc 40, one
+step short of a fresh training at 110 C (15 and 41), against 16 and 42 with no offset (`atrem_link`
+on the tables of `tests/cases/tt` and `tests/cases/tt_hot` made on 2026-12-21, before the
+corrector's redesign, not run again on the present tables).
 
 The reset values of mode, tap, the overrides, the override codes, bypass, bias_wait and track are
 parameters of atrem_logic. With bypass and both overrides set, reset release reaches DATA in two
@@ -138,20 +142,25 @@ the layout needs Magic, Netgen and KLayout with its Python module.
 | `make layout` | draws tx_out in Magic (`make gds` alone), extracts it through `signoff extract` and merges the fingers of each transistor for the benches |
 | `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
-| `make duty` | trained at tt with clk_p high 40, 45, 50, 55 and 60 % of the period, outside CI, written to `doc/duty_range.md` |
+| `make dccsweep` | the dccsweep bench at `CORNER`, every dcc code in place, and at ss the same sweep slow and cold |
+| `make dcc-sweep-binned` | the dcc sweep slow and cold on the kit's binned models with clk_p high 40, 45, 50 and 55 % of the period, outside CI, written to `doc/binned_models.md` |
+| `make duty` | trained at tt, ss and ff and the dcc sweep at tt, ss, ff, slow and cold and fast and hot, each with clk_p high 40, 45, 50 and 55 % of the period, outside CI, written to `doc/duty_range.md` |
+| `make phase` | the lane at `CORNER` at tap 8 on `tests/cases/channel_short.sp`, the bench channel 30 % shorter, outside CI |
 | `make step` | the lane at `CORNER` with the dcc and trim codes stepped by one while data flows, and again across the dcc carry from 31 to 32, outside CI |
 
-`make outstage` runs the output-stage bench and `make dcc-sweep CORNER=tt` the dcc code sweep in
-place. CLK_HIGH_PCT sets clk_p's high time in percent of the period (45 by default). Every target
-that simulates first draws and extracts tx_out when its extraction is missing or out of date.
-`.ci/run` builds and tests everything on a clean clone, runs `signoff/lane.toml` and
-`signoff/tx_out.toml`, and prints the CPU time of the whole run.
+`make outstage` runs the output-stage bench. `make dcc-sweep CORNER=tt` runs the dccsweep bench's
+script outside signoff through `benches/dcc_sweep.sh`, where DCC_TEMP and DCC_VDD move the
+temperature and supply and DCC_MODELS=binned takes the kit's binned models. CLK_HIGH_PCT sets
+clk_p's high time in percent of the period (45 by default). Every target that simulates first draws
+and extracts tx_out when its extraction is missing or out of date. `.ci/run` builds and tests
+everything on a clean clone, runs `signoff/lane.toml` and `signoff/tx_out.toml`, and prints the CPU
+time of the whole run.
 
 ## Benches
 
 | Bench | Contents | Corners |
 |---|---|---|
-| lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel | tt, ss, ff |
+| lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel, with the phase check of clk200 against the prerun | tt, ss, ff |
 | trained | block-run tables with the duty sweep over codes 16 to 42, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
 | idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked, with the power of each supply domain. At ss and ff the parked run alone, on the reset codes | tt, ss, ff |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
@@ -161,6 +170,8 @@ that simulates first draws and extracts tx_out when its extraction is missing or
 | comparator, strongarm_offset | cmpmux and strongarm: trip points both ways, decision time at 1 mV at 0.5, 0.525, 0.85 and 1.2 V of common mode, offset over 20 mismatch samples | tt, ss, ff |
 | zrep | bridge voltage per trim code against zload per code, balance at 1.71 and 1.89 V, range check at 240, 400 and 560 ohm | tt, ss, ff, 10 mismatch samples |
 | window | the clock path, retime, predrivers and tx_out with their real loads and the bias block: the trained dcc code found from the sensor's zero, setup and hold at the mux data gates at that code and at it moved by the comparator's 20 mV each way, and the dcc reach at the mux clock pins | tt, ss, ff |
+| dccsweep | every dcc code from 0 to 63 held in place in the clock path with the bias block, retime, predrivers, the extracted tx_out and dccsense as loads, at the trim code nearest 50 ohm, with 4 ps steps: the largest step of the ckm and ckmb high times at the mux clock pins, and the narrowest mid-rail pulse on every net of dcc and clkbuf that swings over half the supply. The ss run repeats the sweep slow and cold (ss models, 1.71 V, -40 C) and writes the node and code of each narrowest pulse to `pulses.txt` in its folder | tt, ss and slow and cold, ff |
+| clkdiv | clkrx and clkdiv with ser16's and the logic's clock pins as loads, started from each of its 16 states, div_reset asserted at 0.25 ns while the divider runs and released at 1.5 ns: the spread of the first clk200 and wclk rising edges over the 16 starts, to the nearest ps | tt, ss, ff |
 | flow | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.sh`, `flow/`) | no corners |
 | outstage (`signoff/tx_out.toml`) | the drawn tx_out alone on its extraction, driven by the predrivers, tapdac and bias, tap 0 at the trim code nearest 50 ohm on the drawn load | tt, ss, ff |
 
@@ -174,15 +185,22 @@ blocks first as one subcircuit (`benches/clocked_tx.sp`), because the kit draws 
 order ngspice expands a deck (finding T3). The slice decks load wclk with 52 clock pins (95.3 fF)
 and clk200 with the clock gate's 4.2 fF, counted on the synthesised netlist by
 `benches/clock_pins.py`, and data16 and park follow each clock edge by the clock to q of
-sky130_fd_sc_hd__dfxtp_1 from a prerun. lane and trained run the pulse pair of the tap code in use
-only (and trained none in its mismatch samples), because the 16 codes cost about 500 CPU s a corner.
+sky130_fd_sc_hd__dfxtp_1 from a prerun. Every slice deck asserts div_reset from the start and
+releases it at 1.5 ns, midway between two rising ck edges at the release flop, and the prerun lasts
+7.5 ns. The data16 launches are placed from the prerun's clk200 edge, so the lane, idle, bitorder
+and step runs stop unless clk200 first rises within 20 ps of it. lane and trained run the pulse pair
+of the tap code in use only (and trained none in its mismatch samples), because the 16 codes cost
+about 500 CPU s a corner.
 
 The duty sweep (`benches/table_dcc.sh`) covers codes 16 to 42 at the trim code nearest 50 ohm, with
-clkdiv's first divider on ck as in the slice. The loop starts at code 32 and settles at the sensor's
-zero, at codes 39 to 44 on the nominal corners and 37 to 42 over the mismatch samples at tt, and the
-comparator offset moved none of them in the CI run. The model stops with an error on a code outside
-the table, so a sample whose sensor zero leaves the window fails. `make tables` sweeps every code
-for the logic bench, whose pinned-loop case walks to an end.
+clkdiv's first divider on ck as in the slice. It reads the clock means at the mux pins and scales
+them by the sensor's dc transfer, taken from an operating point of a dccsense copy with both clock
+pins at mid-rail (`benches/dccsense_dc.sp`), because the resistor to vss pulls avgp below the ckm
+mean. The loop starts at code 32 and settles at the sensor's zero, at codes 28, 33 and 30 at tt, ss
+and ff and 24 to 28 over four of the five mismatch samples at tt in the CI run of 4692988, where the
+fifth ended in its time-out. The model stops with an error on a code outside the table, so a sample
+whose sensor zero leaves the window fails. `make tables` sweeps every code for the logic bench,
+whose pinned-loop case walks to an end.
 
 The tap register is 13 for the bench channel, the best far-end eye of the model over the 16 codes on
 the tables at tt (32 mV at tap 0, 155 mV at tap 13, 122 mV at tap 15). The channel
@@ -201,19 +219,20 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | post_streams_swapped | retime's post output drivers take the wrong latches, pe from the po latch and po from the pe latch | postcursor, post cursor 1.99 UI after the main one at tt |
 | pinned_loop_converges | a calibration loop pinned at an end counts its held decisions as converged (finding R3) | logic, case dcc_pinned |
-| replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | trained, zout 55.16 ohm at ss after ZCAL times out |
+| replica_leg_off | the outer switch of the replica leg of trim bit 4 is never switched on | trained, zout 37.06 ohm at ff and 55.16 ohm at ss |
 | tracking_off | the tracker never runs in DATA, so the trained codes are held however the die's temperature moves (finding R24) | logic, cases registers, drift_track, drift_wake and drift_restart |
 | post_mux_uncrossed (`signoff/tx_out.toml`) | in the layout, the post mux's drain tracks run to the pads uncrossed, so the post tap adds | lvs |
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 9aa2601 (2026-12-22, 28 minutes 55 seconds
-of wall time, signoff on 4 of 8 cores, 115.4 CPU minutes, exit 0), called the CI run. The lane
-configuration ended SIGNOFF OPEN, with 66 of the 67 rows of the specification that signoff judged
-met, both goals of the slice met and every fault caught. The row left open is return_loss, which no
-bench prints yet (see Open items). The tx_out configuration ended SIGNOFF PASS. Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction
-in place of its schematic) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. A run this short proves no low error rate, and ngspice's devices are silent in transient.
+The figures are from `.ci/run` on a clean clone of commit 4692988 (2026-12-22, 36 minutes 52 seconds
+of wall time, signoff on 4 of 8 cores, 138.7 CPU minutes, exit 0), called the CI run of 4692988. The
+lane configuration ended SIGNOFF OPEN, with 68 of the 70 rows of its spec check met, both goals of
+the slice met and all four faults caught. The rows left open are return_loss, which no bench prints
+yet, and dcc_step, 2.07 ps at ss against 2 ps (see Open items). The tx_out configuration ended
+SIGNOFF PASS. Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction in
+place of its schematic) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+A run this short proves no low error rate, and ngspice's devices are silent in transient.
 
 ### Lane
 
@@ -225,16 +244,16 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | extracted tx_out |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted tx_out |
-| eye height at the far-end pads (mVppd) | 159.6 | 152.1 | 165.7 | at least 60 at ss, extracted (stretch 100) | extracted tx_out |
-| eye width (UI) | 0.84 | 0.83 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
-| eye height of the model (mVppd) | 162.8 | 150.6 | 163.5 | | model |
-| model against transistors (%) | 2.0 | 1.0 | 1.3 | at most 20 | both |
-| energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt (stretch 22) | extracted tx_out |
-| energy with the routed logic (pJ/bit) | 16.1 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
-| tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
-| clock to q of the gearbox register, data rising and falling (ps) | 207, 186 | 294, 266 | 148, 136 | | schematic (kit cells) |
-| clk200 20 to 80 % rise at the logic (ps) | 95 | 112 | 80 | | schematic |
-| UIs simulated, CPU seconds of the bench | 346, 525 | 347, 456 | 346, 739 | at most 450 UIs (project row) | |
+| eye height at the far-end pads (mVppd) | 163.9 | 154.3 | 169.2 | at least 60 at ss, extracted (stretch 100) | extracted tx_out |
+| eye width (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
+| eye height of the model (mVppd) | 158.9 | 152.4 | 165.3 | | model |
+| model against transistors (%) | 3.1 | 1.2 | 2.3 | at most 20 | both |
+| energy (pJ/bit) | 14.2 | 13.1 | 15.2 | at most 30 at tt (stretch 22) | extracted tx_out |
+| energy with the routed logic (pJ/bit) | 15.8 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
+| tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
+| clock to q of the gearbox register, data rising and falling (ps) | 208, 186 | 295, 267 | 148, 137 | | schematic (kit cells) |
+| clk200 20 to 80 % rise at the logic (ps) | 96 | 114 | 82 | | schematic |
+| UIs simulated, CPU seconds of the bench | 334, 567 | 335, 500 | 333, 678 | at most 450 UIs (project row) | |
 
 Both stretch rows of the lane are met. The energy counts every block of the slice and its clock
 buffers, but not the kit buffers at the logic boundary. Each supply domain of atrem_tx has its own
@@ -245,38 +264,48 @@ idle bench reads 4.52 mW in vdd_cal with it on at tt, so tracking adds about 0.1
 
 | Power at full rate (mW) | tt | ss | ff |
 |---|---|---|---|
-| vdd_clock: clkrx, dcc, clkbuf, clkdiv | 16.26 | 15.06 | 17.44 |
+| vdd_clock: clkrx, dcc, clkbuf, clkdiv | 15.31 | 14.12 | 16.50 |
 | vdd_serial: ser16 | 0.81 | 0.75 | 0.87 |
-| vdd_launch: retime, predrv | 4.22 | 3.87 | 4.67 |
-| vdd_driver: tx_out, tapdac | 24.83 | 22.79 | 26.63 |
+| vdd_launch: retime, predrv | 4.19 | 3.87 | 4.56 |
+| vdd_driver: tx_out, tapdac | 24.79 | 22.80 | 26.57 |
 | vdd_bias: bias | 0.26 | 0.24 | 0.27 |
 | vdd_cal: zrep, dccsense, cmpmux, strongarm | 0.00 | 0.00 | 0.00 |
-| slice | 46.37 | 42.71 | 49.87 |
+| slice | 45.35 | 41.78 | 48.77 |
 
-The routed logic adds 5.11 mW (1.60 pJ/bit) from the flow bench at its typical corner.
-`doc/eye_tt.png` and `doc/eye_ss.png` are drawn by `benches/eye_plot.py` from the far-end waveforms
-of the run of 2884c6c, whose lane figures are the same.
+The routed logic adds 5.16 mW (1.61 pJ/bit) from the flow bench at its typical corner. The clock
+domain takes 0.95 mW less at tt than with the corrector before its redesign (16.26 mW in the CI run
+of 9aa2601). `doc/eye_tt.png` and `doc/eye_ss.png` are drawn by `benches/eye_plot.py` from the
+far-end waveforms of the run of 2884c6c, with the corrector before its redesign, and were not drawn
+again.
 
 ### Training, wake and calibrated codes
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| word clocks from reset release to DATA | 1196 | 1446 | 1318 | | model |
+| word clocks from reset release to DATA | 1032 | 995 | 1031 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -321 | -290 | -333 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -322 | -288 | -343 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 44 both | 4, 40 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 5.66 | 4.67 | 1.14 | at most 10 | extracted tx_out |
-| UI difference at the mux clock pins where avgp = avgn (ps) | 1.32 | 2.61 | 1.31 | | extracted tx_out |
+| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 2.45 | 3.67 | 2.60 | at most 10 | extracted tx_out |
+| UI difference at the mux clock pins at the sensor's zero (ps) | -13.10 | -13.19 | -12.89 | | extracted tx_out |
 
-The error rate is estimated from the pulse responses over 4096 bits. Its bathtub at tt on the tables
-in `tests/cases/tt` (tap 13, trim 13 and dcc 39 found), `doc/bathtub_tt.png` (`make bathtub`,
-2026-12-21), stays below 1e-12 from 0.148 to 0.849 UI after the crossing, 0.700 UI in all. Over the
-five mismatch samples at tt, zout at the trim code found reads 49.87 to 50.12 ohm, and the UI
-difference at the pad reads 5.36, 4.70, 3.85, 5.59 and 6.24 ps (dcc codes 38, 39, 42, 37 and 40),
-with no time-out. `doc/training_tt.png` is drawn by `benches/trace_plot.py` from the model run at tt
-of trained in the run of 2884c6c.
+The sensor's zero sits about 13 ps of UI difference away from equal high times at the mux clock
+pins, which is where the pad's UIs are equal. The resistor from avgp to vss in dccsense puts it
+there. The error rate is estimated from the pulse responses over 4096 bits. Its bathtub at tt,
+`doc/bathtub_tt.png` (`make bathtub`, 2026-12-21), was drawn on the tables of `tests/cases/tt` made
+before the corrector's redesign (tap 13, trim 13 and dcc 39 found) and stays below 1e-12 from 0.148
+to 0.849 UI after the crossing, 0.700 UI in all. It was not drawn again.
+
+Over the five mismatch samples at tt, zout at the trim code found reads 49.87 to 50.12 ohm, and the
+UI difference at the pad reads 4.87, 6.72, 1.07, 4.27 and 1.07 ps (dcc codes 27, 32, 24, 27 and 28).
+Sample 2 ended DCC in its time-out (dcc_timeout, 4358 word clocks to DATA) and runs on code 32,
+although its sensor's zero lies at code 31.59 inside the table. The row ui_skew_mismatch is met with
+it, and its cause has not been found. In sample 4 the comparator offset of plus and minus 20 mV
+moved trim from 13 to 14, and at ff it moved dcc from 30 to 31. `doc/training_tt.png` is drawn by
+`benches/trace_plot.py` from the model run at tt of trained in the run of 2884c6c, with the
+corrector before its redesign.
 
 ### Tracking over temperature
 
@@ -288,24 +317,30 @@ at that temperature, at the codes reached and at the trained codes held.
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | temperature moved to (C) | 110 | -40 | 110 | | |
-| trim and dcc trained, held | 13, 39 | 23, 44 | 4, 40 | | model |
-| trim and dcc reached by tracking | 16, 42 | 19, 42 | 8, 41 | | model |
-| trim and dcc of a fresh training there | 15, 41 | 19, 42 | 7, 40 | | model |
-| wclk from the step to the last move, moves | 24589, 6 | 32781, 6 | 32781, 5 | | model |
+| trim and dcc trained, held | 13, 28 | 23, 33 | 4, 30 | | model |
+| trim and dcc reached by tracking | 16, 31 | 19, 29 | 8, 27 | | model |
+| trim and dcc of a fresh training there | 15, 30 | 19, 29 | 7, 27 | | model |
+| wclk from the step to the last move, moves | 24589, 6 | 32781, 8 | 32781, 7 | | model |
 | output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted tx_out |
 | output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted tx_out |
-| even against odd UI at the pad at the dcc reached (ps) | 1.96 | 4.31 | 4.16 | at most 10 | extracted tx_out |
-| even against odd UI at the pad at the dcc held (ps) | 12.04 | 4.79 | 7.28 | | extracted tx_out |
+| even against odd UI at the pad at the dcc reached (ps) | 5.61 | 0.95 | 5.22 | at most 10 | extracted tx_out |
+| even against odd UI at the pad at the dcc held (ps) | 5.54 | 13.71 | 15.50 | | extracted tx_out |
 
-Held at 110 C, the code trained at tt misses ui_skew by 2 ps. The tables there run the comparator
-with a 25 ps maximum step, because at ff, 1.89 V and 110 C the 50 ps of the trained bench's own
-table did not give a clean trip. The duty sweep there covers the trained code plus and minus 8
-codes and at least code 32, where a fresh training starts. `make step` runs the lane with the codes
-stepped by one while data flows: dcc 39 to 40, 44 to 45 and 40 to 41 and trim 13 to 14, 23 to 24
-and 4 to 5 at tt, ss and ff gave no bit error in 192 and moved no ckm or ckmb pulse by more than
-2.5 ps from its mean (2026-12-21, outside CI). The dcc step from 31 to 32 passes code 0 for the 21
-ps between the kit flops' falling and rising clock to q and put one 250 ps UI on the mux at tt,
-with no bit error (pending dcc_carry_step).
+Held, the codes trained at ss and ff miss ui_skew by 3.7 and 5.5 ps at the other end of the range,
+and tracking brings them within it. At tt tracking ends one step past a fresh training (dcc 31
+against 30) and reads 5.61 ps against 5.54 ps at the code held. At ss tracking steps dcc from 33 to
+29 and so crosses the carry between 32 and 31. The tables there run the comparator with a 25 ps
+maximum step, because at ff, 1.89 V and 110 C the 50 ps of the trained bench's own table did not
+give a clean trip. The duty sweep there covers the trained code plus and minus 8 codes and at least
+code 32, where a fresh training starts.
+
+`make step` runs the lane with the codes stepped by one while data flows, and across the dcc carry
+from 31 to 32. Its last runs (2026-12-21, outside CI) were made with the corrector before its
+redesign. There one-code steps gave no bit error in 192 and moved no ckm or ckmb pulse by more than
+2.5 ps from its mean, and the step from 31 to 32 passed code 0 for the 21 ps between the kit flops'
+falling and rising clock to q and put one 250 ps UI on the mux at tt, with no bit error (pending
+dcc_carry_step). It has not been run on the present corrector, whose loop settles next to that
+carry.
 
 ### Retime window and duty reach
 
@@ -316,27 +351,51 @@ worst of both muxes, both pairs and both directions at the three codes.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| dcc code found, offset in codes | 41, 1.91 | 45, 2.16 | 40, 2.11 | | extracted tx_out |
-| setup at the mux data gates (ps) | 142.9 | 85.4 | 184.0 | at least 80 (project row) | extracted tx_out |
-| hold at the mux data gates (ps) | 123.2 | 163.3 | 85.3 | at least 80 (project row) | extracted tx_out |
-| window width at the three codes (ps) | 270, 267, 266 | 253, 249, 254 | 272, 269, 271 | | extracted tx_out |
-| ckm high-time reach from code 32, up and down (ps) | 58.4, 59.9 | 57.8, 55.8 | 47.4, 50.6 | at least 45 (project rows) | extracted tx_out |
-| ckmb high-time reach from code 32, up and down (ps) | 58.6, 55.0 | 64.6, 49.6 | 49.6, 47.3 | at least 45 (project rows) | extracted tx_out |
+| dcc code found, offset in codes | 29, 1.98 | 35, 2.06 | 31, 2.19 | | extracted tx_out |
+| setup at the mux data gates (ps) | 133.9 | 82.6 | 177.5 | at least 80 (project row) | extracted tx_out |
+| hold at the mux data gates (ps) | 124.5 | 163.8 | 91.6 | at least 80 (project row) | extracted tx_out |
+| window width at the code found, one offset below and one above (ps) | 264, 267, 258 | 250, 256, 246 | 273, 278, 269 | | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 56.8, 57.3 | 58.1, 55.8 | 47.7, 48.9 | at least 45 (project rows) | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 58.3, 56.5 | 63.0, 56.7 | 48.7, 47.4 | at least 45 (project rows) | extracted tx_out |
 
-`make dcc-sweep` runs every code in place, and there the largest step of a high time at the mux pins
-is 2.01 ps at tt and 2.21 ps at ss against 2 ps (2026-12-21, pending `dcc_step`).
+The dccsweep bench holds every code from 0 to 63 in place and reads each high and low pulse at
+mid-rail on the 48 nets of dcc and clkbuf that toggle. No code loses a phase at any corner or slow
+and cold. The narrowest pulse is the high pulse on ar1, the restore behind the starved node a1, at
+code 0 at every condition.
+
+| Figure | tt | ss | ff | Slow and cold | Limit | Kind |
+|---|---|---|---|---|---|---|
+| largest step of the ckm or ckmb high time per code (ps), code | 1.96, 63 | 2.07, 1 | 1.61, 47 | 2.56, 63 | at most 2 at tt, ss and ff (project row) | extracted tx_out |
+| narrowest pulse on a net of dcc or clkbuf (ps) | 192.23 | 206.80 | 212.64 | 189.67 | at least 150 slow and cold (project row) | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 57.21, 57.96 | 59.02, 58.03 | 47.86, 49.15 | 70.28, 65.42 | | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 56.80, 57.94 | 56.51, 60.76 | 47.60, 48.70 | 65.49, 67.17 | | extracted tx_out |
+| code of equal ckm and ckmb high times | 25 | 31 | 27 | 27 | | extracted tx_out |
+| CPU seconds | 353 | 628 with slow and cold | 353 | | | |
+
+dcc_step is missed at ss, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17
+(pending `dcc_step`). The design notes record the three attempts on the corrector and why the step
+at ss and the input duty range pull against each other.
 
 ### Input clock duty
 
-Every bench runs with clk_p high 45 % of the period, as in the specification. Every dcc code passes
-both phases at tt, ss, ff, slow and cold (ss, 1.71 V, -40 C) and fast and hot (ff, 1.71 V, 110 C)
-with clk_p high 45 and 47.5 %, so the slice is specified for 45 to 47.5 % (`make dcc-sweep` with
-CLK_HIGH_PCT, DCC_TEMP and DCC_VDD, 2026-12-21, the runs away from 45 % with signoff's .spiceinit).
-With 47.5 % the code of equal high times lies at 30 to 32 over those five conditions. Below 45 %
-slow and cold loses ckmb at the lowest codes (pending `clock_duty_range`). `make duty` (2026-12-21,
-`doc/duty_range.md`) found ui_skew met at tt from 40 to 50 %, with the loop at codes 60, 39 and 19
-and 2.8, 5.7 and 4.0 ps at the pad. With 55 % the sensor's zero lies below code 0 and the loop times
-out (116 ps at the pad), and with 60 % a phase is lost from code 35 up.
+Every bench runs with clk_p high 45 % of the period, as in the specification. The clock path passes
+a change of the input duty to the mux clock pins with a gain of about 1.18 (ckm's high time at code
+32 reads 299 ps with clk_p high 40 % and 410 ps with 55 % at tt), so an input range of 40 to 55 %
+leaves about 220 ps of UI difference to cancel. Codes 4 to 59 at exactly 2 ps a phase give that with
+no margin even if the step held at every condition, so the range is out of reach with 64 codes of at
+most 2 ps (pending `clock_duty_range`, with the analysis in the design notes). With clk_p high 40 %
+the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1
+(fast and hot), and with 55 % below code 0 at all five (short decks, 2026-12-22, schematic). `make
+duty` runs trained at tt, ss and ff and the dcc sweep at the five conditions with clk_p high 40, 45,
+50 and 55 %, and `doc/duty_range.md` gives the range that is met.
+
+### Binned models
+
+The benches use the kit's combined model set. `make dcc-sweep-binned` runs the dccsweep bench's
+sweep slow and cold on the older binned set, once for each clk_p high time of 40, 45, 50 and 55 %,
+and writes `doc/binned_models.md`. The runs in that file of 2026-12-22 02:41 UTC were made on the
+corrector before its redesign, which lost ckmb at every code with the 45 % clock there (finding
+R25).
 
 ### Logic bench and flow
 
@@ -352,10 +411,10 @@ fails as installed.
 | logic bench cases, failed | 20, 0 | at least 8, at most 0 |
 | reference resistor 40 % low and high ending in zcal_timeout | 2 | at least 2 |
 | outputs unknown after reset in Icarus | 0 | 0 |
-| worst setup slack, slow and fast corners (ns) | 0.468 | at least 0 |
-| worst hold slack (ns) | 0.108 | at least 0 |
+| worst setup slack, slow and fast corners (ns) | 0.462 | at least 0 |
+| worst hold slack (ns) | 0.0815 | at least 0 |
 | router violations | 0 | 0 |
-| power in DATA, tt (mW, estimate) | 5.11 | |
+| power in DATA, tt (mW, estimate) | 5.16 | |
 | power in idle, tt (mW, estimate) | 0.45 | |
 
 The worst setup path runs from reg_addr through the register read mux to reg_rdata, within the
@@ -368,28 +427,29 @@ every wclk.
 
 ### Idle
 
-The idle bench at tt, on the codes the model finds (tap 13, trim 13, dcc 39), reads 0.72 mW over the
-last 30 ns of 80 ns of idle and 0.73 mW 10 ns earlier (1.4 % apart). From an operating point solved
-parked it reads 0.67 mW at tt, and at ss and ff, where it runs parked alone on the reset codes (tap
-0, trim 16, dcc 32), 0.63 and 0.72 mW, all against 2 mW (extracted tx_out). At tt the parked figure
-read 0.6671 mW on the reset codes against 0.6714 mW on the trained codes, 0.6 % apart, mostly in
-the bias block, so the cheaper run stands for ss and ff (a run at tt outside CI, 2026-12-21). Fast
-and hot (ff, 1.71 V, 110 C) the parked slice takes 0.71 mW (`make crossed`). Full rate in the idle
-run at tt is 45.3 mW. With the routed logic's idle power the slice idles at 1.17 mW (goal
-idle_total_mw, at most 2 mW).
+The idle bench at tt, on the codes the model finds (tap 13, trim 13, dcc 28), reads 0.74 mW over the
+last 30 ns of 80 ns of idle and 0.75 mW 10 ns earlier (1.3 % apart). From an operating point solved
+parked it reads 0.69 mW at tt, and at ss and ff, where it runs parked alone on the reset codes (tap
+0, trim 16, dcc 32), 0.64 and 0.75 mW, all against 2 mW (extracted tx_out). The parked slice depends
+little on the codes. At tt with the corrector before its redesign it read 0.6671 mW on the reset
+codes against 0.6714 mW on the trained codes, mostly in the bias block (a run outside CI,
+2026-12-21), so the cheaper run stands for ss and ff. Full rate in the idle run at tt is 43.1 mW.
+With the routed logic's idle power the slice idles at 1.18 mW (goal idle_total_mw, at most 2 mW).
 
 | Power in idle (mW) | tt, last 30 ns | tt, parked | ss, parked | ff, parked |
 |---|---|---|---|---|
-| vdd_clock | 0.578 | 0.579 | 0.535 | 0.624 |
+| vdd_clock | 0.598 | 0.599 | 0.553 | 0.646 |
 | vdd_serial | 0.000 | 0.000 | 0.000 | 0.000 |
 | vdd_launch | 0.000 | 0.000 | 0.001 | 0.000 |
-| vdd_driver | 0.047 | 0.000 | 0.000 | 0.000 |
+| vdd_driver | 0.045 | 0.000 | 0.000 | 0.000 |
 | vdd_bias | 0.094 | 0.094 | 0.089 | 0.099 |
 | vdd_cal | 0.001 | 0.000 | 0.000 | 0.000 |
-| slice | 0.720 | 0.673 | 0.625 | 0.723 |
+| slice | 0.739 | 0.693 | 0.643 | 0.745 |
 
-In idle the clock domain (ck, clkdiv and the ck half of clkrx) takes 86 % of the slice, and the
-driver's 0.047 mW in the 80 ns run is the line still recharging through the loads.
+In idle the clock domain (ck, clkdiv and the ck half of clkrx) takes 81 % of the slice, and the
+driver's 0.045 mW in the 80 ns run is the line still recharging through the loads. The clock domain
+in idle rose by about 0.02 mW at every corner against the CI run of 9aa2601 (0.578, 0.535 and 0.624
+mW there).
 
 ### Output stage
 
@@ -406,7 +466,7 @@ ff against at least 500.
 | smallest step (dB) | 0.421 | 0.416 | 0.432 | at least 0.1 (monotonic) |
 | tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
-| negative post cursor after a single one, even and odd UI (UI) | 1.013, 0.994 | 1.022, 0.992 | 1.011, 0.998 | 0.9 to 1.1 (project rows) |
+| negative post cursor after a single one, even and odd UI (UI) | 1.000, 1.001 | 1.007, 1.004 | 0.999, 1.000 | 0.9 to 1.1 (project rows) |
 
 ### Layout of tx_out
 
@@ -441,9 +501,9 @@ trained, which holds the extracted tx_out as its load.
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.89 | 2.76 | 3.04 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 125 | 0.06, 162 | 0.21, 91 | at most 2, at most 400 (project rows) |
-| dcc code where avgp = avgn | 39.9 | 44.1 | 40.4 | |
+| sensor slope (mV per ps of UI difference) | 2.82 | 2.69 | 2.96 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.13, 149 | 0.08, 191 | 0.21, 102 | at most 2, at most 400 (project rows) |
+| dcc code where avgp = avgn | 28.1 | 33.9 | 31.0 | |
 
 At 3 sigma the comparator's offset over 20 mismatch samples at tt reads 13.3 mV (strongarm_offset)
 and the bridge's balance error over 10 reads 0.93 % (zrep_mismatch), both met. The bridge settles in
@@ -451,44 +511,49 @@ and the bridge's balance error over 10 reads 0.93 % (zrep_mismatch), both met. T
 
 ### Crossed corners
 
-`make crossed` ran each block's shortest bench once slow and cold (ss, 1.71 V, -40 C), fast and hot
+`make crossed` runs each block's shortest bench once slow and cold (ss, 1.71 V, -40 C), fast and hot
 (ff, 1.71 V, 110 C), and at tt with resistors and capacitors high and then low, with the idle
-bench's parked run fast and hot (`doc/crossed_corners.md`, 2026-12-21, on the tracking logic and the
-drift runs, 29 runs, 2669 CPU s). Every row is met at every crossing but return_loss, which no bench
-prints yet. Slow and cold the window bench gives 101.7 ps of setup and 149.8 ps of hold, trained
-gives ui_skew 4.31 ps and, moved to 110 C, ui_skew_drift 1.42 ps and zout_drift 48.63 ohm, and
-bitorder finds bits 0 and 1 in UIs 0 and 1. In CI the comparator's trip mean and zrep's off current
-are held fast and hot and comparator_decide_cold slow and cold.
+bench's parked run fast and hot, and writes `doc/crossed_corners.md`. Its last run (2026-12-21, 29
+runs, 2669 CPU s) was made with the corrector and divider before their redesign, so its figures do
+not stand for the present clock path. In CI the dccsweep bench runs every dcc code slow and cold,
+the comparator's trip mean and zrep's off current are held fast and hot, and comparator_decide_cold
+slow and cold.
 
 ### Cost of the sign-off
 
-The CI run cost 115.4 CPU minutes in 28 minutes 55 seconds of wall time, the user and system time
-of every child that `.ci/run` waited for. signoff ran on 4 of the 8 cores (`-j`, half the cores and
-at least two). The landed commit before this work, 82ab2d7, cost 84.5 CPU minutes in 24 minutes 10
-seconds from a clean clone on the same machine half an hour earlier, so this run costs 37 % more
-(pending ci_cpu). The landed trained bench at tt alone, the yardstick, read 157.5 CPU s on the same
-machine between the two runs. Each bench's time-out is at least three times the wall time of its
+The CI run of 4692988 cost 138.7 CPU minutes (8324 s) in 36 minutes 52 seconds of wall time, the
+user and system time of every child that `.ci/run` waited for, with signoff on 4 of the 8 cores
+(`-j`, half the cores and at least two). The landed 03bac9d cost 116.9 CPU minutes in 29 minutes 26
+seconds from a clean clone on the same machine, so this run costs 19 % more and runs past the 30
+minutes that CI aims at (pending ci_cpu and ci_wall). The yardstick, the trained bench of 03bac9d
+run alone at tt (`signoff sim signoff/lane.toml trained --corner tt --samples 0`), read 258.0 CPU s
+in 148 s on the same machine. Each bench's time-out is at least three times the wall time of its
 longest run here.
 
-| Bench | Runs | CPU s, this run | CPU s, 82ab2d7 | Wall s of the longest run |
+| Bench | Runs | CPU s, this run | CPU s, 9aa2601 | Wall s of the longest run |
 |---|---|---|---|---|
-| lane | tt, ss, ff | 1720 (525, 456, 739) | 1533 | 634 |
-| trained | tt, ss, ff | 961 (271, 312, 378), of which the drift runs about 350 | 461 | 233 |
-| trained | 5 samples at tt | 599 | 399 | 134 |
-| trained under the replica fault | tt, ss, ff | 767 | 506 | |
-| idle | tt, ss, ff | 652 (530, 55, 68) | 323 (tt alone) | 329 |
-| bitorder | tt | 140 | 102 | 139 |
-| window | tt, ss, ff | 151 | 129 | 54 |
-| flow | one run, two threads | not printed | not printed | 405 |
+| lane | tt, ss, ff | 1745 (567, 500, 678) | 1720 | 594 |
+| trained | tt, ss, ff | 892 (294, 285, 313), of which the drift runs 302 | 961 | 192 |
+| trained | 5 samples at tt | 516 | 599 | 92 |
+| trained under the replica fault | tt, ss, ff | 745 (244, 229, 272) | 767 | 294 |
+| idle | tt, ss, ff | 582 (483, 39, 60) | 652 | 324 |
+| bitorder | tt | 139 | 140 | 139 |
+| window | tt, ss, ff | 157 | 151 | 71 |
+| dccsweep | tt, ss with slow and cold, ff | 1334 (353, 628, 353) | not run | 628 |
+| clkdiv | tt, ss, ff | 295 (70, 58, 167) | not run | 167 |
+| flow | one run, two threads | not printed | not printed | 386 |
 
-The drift runs, idle at ss and ff and the new fault are the added work. The samples, window,
-bitorder and lane run the same decks as before and still cost 12 to 50 % more here than in the
-run of 82ab2d7, which is the spread of CPU time between runs with different benches side by side.
+The two new benches, dccsweep and clkdiv, cost 1629 CPU s (27.1 CPU minutes), more than the whole
+rise of 21.8 CPU minutes, and dccsweep at ss is the longest run after the lane. The benches held in
+both runs cost between 14 % less and 4 % more here than in the run of 9aa2601, which is within the
+spread of CPU time between runs with different benches side by side. No attempt at the cost was made
+for the new benches beyond the choice of the sweep's 4 ps step (design notes, sign-off cost).
 
 ## Open items
 
-`signoff/pending` holds the project's open items: dcc_step, clock_duty_range, clock_tree_roots (the
-decks load the synthesised clock pins, not the routed clock tree's roots), ci_cpu, ci_wall,
-return_loss (finding R26), window_retime_drawn and window_predrv_drawn (retime and predrv are not
-drawn yet), narrowest_pulse (finding R25), clkdiv_reset (finding R28) and dcc_carry_step (the dcc
-step across its carry at tt). The pre-cursor tap is not built.
+`signoff/pending` holds the project's open items: dcc_step (2.07 ps at ss, finding R25),
+clock_duty_range (finding R25), clock_tree_roots (the decks load the synthesised clock pins, not the
+routed clock tree's roots), ci_cpu, ci_wall, return_loss (finding R26), window_retime_drawn and
+window_predrv_drawn (retime and predrv are not drawn yet) and dcc_carry_step (the dcc step across
+its carry). narrowest_pulse and the divider's reset (finding R28) are met in the CI run of 4692988
+and are off the list. The pre-cursor tap is not built.

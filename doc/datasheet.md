@@ -2,12 +2,13 @@
 
 ATREM is a 3.2 Gb/s NRZ current-mode transmitter slice in SKY130, supplied at 1.8 V. It takes a
 32-bit word at 100 MHz, splits it into 16-bit halves at 200 MHz in the logic, serialises them in a
-TSPC 16:2 mux tree and drives a differential pad pair through a two-tap FFE,
-b[n] = (1-a) d[n] - a d[n-1]. The main and post CML muxes share one 12.5 mA tail of 40 units. The
-4-bit tap code steers 0 to 15 of them to the post mux, so a runs from 0 to 0.375 in steps of 0.025
-while the peak swing holds. The res_high_po loads also form the back termination and are trimmed in
-32 codes. A current-starved buffer corrects the duty cycle of the input clock in 64 codes. An idle
-state parks the driver and holds every trained code, so the port wakes without training again.
+TSPC 16:2 mux tree and drives a differential pad pair through a two-tap FFE, b[n] = (1-a) d[n] - a
+d[n-1]. The main and post CML muxes share one 12.5 mA tail of 40 units. The 4-bit tap code steers 0
+to 15 of them to the post mux, so a runs from 0 to 0.375 in steps of 0.025 while the peak swing
+holds. The res_high_po loads also form the back termination and are trimmed in 32 codes. The duty
+corrector sets each edge of the mux clock through its own current-starved node, in 64 codes, so no
+code can drop a clock phase. An idle state parks the driver and holds every trained code, so the
+port wakes without training again.
 
 The slice calibrates itself after reset and keeps its codes calibrated while it sends data. One StrongARM comparator compares an impedance replica
 bridge against the external resistor, and an RC duty sensor at the mux clock pins, each in both
@@ -16,8 +17,8 @@ clock, then sends data while both loops go on tracking the die's temperature.
 
 The slice needs the following from outside:
 
-- a two-phase 1.6 GHz half-rate clock on clk_p and clk_n, rail to rail and high for 45 to 47.5 %
-  of its period
+- a two-phase 1.6 GHz half-rate clock on clk_p and clk_n, rail to rail, with clk_p high 45 % of
+  the period as in the specification (the range is given in `doc/duty_range.md`)
 - a 50 uA reference current into iref
 - a precision 400 ohm resistor from rext to vss
 - a channel and a far-end receiver with 100 ohm differential termination
@@ -43,13 +44,14 @@ differential stripline as an RLGC ladder with skin and dielectric loss, with 14 
 | iref | input | analog | reference current, mirrored to the tail, the duty corrector and the rext range check |
 | rext | analog | analog | external 400 ohm resistor to vss, read by the replica bridge and the range check |
 | txp, txn | output | 3.2 Gb/s | CML outputs to the pads, back-terminated to vdd by the trimmed loads |
-| wclk | output | 100 MHz | word clock, the input clock divided by 16, running in idle |
+| wclk | output | 100 MHz | word clock, the input clock divided by 16, running in idle and held low while div_reset is high |
 | clk200 | output | 200 MHz | gearbox clock, the input clock divided by 8 |
 | d15 to d0 | input | clk200 | data16 from the gearbox, d0 sent first |
 | tap3 to tap0 | input | wclk, static | post tap, a = 0.025 x code |
 | trim4 to trim0 | input | wclk, static | load trim, 0.75 to 1.33 of nominal, evenly spaced in conductance |
 | dcc5 to dcc0 | input | wclk, static | duty corrector code |
 | park | input | wclk | high parks the tail, dcc, clkbuf, ser16 and the ckb half of clkrx |
+| div_reset | input | asynchronous | high holds every stage of clkdiv, with clk200 and wclk low. The divider is released after the second rising ck edge that sees div_reset low |
 | zcal_en | input | wclk | turns the replica bridge on |
 | cmp_sel1, cmp_sel0 | input | wclk | comparator input (0 duty sensor, 1 replica bridge, 2 range low, 3 range high) |
 | cmp_swap | input | wclk | swaps the comparator inputs |
@@ -71,6 +73,7 @@ differential stripline as an RLGC ladder with skin and dielectric loss, with 14 
 | tap[3:0], trim[4:0], dcc[5:0] | output | wclk | codes in use |
 | park, zcal_en, cmp_sel[1:0], cmp_swap, cmp_strobe | output | wclk | to the slice pins of the same name |
 | cmp_q | input | wclk | read one wclk after cmp_strobe rises |
+| div_reset | output | asynchronous | rst_n inverted, ahead of the reset synchroniser, to the slice pin div_reset |
 
 Bit n of each logic bus goes to the slice pin of the same name ending in n. The comparator must
 decide within one wclk of its strobe, because the loop reads cmp_q on the next edge.
@@ -121,13 +124,16 @@ input never locks, and a change of mode seeds both again.
 
 ## Calibration sequence
 
-rst_n is released through two wclk flops, and the sequencer leaves RESET one wclk after rst_n
-rises. park is high in RESET and low from BIAS on. BIAS waits bias_wait wclk for the tail and the
-references to settle. ZCAL raises zcal_en and first reads the rext range check, the low and the
-high threshold each in both comparator orders. The check passes when 2 mA into rext drops between
-vdd/3 and 5 vdd/9, which is 300 to 500 ohm at 1.8 V. The trim loop then starts at code 16, finds
-its trip code with the comparator straight and then swapped, and settles at the rounded mean of the
-two. DCC runs the same loop on the duty sensor from code 32, and the sequencer then enters DATA.
+While rst_n is low, div_reset holds the slice's divider, so wclk and clk200 stand low. When rst_n
+rises the divider is released after the second rising ck edge that sees div_reset low, and its first
+clk200 and wclk edges come at the same time from every state the divider was in. rst_n is then
+released through two wclk flops, and the sequencer leaves RESET one wclk after rst_n rises. park is
+high in RESET and low from BIAS on. BIAS waits bias_wait wclk for the tail and the references to
+settle. ZCAL raises zcal_en and first reads the rext range check, the low and the high threshold
+each in both comparator orders. The check passes when 2 mA into rext drops between vdd/3 and 5
+vdd/9, which is 300 to 500 ohm at 1.8 V. The trim loop then starts at code 16, finds its trip code
+with the comparator straight and then swapped, and settles at the rounded mean of the two. DCC runs
+the same loop on the duty sensor from code 32, and the sequencer then enters DATA.
 
 The comparator is strobed at most once every four wclk. The trim loop decides 8 wclk after each
 code change and the duty loop 40 wclk (400 ns) after, so the duty sensor has settled. A trip code
@@ -154,16 +160,17 @@ cases rext_240 and rext_560 (CI run, model).
 
 ### Tracking in DATA
 
-In DATA the loops go on deciding, so trim and dcc follow the die's temperature. At a held code
-zload moves about 6.5 % from -40 to 110 C and the UI difference at the pad about 7 ps from 27 to
-110 C. The tracker takes a pair of comparator decisions on the duty sensor every 64 wclk and on the
-bridge every 512 wclk, straight and then swapped, 4 wclk apart. A pair agrees when both orders ask
-for the same direction. After 16 agreeing pairs in a row in the direction of its last step a code
-moves by one, and against it only after 4096. One dcc step moves the UI difference by about 3 ps
-and one trim step zload by about 1.9 %, so a step is hitless. No pair starts within 40 wclk of
-entering DATA or of a step. zcal_en is high for 13 wclk of each bridge pair, 2.5 % of the time in
-DATA. A loop that timed out, or whose code is overridden, is not tracked, and nothing tracks in IDLE
-or its wake wait. With track[0] clear the codes hold as trained.
+In DATA the loops go on deciding, so trim and dcc follow the die's temperature. At a held code zload
+moves about 6.5 % from -40 to 110 C, and the UI difference at the pad of the codes trained at ss and
+ff misses 10 ps at the other end of the junction range (see Full rate). The tracker takes a pair of
+comparator decisions on the duty sensor every 64 wclk and on the bridge every 512 wclk, straight and
+then swapped, 4 wclk apart. A pair agrees when both orders ask for the same direction. After 16
+agreeing pairs in a row in the direction of its last step a code moves by one, and against it only
+after 4096. One dcc step moves the UI difference by about 3 ps and one trim step zload by about 1.9
+%, so a step is hitless. No pair starts within 40 wclk of entering DATA or of a step. zcal_en is
+high for 13 wclk of each bridge pair, 2.5 % of the time in DATA. A loop that timed out, or whose
+code is overridden, is not tracked, and nothing tracks in IDLE or its wake wait. With track[0] clear
+the codes hold as trained.
 
 A pure comparator offset splits every pair, so it cannot move a code, and tracking rests within
 about one offset of the trip. The count of 16 assumes 1 mV rms of comparator noise, under which a
@@ -191,11 +198,10 @@ tx_out (both CML muxes, their loads and the tap switches) is the only block draw
 that holds it gives extracted figures. The limits are the specification's unless marked as a project
 row. A stretch row gates nothing.
 
-Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 9aa2601
-(2026-12-22, exit 0), called the CI run below. Its slice figures are the same as those of the run of
-81ae388 before the tracking logic, in every row that both runs hold. In the CI run the lane
-configuration ended SIGNOFF OPEN, with 66 of the 67 specification rows that signoff judges met and
-return_loss open because no bench prints it yet, and the tx_out configuration ended SIGNOFF PASS.
+Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 4692988
+(2026-12-22, exit 0), called the CI run below. In the CI run the lane configuration ended SIGNOFF
+OPEN, with 68 of its 70 spec rows met. return_loss is open because no bench prints it yet, and
+dcc_step reads 2.07 ps at ss against 2 ps. The tx_out configuration ended SIGNOFF PASS.
 
 ### Logic and whole slice
 
@@ -206,13 +212,13 @@ idle. The routed logic is not checked by DRC or LVS.
 
 | Figure | Value | Limit | View |
 |---|---|---|---|
-| worst setup slack, slow and fast corners (ns) | 0.468 | at least 0 | routed logic |
-| worst hold slack (ns) | 0.108 | at least 0 | routed logic |
+| worst setup slack, slow and fast corners (ns) | 0.462 | at least 0 | routed logic |
+| worst hold slack (ns) | 0.0815 | at least 0 | routed logic |
 | router violations | 0 | 0 | routed logic |
-| logic power in DATA, tt (mW) | 5.11 | | routed logic, estimate |
+| logic power in DATA, tt (mW) | 5.16 | | routed logic, estimate |
 | logic power in idle, tt (mW) | 0.45 | | routed logic, estimate |
-| energy of the slice with the logic, tt (pJ/bit) | 16.1 | at most 30 | extracted and routed logic |
-| idle power of the slice with the logic, tt (mW) | 1.17 | at most 2 | extracted and routed logic |
+| energy of the slice with the logic, tt (pJ/bit) | 15.8 | at most 30 | extracted and routed logic |
+| idle power of the slice with the logic, tt (mW) | 1.18 | at most 2 | extracted and routed logic |
 
 ### Full rate
 
@@ -225,12 +231,12 @@ devices add no noise in transient, so the only error rate given is the model's e
 |---|---|---|---|---|---|
 | bit errors at the far-end pads | 0 | 0 | 0 | 0 | extracted |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted |
-| eye height at the far-end pads (mVppd) | 159.6 | 152.1 | 165.7 | at least 60 at ss, stretch 100 at ss | extracted |
-| eye width at the far-end pads (UI) | 0.84 | 0.83 | 0.84 | at least 0.5 at ss | extracted |
-| eye height of the model (mVppd) | 162.8 | 150.6 | 163.5 | | model |
-| model against transistors (%) | 2.0 | 1.0 | 1.3 | at most 20 | model and extracted |
-| energy (pJ/bit) | 14.5 | 13.3 | 15.6 | at most 30 at tt, stretch 22 at tt | extracted |
-| tap, trim and dcc codes | 13, 13, 39 | 13, 23, 44 | 13, 4, 40 | | model |
+| eye height at the far-end pads (mVppd) | 163.9 | 154.3 | 169.2 | at least 60 at ss, stretch 100 at ss | extracted |
+| eye width at the far-end pads (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss | extracted |
+| eye height of the model (mVppd) | 158.9 | 152.4 | 165.3 | | model |
+| model against transistors (%) | 3.1 | 1.2 | 2.3 | at most 20 | model and extracted |
+| energy (pJ/bit) | 14.2 | 13.1 | 15.2 | at most 30 at tt, stretch 22 at tt | extracted |
+| tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
 
 The energy counts every block of the slice and its clock buffers. It leaves out the kit buffers at
 the logic boundary and the logic itself.
@@ -262,16 +268,17 @@ input clock high for 45 % of its period.
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted |
-| even against odd UI at the pad at the dcc code found (ps) | 5.66 | 4.67 | 1.14 | at most 10 | extracted |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 39 both | 23, 44 both | 4, 40 both | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 2.45 | 3.67 | 2.60 | at most 10 | extracted |
+| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
-| word clocks from reset release to DATA | 1196 | 1446 | 1318 | | model |
-| estimated error rate, log10 | -321 | -290 | -333 | at most -12 (stretch row) | model, estimate |
+| word clocks from reset release to DATA | 1032 | 995 | 1031 | | model |
+| estimated error rate, log10 | -322 | -288 | -343 | at most -12 (stretch row) | model, estimate |
 
 In five mismatch samples at tt the output impedance at the trim code found read 49.87 to 50.12 ohm,
-and the UI difference at the pad read 5.36, 4.70, 3.85, 5.59 and 6.24 ps, with no time-out, against
-the same limits (extracted). The error rate is estimated from the pulse responses over 4096 bits
-with 2 ps rms random jitter and 2 mV rms differential noise at the far end assumed.
+and the UI difference at the pad read 4.87, 6.72, 1.07, 4.27 and 1.07 ps, against the same limits
+(extracted). Sample 2 ended DCC in its time-out with dcc_timeout set and ran on code 32. The error
+rate is estimated from the pulse responses over 4096 bits with 2 ps rms random jitter and 2 mV rms
+differential noise at the far end assumed.
 
 The trained bench then makes the calibration tables again at the other end of the junction range
 (110 C at tt and ff, -40 C at ss), moves the model's die there as a step in DATA, lets the loops
@@ -281,54 +288,82 @@ reached and at the trained codes held.
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
 | junction temperature moved to (C) | 110 | -40 | 110 | | |
-| trim and dcc held, then reached by tracking | 13, 39 to 16, 42 | 23, 44 to 19, 42 | 4, 40 to 8, 41 | | model |
+| trim and dcc held, then reached by tracking | 13, 28 to 16, 31 | 23, 33 to 19, 29 | 4, 30 to 8, 27 | | model |
 | word clocks from the step to the last move | 24589 | 32781 | 32781 | | model |
 | output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted |
 | output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted |
-| even against odd UI at the pad at the dcc reached (ps) | 1.96 | 4.31 | 4.16 | at most 10 | extracted |
-| even against odd UI at the pad at the dcc held (ps) | 12.04 | 4.79 | 7.28 | | extracted |
+| even against odd UI at the pad at the dcc reached (ps) | 5.61 | 0.95 | 5.22 | at most 10 | extracted |
+| even against odd UI at the pad at the dcc held (ps) | 5.54 | 13.71 | 15.50 | | extracted |
+
+At ss tracking steps dcc from 33 to 29 and so crosses the carry between 32 and 31 (see Known
+limitations).
+
+### Duty corrector and divider
+
+The dccsweep bench holds every dcc code from 0 to 63 in place in the slice's clock path, with the
+bias block and the real loads, and reads every high and low pulse at mid-rail on the nets of dcc and
+clkbuf that toggle. At ss it runs the sweep again slow and cold (ss models, 1.71 V, -40 C). The
+clkdiv bench starts the divider from each of its 16 states, asserts div_reset while it runs and
+releases it on ck.
+
+| Figure | tt | ss | ff | Slow and cold | Limit | View |
+|---|---|---|---|---|---|---|
+| largest step of the ckm or ckmb high time per dcc code (ps) | 1.96 | 2.07 | 1.61 | 2.56 | at most 2 at tt, ss and ff (project row) | extracted |
+| narrowest pulse on a net of dcc or clkbuf, at code 0 (ps) | 192.23 | 206.80 | 212.64 | 189.67 | at least 150 slow and cold (project row) | extracted |
+| codes that lose a clock phase | 0 | 0 | 0 | 0 | | extracted |
+| ckm high-time reach from code 32, up and down (ps) | 57.21, 57.96 | 59.02, 58.03 | 47.86, 49.15 | 70.28, 65.42 | | extracted |
+| ckmb high-time reach from code 32, up and down (ps) | 56.80, 57.94 | 56.51, 60.76 | 47.60, 48.70 | 65.49, 67.17 | | extracted |
+| code of equal ckm and ckmb high times | 25 | 31 | 27 | 27 | | extracted |
+| spread of the first clk200 and wclk rises over the 16 start states (ps) | 0 | 0 | 0 | | 0, to the nearest ps (project row) | schematic |
+| first clk200 rise, div_reset released at 1.5 ns (ns) | 3.90 | 4.10 | 3.76 | | | schematic |
+
+The narrowest pulse is the high pulse on ar1, the restore behind the starved node a1. The window
+bench, which holds the same loads, reads its reach rows (at least 45 ps each way, project rows) at
+47.4 ps or more at every corner.
 
 ### Idle
 
 The idle bench runs the slice at tt from full rate into 80 ns of idle, on the codes that the model
-finds at tt (tap 13, trim 13, dcc 39), and from an operating point solved parked at tt, ss and ff.
+finds at tt (tap 13, trim 13, dcc 28), and from an operating point solved parked at tt, ss and ff.
 At ss and ff the parked run stands alone on the reset codes (tap 0, trim 16, dcc 32), because the
-parked slice depends little on the codes: at tt the parked figure read 0.6671 mW on the reset codes
-against 0.6714 mW on the trained ones (a run outside CI, 2026-12-21). Wake is counted by the
-trained bench from idle falling to the first word after which every bit at the far end is right.
+parked slice depends little on the codes. At tt, with the corrector before its redesign, the parked
+figure read 0.6671 mW on the reset codes against 0.6714 mW on the trained ones (a run outside CI,
+2026-12-21). Wake is counted by the trained bench from idle falling to the first word after which
+every bit at the far end is right.
 
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
-| idle power, last 30 ns of 80 ns (mW) | 0.72 | not simulated | not simulated | at most 2 | extracted |
-| idle power, 10 ns earlier (mW) | 0.73 | not simulated | not simulated | | extracted |
-| idle power from an operating point solved parked (mW) | 0.67 | 0.63 | 0.72 | at most 2 (project row at ss and ff) | extracted |
-| full-rate power in the same run (mW) | 45.3 | not simulated | not simulated | | extracted |
+| idle power, last 30 ns of 80 ns (mW) | 0.74 | not simulated | not simulated | at most 2 | extracted |
+| idle power, 10 ns earlier (mW) | 0.75 | not simulated | not simulated | | extracted |
+| idle power from an operating point solved parked (mW) | 0.69 | 0.64 | 0.75 | at most 2 (project row at ss and ff) | extracted |
+| full-rate power in the same run (mW) | 43.1 | not simulated | not simulated | | extracted |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
 
 The idle power holds every code and keeps the bias reference alive. It leaves out the logic. Fast
-and hot (ff, 1.71 V, 110 C), where leakage is largest, the parked slice takes 0.71 mW (`make
-crossed`, 2026-12-21, outside CI).
+and hot (ff, 1.71 V, 110 C), where leakage is largest, the parked slice took 0.71 mW with the
+corrector and divider before their redesign (`make crossed`, 2026-12-21, outside CI), and that run
+has not been repeated.
 
 ### Power by supply domain
 
 Each supply domain of atrem_tx is fed by its own source in the lane and idle decks, and the domains
 sum to the totals above. Full rate is the lane's window of 192 compared bits, idle the last 30 ns of
-the 80 ns idle run, both at tt.
+the 80 ns idle run at tt, and parked the operating point solved with park high.
 
-| Domain | Blocks | Full rate, tt (mW) | Idle, tt (mW) | Parked, ss (mW) | Parked, ff (mW) |
-|---|---|---|---|---|---|
-| vdd_clock | clkrx, park_inv, dcc, clkbuf, clkdiv | 16.26 | 0.578 | 0.535 | 0.624 |
-| vdd_serial | ser16 | 0.81 | 0.000 | 0.000 | 0.000 |
-| vdd_launch | retime, four predrv | 4.22 | 0.000 | 0.001 | 0.000 |
-| vdd_driver | tx_out, tapdac | 24.83 | 0.047 | 0.000 | 0.000 |
-| vdd_bias | bias | 0.26 | 0.094 | 0.089 | 0.099 |
-| vdd_cal | zrep, dccsense, cmpmux, strongarm | 0.00 | 0.001 | 0.000 | 0.000 |
-| slice | | 46.37 | 0.720 | 0.625 | 0.723 |
+| Domain | Blocks | Full rate, tt (mW) | Full rate, ss (mW) | Full rate, ff (mW) | Idle, tt (mW) | Parked, tt (mW) | Parked, ss (mW) | Parked, ff (mW) |
+|---|---|---|---|---|---|---|---|---|
+| vdd_clock | clkrx, park_inv, dcc, clkbuf, clkdiv | 15.31 | 14.12 | 16.50 | 0.598 | 0.599 | 0.553 | 0.646 |
+| vdd_serial | ser16 | 0.81 | 0.75 | 0.87 | 0.000 | 0.000 | 0.000 | 0.000 |
+| vdd_launch | retime, four predrv | 4.19 | 3.87 | 4.56 | 0.000 | 0.000 | 0.001 | 0.000 |
+| vdd_driver | tx_out, tapdac | 24.79 | 22.80 | 26.57 | 0.045 | 0.000 | 0.000 | 0.000 |
+| vdd_bias | bias | 0.26 | 0.24 | 0.27 | 0.094 | 0.094 | 0.089 | 0.099 |
+| vdd_cal | zrep, dccsense, cmpmux, strongarm | 0.00 | 0.00 | 0.00 | 0.001 | 0.000 | 0.000 | 0.000 |
+| slice | | 45.35 | 41.78 | 48.77 | 0.739 | 0.693 | 0.643 | 0.745 |
 
 The bridge is off in the lane's window. Tracking powers it for 2.54 % of the time in DATA, and with
 it on vdd_cal takes 4.52 mW at tt (idle bench), so tracking adds about 0.11 mW, 0.04 pJ/bit, an
 estimate from those two figures. The clock domain is the largest share at full rate after the
-driver, and 86 % of the slice in idle.
+driver, and 81 % of the slice in idle.
 
 ## Operating conditions
 
@@ -336,7 +371,7 @@ driver, and 86 % of the slice in idle.
 |---|---|
 | supply vdd | 1.71 to 1.89 V (1.8 V plus or minus 5 %) |
 | junction temperature | -40 to 110 C |
-| input clock | 1.6 GHz, two complementary phases, clk_p high 45 to 47.5 % of the period |
+| input clock | 1.6 GHz, two complementary phases. clk_p high 45 % of the period is the specification's clock, and the range is given in `doc/duty_range.md` |
 | word rate | 32 bits at 100 MHz |
 | reference current | 50 uA into iref |
 | reference resistor | 400 ohm to vss, range check passing 300 to 500 ohm at 1.8 V |
@@ -350,51 +385,55 @@ driver, and 86 % of the slice in idle.
 The CI benches run at these three corners. They drive each clock pin rail to rail through 50 ohm
 with 50 ps ramps, with clk_p high for 45 % of the period, the specification's clock.
 
-The 45 to 47.5 % range of the input clock rests on the dcc sweep over every code at tt, ss, ff,
-slow and cold (ss, 1.71 V, -40 C) and fast and hot (ff, 1.71 V, 110 C), which passed both clock
-phases at every code with clk_p high 45 and 47.5 % of the period (`make dcc-sweep`, 2026-12-21,
-schematic, outside CI). The loop's equal code lies at 30 to 32 with 47.5 % over those five
-conditions. The trained bench and the lane were not run with 47.5 %.
+The clock path passes a change of the input duty to the mux clock pins with a gain of about 1.18, so
+an input range of 40 to 55 % would leave about 220 ps of UI difference for the corrector to cancel.
+Codes 4 to 59 at exactly 2 ps a phase give 220 ps with no margin, even if the step held at every
+condition, so that range is out of reach with 64 codes in steps of at most 2 ps. With clk_p high 40
+% the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold, ss at
+1.71 V and -40 C) and 46.1 (fast and hot, ff at 1.71 V and 110 C), and with 55 % below code 0 at all
+five (short decks, 2026-12-22, schematic). `make duty` runs the trained bench at tt, ss and ff and
+the dcc sweep at those five conditions with clk_p high 40, 45, 50 and 55 %, outside CI, and
+`doc/duty_range.md` gives the range that is met.
 
-Outside CI each block's shortest bench ran once at slow and cold, fast and hot, and tt with
-resistors and capacitors high and then low (`make crossed`, 2026-12-21). Every row of the benches
-that ran was met, and the two benches that stopped slow and cold were mended. Run again alone slow
-and cold, the trained bench found codes 19 and 42 with 50.04 ohm, 4.31 ps of UI difference and a
-wake of 19 word clocks, and the bit-order bench found bit 0 in UI 0 and bit 1 in UI 1 (2026-12-21).
-`make crossed` was not run again after that.
+Slow and cold, the dccsweep bench runs every dcc code inside the ss run of CI (see Duty corrector
+and divider above). `make crossed` runs each block's shortest bench once at slow and cold, fast and
+hot, and tt with resistors and capacitors high and then low, and writes `doc/crossed_corners.md`.
+Its last run (2026-12-21) was made with the corrector and divider before their redesign, so its
+figures do not stand for the present clock path.
 
 ## Plots
 
 | File | Contents | Generator | Run | View |
 |---|---|---|---|---|
 | doc/channel_loss.png | differential insertion loss of the channel ladder and of the analytic RLGC line | `benches/channel_check.py --plot` | the channel of commit b5a81cd, unchanged since | channel model |
-| doc/eye_tt.png, doc/eye_ss.png | far-end eyes at tt and ss | `benches/eye_plot.py` | far-end waveforms of the lane in the run of 2884c6c | extracted |
-| doc/training_tt.png | trim and dcc codes per wclk from reset to DATA at tt | `benches/trace_plot.py` (`make plots`) | model run at tt of trained in the run of 2884c6c | model |
+| doc/eye_tt.png, doc/eye_ss.png | far-end eyes at tt and ss | `benches/eye_plot.py` | far-end waveforms of the lane in the run of 2884c6c, with the corrector before its redesign | extracted |
+| doc/training_tt.png | trim and dcc codes per wclk from reset to DATA at tt | `benches/trace_plot.py` (`make plots`) | model run at tt of trained in the run of 2884c6c, with the corrector before its redesign | model |
 | doc/tx_out_layout.png | layout of tx_out | `make layout-png` (`layout/plot.py` in KLayout, from the GDS) | layout of commit 1909c8e, unchanged since | layout |
-| doc/bathtub_tt.png | estimated error rate against sampling phase at tt, 4096 bits, 2 ps rms jitter and 2 mV rms noise assumed | `benches/bathtub_plot.py` (`make bathtub`), on the link model | model on the tables in tests/cases/tt at tap 13, 2026-12-21 | model, estimate |
+| doc/bathtub_tt.png | estimated error rate against sampling phase at tt, 4096 bits, 2 ps rms jitter and 2 mV rms noise assumed | `benches/bathtub_plot.py` (`make bathtub`), on the link model | model on the tables of tests/cases/tt made on 2026-12-21, before the corrector's redesign, at tap 13 | model, estimate |
 
 ## Known limitations
 
 The following stand open on the project's pending list:
 
-- Input clock duty below 45 %. Slow and cold loses ckmb at the lowest dcc codes, with no pulse at
-  codes 0 to 4 with clk_p high 42.5 %, a high time 672 ps off its neighbour near code 0 with
-  43.5 % and a 14 ps step with 44 %. tt, ss, ff and fast and hot pass at 42.5 % (`make dcc-sweep`,
-  2026-12-21, schematic). The loop itself never reaches those codes, but the slice is specified
-  from 45 % only.
-- dcc carry step. A tracking step of dcc from 31 to 32 passes code 0 for the 21 ps between the kit
-  flops' falling and rising clock to q, and at tt it put one 250 ps UI on the mux, with no bit
-  error (`make step`, 2026-12-21, outside CI). The loop settles at those codes only with clk_p high
-  near 47.5 %. One-code steps elsewhere gave no error at tt, ss and ff.
-- Duty corrector step. The high times at the mux clock pins step by up to 2.01 ps at tt, 2.21 ps
-  at ss, 1.73 ps at ff and 7.38 ps slow and cold per code, against the design's 2 ps (dcc sweep at
-  each corner, 2026-12-21, schematic). No CI row measures it. The UI difference at the pad is met
-  at every corner.
+- Duty corrector step. At ss the high times at the mux clock pins step by 2.07 ps at code 1,
+  against 2 ps, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17
+  (dccsweep, CI run). tt and ff meet it. More fixed units on b1 lower that step but move the code of
+  equal high times down, against the input duty range.
+- Input clock duty. The slice is characterised with clk_p high 45 % of the period, the
+  specification's clock. 40 to 55 % is out of reach with 64 codes of at most 2 ps (see Operating
+  conditions), and the range that is met is given in `doc/duty_range.md`.
+- dcc carry step. The dcc bits leave the logic's flops about 21 ps apart at tt (clock to q 185.7
+  ps falling against 207.0 ps rising), so a step from 31 to 32 shows the corrector code 0 for that
+  long. With the corrector before its redesign this put one 250 ps UI on the mux at tt, with no bit
+  error (`make step`, 2026-12-21, outside CI). The present corrector settles at codes 28 to 33 with
+  the 45 % clock, so tracking can cross that carry in normal operation, and at ss the model's
+  tracking crossed it in the CI run. `make step` has not been run on the present corrector.
 - Clock loads. The lane, idle and bit-order benches load wclk and clk200 with the clock pins of the
   synthesised netlist (52 pins and 95.3 fF on wclk, the clock gate's 4.2 fF on clk200), not with
   the roots of the routed clock tree.
-- Sign-off cost. The CI run cost 136.0 CPU minutes in 40.2 minutes of wall time, against a target
-  of about 93 CPU minutes, and the run of 2884c6c on the same machine 169.0, against a budget of 150.
+- Sign-off cost. The CI run cost 138.7 CPU minutes in 36 minutes 52 seconds of wall time, against
+  116.9 CPU minutes and 29 minutes 26 seconds for the landed 03bac9d on the same machine, and CI
+  aims at 30 minutes.
 
 The following are not built or not checked:
 
