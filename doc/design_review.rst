@@ -36,9 +36,9 @@ not yet met stands in ``signoff/pending``.
      - serious
      - dcc[5:0] with at least 45 ps each way of mid-scale in steps of at most 2 ps.
      - The window bench holds the reach at the mux clock pins at every corner (rows
-       ``dcc_reach_*``), and ``trained`` prints the code the loop finds (28, 33 and
-       30 at tt, ss and ff in the CI run of 4692988). The dccsweep bench holds the steps at the mux pins over every code (row
-       ``dcc_step``), met at tt and ff and 2.07 ps at ss (pending ``dcc_step``).
+       ``dcc_reach_*``), and ``trained`` prints the code the loop finds (28, 33 and 30 at tt, ss and
+       ff in the CI run of 4692988). The dccsweep bench holds the steps at the mux pins over every
+       code (row ``dcc_step``), met at tt and ff and 2.07 ps at ss (pending ``dcc_step``).
    * - R3
      - A loop pinned at an end code counted as converged, so the reference time-out never fired.
      - serious
@@ -161,9 +161,9 @@ not yet met stands in ``signoff/pending``.
      - Block runs use the bias block and each block's real next stage.
      - The dcc table comes from the clock path with the bias block, retime and tx_out as its load
        (``benches/table_dcc.sh``). The window bench prints the reach at the mux clock pins, with
-       rows ``dcc_reach_ckm_up``, ``_ckm_down``, ``_ckmb_up`` and ``_ckmb_down`` of at least
-       45 ps at every corner, and the dccsweep bench runs the whole code range in place. The
-       steps at the mux pins reach 2.07 ps at ss against 2 ps (pending ``dcc_step``).
+       rows ``dcc_reach_ckm_up``, ``_ckm_down``, ``_ckmb_up`` and ``_ckmb_down`` of at least 45 ps
+       at every corner, and the dccsweep bench runs the whole code range in place. The steps at the
+       mux pins reach 2.07 ps at ss against 2 ps (pending ``dcc_step``).
    * - T1
      - The duty sensor's balance point was not the point of equal UIs. ck drives clkdiv and its
        wire and ckb does not, so ckmb led ckm by about 30 ps, the overlaps of the two phases were
@@ -322,16 +322,17 @@ not yet met stands in ``signoff/pending``.
      - Partly done. cko now rises on ck's rise delayed by one starved node and falls on ckb's rise
        delayed by another, ckbo the other way, and pass gates on a fixed copy of ck join the two
        paths while both inputs rest at the same level, so the join holds no state. The design notes
-       (corrector with one starved stage per edge) record this and two other attempts. The dccsweep bench runs every code in place at each
-       corner and slow and cold inside the ss run. In the CI run of 4692988 narrowest_pulse reads
-       189.67 ps slow and cold at code 0 (at least 150 ps, met), and no code lost a
-       phase. dcc_step is met at tt and ff (1.96 and 1.61 ps) and reads 2.07 ps at ss, where
-       clkbuf stretches the step of ckmb's shortest low pulse by about 1.17, so ``dcc_step`` stays
-       pending. The input duty range is met in part and ``clock_duty_range`` stays pending. The
-       clock path passes a change of input duty with a gain of about 1.18, so 40 to 55 % asks for
-       about 220 ps of correction, which 55 codes at exactly 2 ps would give with no margin. The
-       range that is met is given in ``doc/duty_range.md`` (``make duty``). The sweep slow and cold
-       on the kit's binned models runs as ``make dcc-sweep-binned`` (``doc/binned_models.md``).
+       (corrector with one starved stage per edge) record this and two other attempts. The dccsweep
+       bench runs every code in place at each corner and slow and cold inside the ss run. In the CI
+       run of 4692988 narrowest_pulse reads 189.67 ps slow and cold at code 0 (at least 150 ps,
+       met), and no code lost a phase. dcc_step is met at tt and ff (1.96 and 1.61 ps) and reads
+       2.07 ps at ss, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17, so
+       ``dcc_step`` stays pending. The input duty range is met in part and ``clock_duty_range``
+       stays pending. The clock path passes a change of input duty with a gain of about 1.18, so 40
+       to 55 % asks for about 220 ps of correction, which 55 codes at exactly 2 ps would give with
+       no margin. The range that is met is given in ``doc/duty_range.md`` (``make duty``). The sweep
+       slow and cold on the kit's binned models runs as ``make dcc-sweep-binned``
+       (``doc/binned_models.md``).
    * - R26
      - zout is held at DC only. The pads' 200 fF and tx_out's extracted 152 fF per side lower the
        match at Nyquist and above, where reflections between the slice and the retimer add to the
@@ -349,8 +350,8 @@ not yet met stands in ``signoff/pending``.
        stays at tt alone.
      - Done. In the CI run of 4692988 the idle bench's parked run read 0.69, 0.64 and 0.75 mW at tt,
        ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot
-       with the corrector and divider before their redesign (2026-12-21).
-       The datasheet's idle rows have a figure at every corner.
+       with the corrector and divider before their redesign (2026-12-21). The datasheet's idle rows
+       have a figure at every corner.
    * - R28
      - clkdiv is a ripple chain of TSPC dividers with no reset, so its start state, and with it the
        phase of clk200 and wclk against ck, follows the operating point of the whole deck. The
@@ -366,8 +367,8 @@ not yet met stands in ``signoff/pending``.
      - Done. clkdiv holds every stage while div_reset is high and releases them after the second
        rising ck edge that sees it low, from two minimum TSPC flops on ck. atrem_logic drives
        div_reset from rst_n, and every slice deck releases it at 1.5 ns. The clkdiv bench at tt, ss
-       and ff gives the same first clk200 and wclk edges from all 16 start states (row
-       clkdiv_start, 0 ps of spread in the CI run of 4692988), and every lane, idle and
-       bitorder run checks that clk200 first rises within 20 ps of its prerun. ``make phase`` runs
-       the lane at tap 8 on the bench channel 30 % shorter. It passed its phase check with no bit
-       error in 192 at tt, ss and ff (2026-12-22, with the corrector before its redesign).
+       and ff gives the same first clk200 and wclk edges from all 16 start states (row clkdiv_start,
+       0 ps of spread in the CI run of 4692988), and every lane, idle and bitorder run checks that
+       clk200 first rises within 20 ps of its prerun. ``make phase`` runs the lane at tap 8 on the
+       bench channel 30 % shorter. It passed its phase check with no bit error in 192 at tt, ss and
+       ff (2026-12-22, with the corrector before its redesign).

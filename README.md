@@ -394,8 +394,8 @@ duty` runs trained at tt, ss and ff and the dcc sweep at the five conditions wit
 The benches use the kit's combined model set. `make dcc-sweep-binned` runs the dccsweep bench's
 sweep slow and cold on the older binned set, once for each clk_p high time of 40, 45, 50 and 55 %,
 and writes `doc/binned_models.md`. The runs in that file of 2026-12-22 02:41 UTC were made on the
-corrector before its redesign, which lost ckmb at every code with the 45 % clock there (finding
-R25).
+corrector before its redesign, which lost ckmb at every code and ckm from code 49 up with the 45 %
+clock there (finding R25).
 
 ### Logic bench and flow
 
