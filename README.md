@@ -302,7 +302,11 @@ Over the five mismatch samples at tt, zout at the trim code found reads 49.87 to
 UI difference at the pad reads 4.87, 6.72, 1.07, 4.27 and 1.07 ps (dcc codes 27, 32, 24, 27 and 28).
 Sample 2 ended DCC in its time-out (dcc_timeout, 4358 word clocks to DATA) and runs on code 32,
 although its sensor's zero lies at code 31.59 inside the table. The row ui_skew_mismatch is met with
-it, and its cause has not been found. In sample 4 the comparator offset of plus and minus 20 mV
+it. The sensor reads 3.275 mV at code 32 against a comparator offset of 3.242 mV, so the decision there
+lies within the sensor's residue 410 ns after a one-code step (about 0.05 mV with its 76 ns time
+constant) and follows the direction of the last step. The loop then cycles over codes 31, 32 and 33
+and never makes the eight alternations it needs (the model on the sample's tables, 2026-12-22). It
+stands on the pending list as dcc_loop_cycle. In sample 4 the comparator offset of plus and minus 20 mV
 moved trim from 13 to 14, and at ff it moved dcc from 30 to 31. `doc/training_tt.png` is drawn by
 `benches/trace_plot.py` from the model run at tt of trained in the run of 2884c6c, with the
 corrector before its redesign.

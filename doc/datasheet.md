@@ -428,6 +428,10 @@ The following stand open on the project's pending list:
   error (`make step`, 2026-12-21, outside CI). The present corrector settles at codes 28 to 33 with
   the 45 % clock, so tracking can cross that carry in normal operation, and at ss the model's
   tracking crossed it in the CI run. `make step` has not been run on the present corrector.
+- DCC loop limit cycle. A code whose sensor reading lies within about 0.05 mV of the comparator's
+  trip reads the direction of the last step, because the sensor has not settled that far 410 ns
+  after it, and the loop can then cycle over three codes and end in its time-out at code 32. One
+  of the five mismatch samples at tt did so in the CI run (ui_skew 6.72 ps, met).
 - Clock loads. The lane, idle and bit-order benches load wclk and clk200 with the clock pins of the
   synthesised netlist (52 pins and 95.3 fF on wclk, the clock gate's 4.2 fF on clk200), not with
   the roots of the routed clock tree.
