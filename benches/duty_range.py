@@ -222,11 +222,12 @@ def main():
     parser.add_argument("--duty", type=int, action="append", choices=DUTIES, help="this duty only")
     parser.add_argument("--condition", action="append", choices=list(CONDITIONS),
                         help="this condition only, and the trained bench at it if it is a corner")
+    parser.add_argument("--sweeps-only", action="store_true", help="run the dcc sweeps and not the trained bench")
     parser.add_argument("--report-only", action="store_true", help="write the document from the last runs")
     arguments = parser.parse_args()
     duties = arguments.duty or DUTIES
     conditions = arguments.condition or list(CONDITIONS)
-    corners = [corner for corner in CORNERS if corner in conditions]
+    corners = [] if arguments.sweeps_only else [corner for corner in CORNERS if corner in conditions]
 
     config = merged(CONFIG)
     rows, every = bench_rows(config, "trained"), bench_rows(config, "trained", every=True)

@@ -332,7 +332,9 @@ not yet met stands in ``signoff/pending``.
        to 55 % asks for about 220 ps of correction, which 55 codes at exactly 2 ps would give with
        no margin. The range that is met is given in ``doc/duty_range.md`` (``make duty``). The sweep
        slow and cold on the kit's binned models runs as ``make dcc-sweep-binned``
-       (``doc/binned_models.md``).
+       (``doc/binned_models.md``). There every code keeps both phases with clk_p high 40, 45 and
+       50 % (narrowest pulse 121.33, 190.99 and 166.24 ps), and ckm is lost from code 48 up with
+       55 % (2026-12-22).
    * - R26
      - zout is held at DC only. The pads' 200 fF and tx_out's extracted 152 fF per side lower the
        match at Nyquist and above, where reflections between the slice and the retimer add to the

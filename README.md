@@ -397,9 +397,11 @@ duty` runs trained at tt, ss and ff and the dcc sweep at the five conditions wit
 
 The benches use the kit's combined model set. `make dcc-sweep-binned` runs the dccsweep bench's
 sweep slow and cold on the older binned set, once for each clk_p high time of 40, 45, 50 and 55 %,
-and writes `doc/binned_models.md`. The runs in that file of 2026-12-22 02:41 UTC were made on the
-corrector before its redesign, which lost ckmb at every code and ckm from code 49 up with the 45 %
-clock there (finding R25).
+and writes `doc/binned_models.md`. On the present corrector every code keeps both phases there with
+clk_p high 40, 45 and 50 %, and the narrowest pulse on a net of dcc and clkbuf is 121.33, 190.99 and
+166.24 ps. With 55 % ckm is lost from code 48 up. With 40 % no code gives equal high times, and with
+45 % code 34 does (`make dcc-sweep-binned`, 2026-12-22 05:00 UTC). The corrector before its redesign
+lost ckmb at every code with the 45 % clock on the same models (finding R25).
 
 ### Logic bench and flow
 

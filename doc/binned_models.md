@@ -6,9 +6,9 @@ The dcc sweep of the dccsweep bench ran on the kit's older binned model set (lib
 
 | clk_p high (%) | Both phases at every code | Codes losing ckm or ckmb | Narrowest pulse (ps) | Node | Code | Largest step (ps) | Equal-high code | CPU s | Exit |
 |---|---|---|---|---|---|---|---|---|---|
-| 40 | no | ckmb at 0 to 63 | 0.00 | ckmb (high) | 0 | 2.38 | -1 | 252 | 0 |
-| 45 | no | ckm at 49 to 63; ckmb at 0 to 63 | 0.00 | ckm (high) | 49 | 83.88 | 49 | 241 | 0 |
-| 50 | no | ckm at 8 to 63; ckmb at 0 to 42 | 0.00 | ckm (low) | 8 | 641.49 | 8 | 299 | 0 |
-| 55 | no | ckm at 0 to 63; ckmb at 0 to 11 | 0.00 | ckm (high) | 0 | 48.09 | 12 | 309 | 0 |
+| 40 | yes | none | 121.33 | ckmb (low) | 0 | 5.10 | -1 | 258 | 0 |
+| 45 | yes | none | 190.99 | xpath.xdcc.bf2 (high) | 0 | 2.08 | 34 | 264 | 0 |
+| 50 | yes | none | 166.24 | xpath.xclkbuf.ckm3 (high) | 63 | 5.73 | 2 | 273 | 0 |
+| 55 | no | ckm at 48 to 63 | 0.00 | ckm (low) | 48 | 633.18 | -1 | 271 | 0 |
 
-Each run is `DCC_MODELS=binned DCC_TEMP=-40 DCC_VDD=1.71 CLK_HIGH_PCT=DUTY DCC_SWEEP_DIR=build/binned/highDUTY bash benches/dcc_sweep.sh ss`, on 2026-12-22 02:41 UTC and after. They took 1102 CPU seconds in all.
+Each run is `DCC_MODELS=binned DCC_TEMP=-40 DCC_VDD=1.71 CLK_HIGH_PCT=DUTY DCC_SWEEP_DIR=build/binned/highDUTY bash benches/dcc_sweep.sh ss`, on 2026-12-22 05:00 UTC and after. They took 1066 CPU seconds in all.

@@ -395,6 +395,11 @@ five (short decks, 2026-12-22, schematic). `make duty` runs the trained bench at
 the dcc sweep at those five conditions with clk_p high 40, 45, 50 and 55 %, outside CI, and
 `doc/duty_range.md` gives the range that is met.
 
+On the kit's older binned model set, slow and cold, every dcc code keeps both phases with clk_p high
+40, 45 and 50 %, with narrowest pulses of 121.33, 190.99 and 166.24 ps, and ckm is lost from code 48
+up with 55 % (`make dcc-sweep-binned`, 2026-12-22, `doc/binned_models.md`). The sign-off runs on the
+combined set.
+
 Slow and cold, the dccsweep bench runs every dcc code inside the ss run of CI (see Duty corrector
 and divider above). `make crossed` runs each block's shortest bench once at slow and cold, fast and
 hot, and tt with resistors and capacitors high and then low, and writes `doc/crossed_corners.md`.

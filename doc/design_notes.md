@@ -52,6 +52,8 @@ Attempt 2 keeps its steps under 2 ps at tt and ff but reads 2.07 ps at ss at cod
 
 The input duty range 40 to 55 % is out of reach with 64 codes and steps of at most 2 ps. The clock path passes a change of the input duty with a gain of about 1.18 (ckm's high time at code 32 is 299 ps with clk_p high 40 % and 410 ps with 55 % at tt, attempt 1), so the UI difference to be cancelled spans about 220 ps, and codes 4 to 59 at exactly 2 ps per phase give 220 ps with no margin even if the step held at every condition. With attempt 2 the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1 (fast and hot) with 40 %, and below code 0 with 55 % at all five (short decks, 2026-12-22). The range that is met is given in doc/duty_range.md, and clock_duty_range stays on the pending list.
 
+On the kit's binned models slow and cold, attempt 2 keeps both phases at every code with clk_p high 40, 45 and 50 %, with its narrowest pulse at 121.33 ps (ckmb low, code 0), 190.99 ps (bf2 high, code 0) and 166.24 ps (ckm3 in clkbuf, code 63), and loses ckm from code 48 up with 55 %. With 40 % ckm and ckmb are not high equally long at any code there, and with 45 % they are at code 34 (`make dcc-sweep-binned`, 2026-12-22, doc/binned_models.md). The corrector before it lost ckmb at every code with 40 and 45 % on the same models (the same target, 2026-12-22, on that corrector).
+
 | Failure | Cause | Fix |
 |---|---|---|
 | With attempt 2 the loop settled where the pad's UIs differed by 12.63 (tt), 14.57 (ss) and 9.13 ps (ff), against 10 ps, while the mux clock pins read -0.3, -0.1 and -0.2 ps at the sensor's zero (trained at each corner, 2026-12-22) | The pad's UIs are equal about 13 ps away from equal high times at the pins, and the old corrector's sensor zero sat 3 to 6 ps off the pins' zero, which had hidden part of it | A 0.99 Mohm resistor from avgp to vss in dccsense moves the sensor's zero by about 35 mV, a ratio against rp1 and rp2 that holds over corners. The duty sweep and the window search read the sensor through its dc transfer, taken from an operating point of a copy held at mid-rail. ui_skew then read 2.45, 3.67 and 2.60 ps and ui_skew_drift 5.61, 0.95 and 5.22 ps (trained at each corner, 2026-12-22) |
