@@ -351,8 +351,8 @@ not yet met stands in ``signoff/pending``.
      - The idle bench solves its parked operating point at every corner, and the 80 ns idle run
        stays at tt alone.
      - Done. In the CI run of 4692988 the idle bench's parked run read 0.69, 0.64 and 0.75 mW at tt,
-       ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.71 mW fast and hot
-       with the corrector and divider before their redesign (2026-12-21). The datasheet's idle rows
+       ss and ff (project row idle_parked_corners), and ``make crossed`` read 0.727 mW fast and
+       hot (2026-12-22). The datasheet's idle rows
        have a figure at every corner.
    * - R28
      - clkdiv is a ripple chain of TSPC dividers with no reset, so its start state, and with it the

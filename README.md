@@ -519,9 +519,11 @@ and the bridge's balance error over 10 reads 0.93 % (zrep_mismatch), both met. T
 
 `make crossed` runs each block's shortest bench once slow and cold (ss, 1.71 V, -40 C), fast and hot
 (ff, 1.71 V, 110 C), and at tt with resistors and capacitors high and then low, with the idle
-bench's parked run fast and hot, and writes `doc/crossed_corners.md`. Its last run (2026-12-21, 29
-runs, 2669 CPU s) was made with the corrector and divider before their redesign, so its figures do
-not stand for the present clock path. In CI the dccsweep bench runs every dcc code slow and cold,
+bench's parked run fast and hot and the clkdiv bench, and writes `doc/crossed_corners.md`. Its run
+of 2026-12-22 on the present corrector and divider (33 runs, 3532 CPU s, after the CI run of 4692988) met every
+row at every crossing but return_loss, which no bench prints yet. Slow and cold ui_skew read 0.95
+ps and the window 97.7 ps of setup and 160.7 ps of hold, fast and hot 4.58 ps and 136.0 and 115.9
+ps, the parked slice 0.727 mW fast and hot, and clkdiv_start 0 ps at all four. In CI the dccsweep bench runs every dcc code slow and cold,
 the comparator's trip mean and zrep's off current are held fast and hot, and comparator_decide_cold
 slow and cold.
 

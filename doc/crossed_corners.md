@@ -27,6 +27,7 @@ Every cell of signoff/lane.toml is in at least one of these benches.
 | window | clock path, retime, predrv and tx_out: setup and hold at the mux data gates, dcc reach |
 | bitorder | div2 and mux2_tspc in the whole slice: lone ones through ser16 to the pad |
 | idle | the whole slice solved parked on the reset codes: idle power where leakage is largest |
+| clkdiv | clkdiv with clkrx and ser16's clock pins: the first clk200 and wclk edges after reset from every start state |
 
 The benches set their fixed dcc and trim codes and their data launch by the first two letters of the corner name, so every crossed corner is named after its transistors. These codes were chosen for the locked corners, and the dcc code of postcursor and bitorder can lie several codes from where the loop settles at a crossed corner (compare zero_code and dcc_code in the trained run).
 
@@ -34,7 +35,7 @@ idle runs at ff_hot only and is read there for idle.idle_op_mw only, because the
 
 ## Summary
 
-4 of 174 row results are not met or not measured, and 0 of 29 runs failed.
+4 of 178 row results are not met or not measured, and 0 of 33 runs failed.
 
 | Corner | Row | Figure | Status | Signoff's words |
 |---|---|---|---|---|
@@ -68,32 +69,33 @@ ss transistors, 1.71 V, -40 C, resistors high, capacitors high.
 | zrep_off | 0.0001 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.0242 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 50.0404 | Ohm | at least 45, at most 55 | met on the schematic | trained |
-| ui_skew | 4.30619 | ps | at most 10 | met on the schematic | trained |
-| ui_skew_drift | 1.42362 | ps | at most 10 | met on the schematic | trained |
+| ui_skew | 0.953136 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 0.104385 | ps | at most 10 | met on the schematic | trained |
 | zout_drift | 48.6299 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
-| ber_estimate | -286.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| ber_estimate | -298.5 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 50.0404 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 50.0404 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.0761 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 168.67 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.0793 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 186.25 | ns | at most 400 | met on the schematic | trained |
 | swing | 726.266 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.16487 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2203 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6053 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.426478 | dB | at least 0.1 | met on the schematic | outstage |
 | return_loss | none | dB | at most -12 | not measured | outstage |
-| post_even | 1.01 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 0.997 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 101.7 | ps | at least 80 | met on the schematic | window |
-| window_hold | 149.8 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 81.0 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 73.0 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 145.0 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 62.7 | ps | at least 45 | met on the schematic | window |
+| post_even | 0.995 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 0.996 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 97.7 | ps | at least 80 | met on the schematic | window |
+| window_hold | 160.7 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 70.5 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 63.0 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 70.1 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 64.8 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
+| clkdiv_start | 0.0 | ps | at most 0 | met on the schematic | clkdiv |
 
 ### ff_hot
 
@@ -118,34 +120,35 @@ ff transistors, 1.71 V, 110 C, resistors low, capacitors low.
 | zrep_off | 0.7509 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.7509 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 49.335 | Ohm | at least 45, at most 55 | met on the schematic | trained |
-| ui_skew | 4.47946 | ps | at most 10 | met on the schematic | trained |
-| ui_skew_drift | 2.79748 | ps | at most 10 | met on the schematic | trained |
+| ui_skew | 4.57815 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 5.48437 | ps | at most 10 | met on the schematic | trained |
 | zout_drift | 49.9551 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
-| ber_estimate | -294.2 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| ber_estimate | -298.4 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 49.335 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 49.335 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.1621 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 89.59 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.1704 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 113.89 | ns | at most 400 | met on the schematic | trained |
 | swing | 761.403 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.134437 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.3599 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6153 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.420032 | dB | at least 0.1 | met on the schematic | outstage |
 | return_loss | none | dB | at most -12 | not measured | outstage |
-| post_even | 1.034 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 1.004 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 144.3 | ps | at least 80 | met on the schematic | window |
-| window_hold | 115.4 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 51.3 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 52.7 | ps | at least 45 | met on the schematic | window |
+| post_even | 1.01 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 1.009 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 136.0 | ps | at least 80 | met on the schematic | window |
+| window_hold | 115.9 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 52.1 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 52.8 | ps | at least 45 | met on the schematic | window |
 | dcc_reach_ckmb_up | 53.5 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 49.9 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 52.0 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
-| idle_parked | 0.709772 | mW | at most 2 | met on the schematic | idle |
-| idle_parked_corners | 0.709772 | mW | at most 2 | met on the schematic | idle |
+| idle_parked | 0.727118 | mW | at most 2 | met on the schematic | idle |
+| idle_parked_corners | 0.727118 | mW | at most 2 | met on the schematic | idle |
+| clkdiv_start | 0.0 | ps | at most 0 | met on the schematic | clkdiv |
 
 ### tt_rc_high
 
@@ -170,32 +173,33 @@ tt transistors, 1.8 V, 27 C, resistors high, capacitors high.
 | zrep_off | 0.0005 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 50.3924 | Ohm | at least 45, at most 55 | met on the schematic | trained |
-| ui_skew | 5.58011 | ps | at most 10 | met on the schematic | trained |
-| ui_skew_drift | 1.81112 | ps | at most 10 | met on the schematic | trained |
+| ui_skew | 2.26027 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 5.6485 | ps | at most 10 | met on the schematic | trained |
 | zout_drift | 48.9125 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
-| ber_estimate | -327.1 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| ber_estimate | -326.4 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 49.5665 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 49.5665 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.0647 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 160.41 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.1031 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 190.53 | ns | at most 400 | met on the schematic | trained |
 | swing | 776.94 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.123244 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6114 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.422788 | dB | at least 0.1 | met on the schematic | outstage |
 | return_loss | none | dB | at most -12 | not measured | outstage |
-| post_even | 1.012 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 0.993 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 142.8 | ps | at least 80 | met on the schematic | window |
-| window_hold | 123.2 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 58.4 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 59.9 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 58.6 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 55.0 | ps | at least 45 | met on the schematic | window |
+| post_even | 0.999 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 1.0 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 133.8 | ps | at least 80 | met on the schematic | window |
+| window_hold | 124.5 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 56.8 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 57.3 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 58.3 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 56.5 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
+| clkdiv_start | 0.0 | ps | at most 0 | met on the schematic | clkdiv |
 
 ### tt_rc_low
 
@@ -220,32 +224,33 @@ tt transistors, 1.8 V, 27 C, resistors low, capacitors low.
 | zrep_off | 0.0005 | uA | at most 1 | met on the schematic | zrep |
 | zrep_off_hot_low_supply | 0.1403 at temp=110 vdd=1.71 | uA | at most 1 | met on the schematic | zrep |
 | zout | 50.2388 | Ohm | at least 45, at most 55 | met on the schematic | trained |
-| ui_skew | 5.78888 | ps | at most 10 | met on the schematic | trained |
-| ui_skew_drift | 1.92982 | ps | at most 10 | met on the schematic | trained |
+| ui_skew | 2.08399 | ps | at most 10 | met on the schematic | trained |
+| ui_skew_drift | 5.42891 | ps | at most 10 | met on the schematic | trained |
 | zout_drift | 48.8188 | Ohm | at least 45, at most 55 | met on the schematic | trained |
 | wake | 19.0 | clocks | at most 32 | met on the schematic | trained |
-| ber_estimate | -318.3 | log10 | at most -12 | met on the schematic (stretch) | trained |
+| ber_estimate | -320.4 | log10 | at most -12 | met on the schematic (stretch) | trained |
 | reference_timeout_corners | 2.0 | cases | at least 2 | met on the schematic | trained |
 | zout_offset_low | 50.2388 | Ohm | at least 45 | met on the schematic | trained |
 | zout_offset_high | 50.2388 | Ohm | at most 55 | met on the schematic | trained |
-| dccsense_ripple | 0.1995 | mV | at most 2 | met on the schematic | trained |
-| dccsense_settle | 91.31 | ns | at most 400 | met on the schematic | trained |
+| dccsense_ripple | 0.2045 | mV | at most 2 | met on the schematic | trained |
+| dccsense_settle | 109.3 | ns | at most 400 | met on the schematic | trained |
 | swing | 777.267 | mVppd | at least 500 | met on the schematic | outstage |
 | deemph_floor | -0.118522 | dB | at least -0.5, at most 0.5 | met on the schematic | outstage |
 | deemph_top | 12.2959 | dB | at least 10 | met on the schematic | outstage |
 | deemph_step | 1.6108 | dB | at most 2 | met on the schematic | outstage |
 | deemph_monotonic | 0.42001 | dB | at least 0.1 | met on the schematic | outstage |
 | return_loss | none | dB | at most -12 | not measured | outstage |
-| post_even | 1.014 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| post_odd | 0.996 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
-| window_setup | 143.0 | ps | at least 80 | met on the schematic | window |
-| window_hold | 123.3 | ps | at least 80 | met on the schematic | window |
-| dcc_reach_ckm_up | 58.4 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckm_down | 59.9 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_up | 58.6 | ps | at least 45 | met on the schematic | window |
-| dcc_reach_ckmb_down | 55.0 | ps | at least 45 | met on the schematic | window |
+| post_even | 1.001 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| post_odd | 1.001 | UI | at least 0.9, at most 1.1 | met on the schematic | postcursor |
+| window_setup | 134.0 | ps | at least 80 | met on the schematic | window |
+| window_hold | 124.5 | ps | at least 80 | met on the schematic | window |
+| dcc_reach_ckm_up | 56.8 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckm_down | 57.3 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_up | 58.3 | ps | at least 45 | met on the schematic | window |
+| dcc_reach_ckmb_down | 56.5 | ps | at least 45 | met on the schematic | window |
 | bit_order_first | 0.0 | UI | at least 0, at most 0 | met on the schematic | bitorder |
 | bit_order_second | 1.0 | UI | at least 1, at most 1 | met on the schematic | bitorder |
+| clkdiv_start | 0.0 | ps | at most 0 | met on the schematic | clkdiv |
 
 ## Runs
 
@@ -253,34 +258,38 @@ Each run is `signoff sim -j 1 --samples 0 --corner CORNER --out build/crossed/BE
 
 | Bench | Corner | Date | CPU s | Exit | Failure |
 |---|---|---|---|---|---|
-| comparator | ss_cold | 2026-12-21 21:24 UTC | 94 | 0 |  |
-| comparator | ff_hot | 2026-12-21 21:24 UTC | 100 | 0 |  |
-| comparator | tt_rc_high | 2026-12-21 21:25 UTC | 92 | 0 |  |
-| comparator | tt_rc_low | 2026-12-21 21:25 UTC | 96 | 0 |  |
-| zrep | ss_cold | 2026-12-21 21:25 UTC | 20 | 0 |  |
-| zrep | ff_hot | 2026-12-21 21:26 UTC | 20 | 0 |  |
-| zrep | tt_rc_high | 2026-12-21 21:26 UTC | 21 | 0 |  |
-| zrep | tt_rc_low | 2026-12-21 21:26 UTC | 24 | 0 |  |
-| trained | ss_cold | 2026-12-21 21:28 UTC | 293 | 0 |  |
-| trained | ff_hot | 2026-12-21 21:29 UTC | 300 | 0 |  |
-| trained | tt_rc_high | 2026-12-21 21:31 UTC | 257 | 0 |  |
-| trained | tt_rc_low | 2026-12-21 21:31 UTC | 259 | 0 |  |
-| outstage | ss_cold | 2026-12-21 21:32 UTC | 59 | 1 |  |
-| outstage | ff_hot | 2026-12-21 21:32 UTC | 56 | 1 |  |
-| outstage | tt_rc_high | 2026-12-21 21:33 UTC | 59 | 1 |  |
-| outstage | tt_rc_low | 2026-12-21 21:33 UTC | 59 | 1 |  |
-| postcursor | ss_cold | 2026-12-21 21:33 UTC | 24 | 0 |  |
-| postcursor | ff_hot | 2026-12-21 21:33 UTC | 26 | 0 |  |
-| postcursor | tt_rc_high | 2026-12-21 21:34 UTC | 25 | 0 |  |
-| postcursor | tt_rc_low | 2026-12-21 21:34 UTC | 23 | 0 |  |
-| window | ss_cold | 2026-12-21 21:35 UTC | 57 | 0 |  |
-| window | ff_hot | 2026-12-21 21:35 UTC | 52 | 0 |  |
-| window | tt_rc_high | 2026-12-21 21:36 UTC | 61 | 0 |  |
-| window | tt_rc_low | 2026-12-21 21:36 UTC | 63 | 0 |  |
-| bitorder | ss_cold | 2026-12-21 21:38 UTC | 135 | 0 |  |
-| bitorder | ff_hot | 2026-12-21 21:38 UTC | 114 | 0 |  |
-| bitorder | tt_rc_high | 2026-12-21 21:39 UTC | 117 | 0 |  |
-| bitorder | tt_rc_low | 2026-12-21 21:40 UTC | 116 | 0 |  |
-| idle | ff_hot | 2026-12-21 21:40 UTC | 49 | 1 |  |
+| comparator | ss_cold | 2026-12-22 04:56 UTC | 88 | 0 |  |
+| comparator | ff_hot | 2026-12-22 04:56 UTC | 92 | 0 |  |
+| comparator | tt_rc_high | 2026-12-22 04:58 UTC | 87 | 0 |  |
+| comparator | tt_rc_low | 2026-12-22 04:58 UTC | 87 | 0 |  |
+| zrep | ss_cold | 2026-12-22 04:58 UTC | 20 | 0 |  |
+| zrep | ff_hot | 2026-12-22 04:58 UTC | 19 | 0 |  |
+| zrep | tt_rc_high | 2026-12-22 04:58 UTC | 21 | 0 |  |
+| zrep | tt_rc_low | 2026-12-22 04:59 UTC | 21 | 0 |  |
+| trained | ss_cold | 2026-12-22 05:03 UTC | 322 | 0 |  |
+| trained | ff_hot | 2026-12-22 05:03 UTC | 341 | 0 |  |
+| trained | tt_rc_high | 2026-12-22 05:07 UTC | 296 | 0 |  |
+| trained | tt_rc_low | 2026-12-22 05:08 UTC | 294 | 0 |  |
+| outstage | ss_cold | 2026-12-22 05:10 UTC | 71 | 1 |  |
+| outstage | ff_hot | 2026-12-22 05:10 UTC | 66 | 1 |  |
+| outstage | tt_rc_high | 2026-12-22 05:12 UTC | 65 | 1 |  |
+| outstage | tt_rc_low | 2026-12-22 05:13 UTC | 66 | 1 |  |
+| postcursor | ss_cold | 2026-12-22 05:13 UTC | 33 | 0 |  |
+| postcursor | ff_hot | 2026-12-22 05:14 UTC | 30 | 0 |  |
+| postcursor | tt_rc_high | 2026-12-22 05:15 UTC | 30 | 0 |  |
+| postcursor | tt_rc_low | 2026-12-22 05:15 UTC | 33 | 0 |  |
+| window | ss_cold | 2026-12-22 05:17 UTC | 73 | 0 |  |
+| window | ff_hot | 2026-12-22 05:17 UTC | 59 | 0 |  |
+| window | tt_rc_high | 2026-12-22 05:19 UTC | 71 | 0 |  |
+| window | tt_rc_low | 2026-12-22 05:19 UTC | 76 | 0 |  |
+| bitorder | ss_cold | 2026-12-22 05:25 UTC | 220 | 0 |  |
+| bitorder | ff_hot | 2026-12-22 05:24 UTC | 176 | 0 |  |
+| bitorder | tt_rc_high | 2026-12-22 05:28 UTC | 164 | 0 |  |
+| bitorder | tt_rc_low | 2026-12-22 05:29 UTC | 164 | 0 |  |
+| idle | ff_hot | 2026-12-22 05:29 UTC | 60 | 1 |  |
+| clkdiv | ss_cold | 2026-12-22 05:32 UTC | 86 | 0 |  |
+| clkdiv | ff_hot | 2026-12-22 05:32 UTC | 85 | 0 |  |
+| clkdiv | tt_rc_high | 2026-12-22 05:35 UTC | 109 | 0 |  |
+| clkdiv | tt_rc_low | 2026-12-22 05:36 UTC | 106 | 0 |  |
 
-The runs took 2669 CPU seconds in all.
+The runs took 3532 CPU seconds in all.

@@ -340,9 +340,8 @@ every bit at the far end is right.
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
 
 The idle power holds every code and keeps the bias reference alive. It leaves out the logic. Fast
-and hot (ff, 1.71 V, 110 C), where leakage is largest, the parked slice took 0.71 mW with the
-corrector and divider before their redesign (`make crossed`, 2026-12-21, outside CI), and that run
-has not been repeated.
+and hot (ff, 1.71 V, 110 C), where leakage is largest, the parked slice took 0.727 mW (`make
+crossed`, 2026-12-22, outside CI).
 
 ### Power by supply domain
 
@@ -403,8 +402,8 @@ combined set.
 Slow and cold, the dccsweep bench runs every dcc code inside the ss run of CI (see Duty corrector
 and divider above). `make crossed` runs each block's shortest bench once at slow and cold, fast and
 hot, and tt with resistors and capacitors high and then low, and writes `doc/crossed_corners.md`.
-Its last run (2026-12-21) was made with the corrector and divider before their redesign, so its
-figures do not stand for the present clock path.
+Its run of 2026-12-22 on the present corrector and divider met every row at every crossing but
+return_loss, which no bench prints yet.
 
 ## Plots
 
