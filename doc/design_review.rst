@@ -330,7 +330,9 @@ not yet met stands in ``signoff/pending``.
        ``dcc_step`` stays pending. The input duty range is met in part and ``clock_duty_range``
        stays pending. The clock path passes a change of input duty with a gain of about 1.18, so 40
        to 55 % asks for about 220 ps of correction, which 55 codes at exactly 2 ps would give with
-       no margin. The range that is met is given in ``doc/duty_range.md`` (``make duty``). The sweep
+       no margin. ``make duty`` (2026-12-22, ``doc/duty_range.md``) met 40, 45 and 50 % at tt, ss,
+       ff, slow and cold and fast and hot, and the slice is specified for 40 to 50 %; with 55 % no
+       code gives equal high times. The sweep
        slow and cold on the kit's binned models runs as ``make dcc-sweep-binned``
        (``doc/binned_models.md``). There every code keeps both phases with clk_p high 40, 45 and
        50 % (narrowest pulse 121.33, 190.99 and 166.24 ps), and ckm is lost from code 48 up with
@@ -373,4 +375,5 @@ not yet met stands in ``signoff/pending``.
        0 ps of spread in the CI run of 4692988), and every lane, idle and bitorder run checks that
        clk200 first rises within 20 ps of its prerun. ``make phase`` runs the lane at tap 8 on the
        bench channel 30 % shorter. It passed its phase check with no bit error in 192 at tt, ss and
-       ff (2026-12-22, with the corrector before its redesign).
+       ff (2026-12-22, on the present corrector after the CI run), with clk200 first rising 0.13,
+       0.01 and 0.35 ps apart in the prerun and the lane.

@@ -255,6 +255,11 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 | clk200 20 to 80 % rise at the logic (ps) | 96 | 114 | 82 | | schematic |
 | UIs simulated, CPU seconds of the bench | 334, 567 | 335, 500 | 333, 678 | at most 450 UIs (project row) | |
 
+Each lane run checks that clk200 first rises within 20 ps of its prerun, which runs at the reset
+codes. `make phase` runs the lane at tap 8 on the bench channel made 30 % shorter, and at tt, ss and
+ff it gave no bit error in 192 with clk200 first rising 0.13, 0.01 and 0.35 ps apart in the prerun
+and the lane (2026-12-22, after the CI run, `tests/cases/README.md`).
+
 Both stretch rows of the lane are met. The energy counts every block of the slice and its clock
 buffers, but not the kit buffers at the logic boundary. Each supply domain of atrem_tx has its own
 source in the lane deck, and the domains sum to the energy figure. The bridge is off in the lane's
@@ -382,16 +387,21 @@ at ss and the input duty range pull against each other.
 
 ### Input clock duty
 
-Every bench runs with clk_p high 45 % of the period, as in the specification. The clock path passes
+The slice is specified for clk_p high 40 to 50 % of the period, and every CI bench runs with 45 %,
+the specification's clock. Over 40, 45 and 50 %, at tt, ss, ff, slow and cold and fast and hot,
+every dcc code keeps both phases, the code of equal high times lies at least four codes inside
+either end (43 to 53 with 40 %, 25 to 31 with 45 %, 7 to 10 with 50 %), and the narrowest pulse on a
+net of dcc and clkbuf is 145.68 ps or more. The trained bench at tt, ss and ff settles at dcc 46 to
+55 with 40 %, 28 to 33 with 45 % and 9 to 13 with 50 %, with ui_skew of 0.35 to 4.46 ps at the pad
+(`make duty`, 2026-12-22, `doc/duty_range.md`; the CPU of eight of its 32 runs is the bench's own
+count, because their runner was stopped and restarted to share the machine). The clock path passes
 a change of the input duty to the mux clock pins with a gain of about 1.18 (ckm's high time at code
 32 reads 299 ps with clk_p high 40 % and 410 ps with 55 % at tt), so an input range of 40 to 55 %
 leaves about 220 ps of UI difference to cancel. Codes 4 to 59 at exactly 2 ps a phase give that with
 no margin even if the step held at every condition, so the range is out of reach with 64 codes of at
-most 2 ps (pending `clock_duty_range`, with the analysis in the design notes). With clk_p high 40 %
-the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1
-(fast and hot), and with 55 % below code 0 at all five (short decks, 2026-12-22, schematic). `make
-duty` runs trained at tt, ss and ff and the dcc sweep at the five conditions with clk_p high 40, 45,
-50 and 55 %, and `doc/duty_range.md` gives the range that is met.
+most 2 ps (pending `clock_duty_range`, with the analysis in the design notes). With 55 % no code
+gives equal high times at any of the five conditions, ckm is lost from code 59 up at ss and from 55
+up slow and cold, and the trained bench fails at tt, ss and ff.
 
 ### Binned models
 

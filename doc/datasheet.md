@@ -370,7 +370,7 @@ driver, and 81 % of the slice in idle.
 |---|---|
 | supply vdd | 1.71 to 1.89 V (1.8 V plus or minus 5 %) |
 | junction temperature | -40 to 110 C |
-| input clock | 1.6 GHz, two complementary phases. clk_p high 45 % of the period is the specification's clock, and the range is given in `doc/duty_range.md` |
+| input clock | 1.6 GHz, two complementary phases, clk_p high 40 to 50 % of the period (45 % is the specification's clock and the CI benches' own) |
 | word rate | 32 bits at 100 MHz |
 | reference current | 50 uA into iref |
 | reference resistor | 400 ohm to vss, range check passing 300 to 500 ohm at 1.8 V |
@@ -391,8 +391,11 @@ condition, so that range is out of reach with 64 codes in steps of at most 2 ps.
 % the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold, ss at
 1.71 V and -40 C) and 46.1 (fast and hot, ff at 1.71 V and 110 C), and with 55 % below code 0 at all
 five (short decks, 2026-12-22, schematic). `make duty` runs the trained bench at tt, ss and ff and
-the dcc sweep at those five conditions with clk_p high 40, 45, 50 and 55 %, outside CI, and
-`doc/duty_range.md` gives the range that is met.
+the dcc sweep at those five conditions with clk_p high 40, 45, 50 and 55 %, outside CI. With 40, 45
+and 50 % every code keeps both phases at all five conditions, the code of equal high times lies 4
+or more codes inside either end, and the trained bench meets ui_skew at tt, ss and ff (0.35 to 4.46
+ps). With 55 % no code gives equal high times and the trained bench fails, so the slice is specified
+for 40 to 50 % (`make duty`, 2026-12-22, `doc/duty_range.md`).
 
 On the kit's older binned model set, slow and cold, every dcc code keeps both phases with clk_p high
 40, 45 and 50 %, with narrowest pulses of 121.33, 190.99 and 166.24 ps, and ckm is lost from code 48
@@ -423,9 +426,8 @@ The following stand open on the project's pending list:
   against 2 ps, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17
   (dccsweep, CI run). tt and ff meet it. More fixed units on b1 lower that step but move the code of
   equal high times down, against the input duty range.
-- Input clock duty. The slice is characterised with clk_p high 45 % of the period, the
-  specification's clock. 40 to 55 % is out of reach with 64 codes of at most 2 ps (see Operating
-  conditions), and the range that is met is given in `doc/duty_range.md`.
+- Input clock duty. The slice is specified for clk_p high 40 to 50 % of the period. 40 to 55 % is
+  out of reach with 64 codes of at most 2 ps (see Operating conditions).
 - dcc carry step. The dcc bits leave the logic's flops about 21 ps apart at tt (clock to q 185.7
   ps falling against 207.0 ps rising), so a step from 31 to 32 shows the corrector code 0 for that
   long. With the corrector before its redesign this put one 250 ps UI on the mux at tt, with no bit

@@ -14,10 +14,10 @@ The tables in tt_hot were made on 2026-12-22 by `signoff sim tests/cases/tables.
 
 phase.toml runs the lane bench at tap code 8 on channel_short.sp, the bench channel with every ladder section and the lossless delay cut to 0.7 of their length (0.56 ns in all against 0.8 ns). The prerun still runs at the reset codes (tap 0, trim 16, dcc 32), so the lane's check that clk200 first rises at the same time in both runs is made at other codes and on another channel than in CI (finding R28). `make phase CORNER=tt` runs it outside CI. The model's eye is not printed, because the pulse block run that feeds it holds the bench channel.
 
-The runs below were made on 2026-12-22 with `signoff sim tests/cases/phase.toml phase --corner CORNER`, the command of `make phase`, one corner at a time. Each compared 192 bits and passed the phase check.
+The runs below were made on 2026-12-22 with `signoff sim tests/cases/phase.toml phase --corner CORNER`, the command of `make phase`, on the duty corrector that takes each edge from its own starved path, after the CI run of 4692988 and beside the other runs outside CI. Each compared 192 bits and passed the phase check. The first clk200 rises are read at mid-supply from the prerun's and the lane's clk200 waveforms in each run folder.
 
 | Corner | Bit errors | Eye height (mVppd) | Eye width (UI) | First clk200 rise, prerun and lane (ns) | Trim, dcc | CPU seconds |
 |---|---|---|---|---|---|---|
-| tt | 0 | 263.31 | 0.914 | 3.94956, 3.94966 | 13, 39 | 560 |
-| ss | 0 | 251.27 | 0.917 | 4.15643, 4.15640 | 23, 44 | 612 |
-| ff | 0 | 270.06 | 0.912 | 3.79826, 3.79864 | 4, 40 | 743 |
+| tt | 0 | 267.14 | 0.917 | 3.94931, 3.94944 | 13, 28 | 539 |
+| ss | 0 | 251.18 | 0.921 | 4.15640, 4.15641 | 23, 33 | 653 |
+| ff | 0 | 275.43 | 0.915 | 3.79782, 3.79817 | 4, 30 | 902 |
