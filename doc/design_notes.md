@@ -50,7 +50,7 @@ The corrector of 2026-12-21 ate its code's delay out of a phase twice in series,
 
 Attempt 2 keeps its steps under 2 ps at tt and ff but reads 2.07 ps at ss at code 1, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17. Fewer fixed units on b1 raise that step (2.21 ps with 30 units, 2.08 with 36, 2.00 with 42, 1.97 with 46 on the schematic tx_out) and move the code of equal high times up, so the step at ss and the input duty range pull against each other. The row dcc_step stands on the pending list at ss with 2.07 ps.
 
-The input duty range 40 to 55 % is out of reach with 64 codes and steps of at most 2 ps. The clock path passes a change of the input duty with a gain of about 1.18 (ckm's high time at code 32 is 299 ps with clk_p high 40 % and 410 ps with 55 % at tt, attempt 1), so the UI difference to be cancelled spans about 220 ps, and codes 4 to 59 at exactly 2 ps per phase give 220 ps with no margin even if the step held at every condition. With attempt 2 the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1 (fast and hot) with 40 %, and below code 0 with 55 % at all five (short decks, 2026-12-22). The range that is met is given in doc/duty_range.md, and clock_duty_range stays on the pending list.
+The input duty range 40 to 55 % is out of reach with 64 codes and steps of at most 2 ps. The clock path passes a change of the input duty with a gain of about 1.18 (ckm's high time at code 32 is 299 ps with clk_p high 40 % and 410 ps with 55 % at tt, attempt 1), so the UI difference to be cancelled spans about 220 ps, and codes 4 to 59 at exactly 2 ps per phase give 220 ps with no margin even if the step held at every condition. With attempt 2 the code of equal high times lies at 42.9 (tt), 52.6 (ss), 47.6 (ff), 45.4 (slow and cold) and 46.1 (fast and hot) with 40 %, and below code 0 with 55 % at all five (short decks, 2026-12-22). With the sensor's resistor in place, `make duty` met 40, 45 and 50 % at all five conditions and the trained bench at tt, ss and ff, and failed at 55 % (2026-12-22, doc/duty_range.md), so the slice is specified for 40 to 50 % and clock_duty_range stays on the pending list. The CPU of eight of its 32 runs is the bench's own count, because their runner was stopped and restarted to share the machine.
 
 On the kit's binned models slow and cold, attempt 2 keeps both phases at every code with clk_p high 40, 45 and 50 %, with its narrowest pulse at 121.33 ps (ckmb low, code 0), 190.99 ps (bf2 high, code 0) and 166.24 ps (ckm3 in clkbuf, code 63), and loses ckm from code 48 up with 55 %. With 40 % ckm and ckmb are not high equally long at any code there, and with 45 % they are at code 34 (`make dcc-sweep-binned`, 2026-12-22, doc/binned_models.md). The corrector before it lost ckmb at every code with 40 and 45 % on the same models (the same target, 2026-12-22, on that corrector).
 
