@@ -59,6 +59,11 @@ def launch_ps(corner):
 cpu_total = [0.0]
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def cpu_seconds():
     return cpu_total[0]
 
@@ -468,8 +473,7 @@ def main():
         figures = uiskew(settings, arguments.trim, arguments.dcc, arguments.tap, arguments.max_step,
                          arguments.prefix)
     figures["cpu_seconds"] = cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import resource
 import subprocess
 import sys
 
-from blockruns import clock_high
+from blockruns import clock_high, print_figures
 
 PERIOD = 625e-12
 RAMP = 60e-12
@@ -159,8 +159,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

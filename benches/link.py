@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-from blockruns import clock_high
+from blockruns import clock_high, print_figures
 
 UI = 312.5e-12
 PERIOD = 2 * UI
@@ -1074,8 +1074,7 @@ def main():
         figures["sim_bits"] = round(simulated[0] / UI)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
