@@ -1,5 +1,7 @@
 CORNER ?= tt
-EXTRACTED = build/extracted/tx_out_merged.spice
+# every block with a script in layout/ is drawn, extracted and simulated from its extraction
+DRAWN = $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))))
+EXTRACTED = $(DRAWN:%=build/extracted/%_merged.spice)
 CLOCK_PINS = build/rtl/clock_pins.txt
 
 .PHONY: all model rtl test channel-check lane step phase outstage flow signoff dcc-sweep dccsweep dcc-sweep-binned tables tables-hot crossed duty plots bathtub gds layout layout-png clean
@@ -21,12 +23,12 @@ test: model
 channel-check:
 	python3 benches/channel_check.py
 
-# every target that simulates needs tx_out's extraction, so a fresh clone draws it first
+# every target that simulates needs the extractions, so a fresh clone draws the blocks first
 # the logic's clock pins on wclk and clk200, which the slice decks load the divider with
 $(CLOCK_PINS): rtl/*.sv benches/clock_pins.py
 	$(MAKE) -C rtl synth
 
-$(EXTRACTED): layout/tx_out.tcl layout/merge_fingers.py spice/tx_out.sp spice/cmlmux.sp spice/tapsw.sp spice/zload.sp
+$(EXTRACTED) &: layout/*.tcl layout/merge_fingers.py spice/*.sp
 	$(MAKE) layout
 
 lane: model $(EXTRACTED) $(CLOCK_PINS)
@@ -89,19 +91,24 @@ bathtub:
 	$(MAKE) -C model link
 	python3 benches/bathtub_plot.py
 
-# drawn tx_out from the kit's magic device generators, into build/layout
+# drawn blocks from the kit's magic device generators, into build/layout
 gds:
-	rm -f build/layout/tx_out.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_out.tcl < /dev/null
-	test -s build/layout/tx_out.gds
+	mkdir -p build/layout
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || exit 1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
-# its extraction, matched against the schematic, with the fingers of each transistor merged for the lane's benches
+# their extractions, matched against the schematics, with the fingers of each transistor merged for the lane's benches
 layout: gds
-	signoff extract signoff/tx_out.toml tx_out
-	python3 layout/merge_fingers.py build/extracted/tx_out.spice spice/tx_out.sp build/extracted/tx_out_merged.spice
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice spice/$$cell.sp build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/tx_out.gds doc/tx_out_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build
