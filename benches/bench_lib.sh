@@ -38,3 +38,26 @@ trim_search() {
   read -r trim_code zload_ohm < <(awk '{d = $3 - 50; if (d < 0) d = -d; if (NR == 1 || d < best) {best = d; code = $2; ohm = $3}}
     END {print code, ohm}' "$dir/${bench}_codes.txt")
 }
+
+# blocks that the configuration does not list, as the lane simulates them: a drawn block from its merged
+# extraction, the others from their schematics and the kit's cells from the kit's netlist
+complete_netlist() {
+  local full=$dir/cells_full.spice cell
+  local kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  cp "$netlist" "$full"
+  for cell in "$@"; do
+    grep -q "^\.subckt $cell " "$full" && continue
+    if [ -f "$root/layout/$cell.tcl" ]; then
+      [ -s "$root/build/extracted/${cell}_merged.spice" ] || fail "no extraction of the drawn $cell, run make layout"
+      echo ".include $root/build/extracted/${cell}_merged.spice" >> "$full"
+    elif [ -f "$root/spice/$cell.sp" ]; then
+      echo ".include $root/spice/$cell.sp" >> "$full"
+    else
+      [ -f "$kit_cells" ] || fail "no $kit_cells for $cell"
+      awk -v cell="$cell" '$1 == ".subckt" && $2 == cell {on = 1} on {print} on && $1 == ".ends" {exit}' \
+        "$kit_cells" >> "$full"
+      grep -q "^\.subckt $cell " "$full" || fail "no subcircuit $cell in the project or the kit"
+    fi
+  done
+  netlist=$full
+}

@@ -10,6 +10,7 @@ mkdir -p "$dir"
 bench=window
 deck_errors="^error|simulation\(s\) aborted|timestep too small|singular matrix|measure.*failed|no such vector"
 source "$root/benches/bench_lib.sh"
+complete_netlist clkrx park_inv dcc clkbuf div2 retime predrv tx_out tapdac zload bias dccsense sky130_fd_sc_hd__buf_2
 
 # trim code nearest 50 ohm from this corner's zload sweep, which only sets the pad level
 trim_search
@@ -110,6 +111,7 @@ for name, code in codes.items():
     worst_setup, worst_hold = min(worst_setup, setup), min(worst_hold, hold)
 print(f"setup_ps = {worst_setup:.1f}")
 print(f"hold_ps = {worst_hold:.1f}")
+print(f"margin_ps = {min(worst_setup, worst_hold):.1f}")
 
 # reach from code 32 to each end code
 middle = high_times(32)
