@@ -233,6 +233,16 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | The pad sent each bit pair swapped (finding R13) | ser16 puts d0 on de and retime sends its do input first | atrem_tx crosses de and do. The bitorder bench finds bit 0 in UI 0 and bit 1 in UI 1, and the uncrossed netlist gave 1 and 0 |
 | The first planned circuit fault, po latched on the launching phase (finding R1), moved the post cursor only from 0.973 to 0.940 UI at tt, so postcursor did not catch it | Since the second retime, me changes late in the ck-low half, so a po latch open in that half follows it only in its last 60 ps | The fault planted is the post mux with pe and po exchanged, which the postcursor bench puts at 1.99 UI. A po latch on the wrong phase is left to the window bench's timing rows |
 
+## Drawn retime and predrv
+
+| Failure | Cause | Fix |
+|---|---|---|
+| predrv's six pmos fingers of 2.625 um were drawn 2.63 um wide | the kit's generator snaps a finger width to 10 nm | seven nmos fingers of 2.25 um and sixteen pmos fingers of 3.25 um, each a whole 10 nm |
+| With an odd finger count the mirrored predrv halves failed LVS | the right nmos started on the other diffusion net, so source and drain traded places | the right nmos's source and drain parity is flipped in layout/predrv.tcl |
+| predrv's input wire held 13.2 fF | the gate bars of the two devices were offset | the gate bars are aligned, 12.0 fF |
+| predrv extracted in the slice gave setup 71.1 ps at ss against 80 (window on lane.toml at ss, 2026-12-22) | 20.2 fF of output wire per side, which the schematic does not hold | not mended: lane.toml keeps the schematic predrv, pending window_predrv_drawn |
+| retime extracted in the slice never moved its outputs at ss (window at ss and ff, 2026-12-22) | the keeper clock spines kn and kp carry about 95 fF each, and the 1.4 and 0.7 um keeper inverters leave kn between 0.49 and 1.33 V, so the keepers fight the masters | attempt 1, keepers four times as wide: full swing with ideal clocks, 0 to 1.17 V in the slice, and the drawn launch path still about 80 ps slower than the schematic at ss; not kept, pending window_retime_drawn |
+
 ## Sign-off cost
 
 | Failure | Cause | Fix |
