@@ -139,8 +139,8 @@ the layout needs Magic, Netgen and KLayout with its Python module.
 | `make plots` | the training trace from the last trained run at tt |
 | `make bathtub` | the model's error-rate bathtub at tt on the tables in `tests/cases/tt`, `doc/bathtub_tt.png` |
 | `make flow` | the logic through the stock OpenROAD flow, with its slack, router violations and power |
-| `make layout` | draws tx_out in Magic (`make gds` alone), extracts it through `signoff extract` and merges the fingers of each transistor for the benches |
-| `make layout-png` | the layout picture `doc/tx_out_layout.png`, drawn from the GDS by KLayout |
+| `make layout` | draws tx_out, retime and predrv in Magic (`make gds` alone), extracts each through `signoff extract` and merges the fingers of each transistor for the benches |
+| `make layout-png` | the layout pictures `doc/tx_out_layout.png`, `doc/retime_layout.png` and `doc/predrv_layout.png`, drawn from the GDS by KLayout |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, written to `doc/crossed_corners.md` |
 | `make dccsweep` | the dccsweep bench at `CORNER`, every dcc code in place, and at ss the same sweep slow and cold |
 | `make dcc-sweep-binned` | the dcc sweep slow and cold on the kit's binned models with clk_p high 40, 45, 50 and 55 % of the period, outside CI, written to `doc/binned_models.md` |
@@ -572,6 +572,6 @@ for the new benches beyond the choice of the sweep's 4 ps step (design notes, si
 `signoff/pending` holds the project's open items: dcc_step (2.07 ps at ss, finding R25),
 clock_duty_range (finding R25), clock_tree_roots (the decks load the synthesised clock pins, not the
 routed clock tree's roots), ci_cpu, ci_wall, return_loss (finding R26), window_retime_drawn and
-window_predrv_drawn (retime and predrv are not drawn yet) and dcc_carry_step (the dcc step across
+window_predrv_drawn (retime and predrv are drawn, DRC clean and matched in LVS, but the slice still simulates their schematics: the drawn retime does not run in the slice and the drawn predrv leaves setup at 71.1 ps at ss) and dcc_carry_step (the dcc step across
 its carry). narrowest_pulse and the divider's reset (finding R28) are met in the CI run of 4692988
 and are off the list. The pre-cursor tap is not built.
