@@ -39,8 +39,9 @@ trim_search() {
     END {print code, ohm}' "$dir/${bench}_codes.txt")
 }
 
-# blocks that the configuration does not list, as the lane simulates them: a drawn block from its merged
-# extraction, the others from their schematics and the kit's cells from the kit's netlist
+# blocks that the configuration does not list: a drawn block from its merged extraction, the others from
+# their schematics and the kit's cells from the kit's netlist. lane.toml lists every block itself, and
+# still simulates the drawn retime and predrv from their schematics (see signoff/pending)
 complete_netlist() {
   local full=$dir/cells_full.spice cell
   local kit_cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
