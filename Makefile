@@ -4,7 +4,7 @@ DRAWN = $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layou
 EXTRACTED = $(DRAWN:%=build/extracted/%_merged.spice)
 CLOCK_PINS = build/rtl/clock_pins.txt
 
-.PHONY: all model rtl test channel-check lane step phase outstage flow signoff dcc-sweep dccsweep dcc-sweep-binned tables tables-hot crossed duty plots bathtub gds layout layout-png clean
+.PHONY: all model rtl test channel-check lane step phase outstage return-loss flow signoff dcc-sweep dccsweep dcc-sweep-binned tables tables-hot crossed duty plots bathtub gds layout layout-png clean
 
 all: model layout $(CLOCK_PINS)
 
@@ -44,6 +44,18 @@ phase: model $(EXTRACTED) $(CLOCK_PINS)
 
 outstage: model $(EXTRACTED)
 	signoff sim signoff/lane.toml outstage --corner $(CORNER)
+
+# outstage at tt, ss and ff one corner at a time, and their SDD11 curves in doc/return_loss.png
+# a missed row still leaves a curve to plot, so only a missing curve stops the target
+RETURN_LOSS_RUN = build/signoff/return_loss
+return-loss: model $(EXTRACTED)
+	label="signoff sim of outstage at tt, ss and ff, commit $$(git describe --always --dirty)"; \
+	for corner in tt ss ff; do \
+	  signoff sim --samples 0 --out $(RETURN_LOSS_RUN).$$corner signoff/lane.toml outstage --corner $$corner; \
+	  test -s $(RETURN_LOSS_RUN).$$corner/spec/outstage/$$corner/return_loss.txt || exit 1; \
+	done; \
+	python3 benches/return_loss_plot.py doc/return_loss.png --label "$$label" \
+	  $(foreach corner,tt ss ff,$(corner)=$(RETURN_LOSS_RUN).$(corner)/spec/outstage/$(corner)/return_loss.txt)
 
 # the logic through the stock OpenROAD flow, with its slack, router violations and power
 flow:
