@@ -29,7 +29,7 @@ def main():
     parser.add_argument("curves", nargs="*", metavar="CORNER=FILE", help="return_loss.txt of a corner, in place of the run folder's")
     parser.add_argument("--run", default="build/signoff/lane.sim.outstage", help="signoff sim folder holding all three corners")
     parser.add_argument("--label", required=True, help="the run that made the curves, for the title")
-    arguments = parser.parse_args()
+    arguments = parser.parse_intermixed_args()
 
     paths = {corner: os.path.join(arguments.run, "spec", "outstage", corner, "return_loss.txt") for corner in CORNERS}
     for item in arguments.curves:
@@ -51,7 +51,7 @@ def main():
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("SDD11 (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="upper left", fontsize="small")
+    axis.legend(loc="lower right", fontsize="small")
     axis.set_title(f"Differential return loss at the pads\n{arguments.label}", fontsize="medium")
     figure.tight_layout()
     figure.savefig(arguments.output)
