@@ -26,17 +26,18 @@ xtx me meb mo mob pe peb po pob ckm ckmb tap3 tap2 tap1 tap0 trim4 trim3 trim2 t
 xtapdac btail park u1 u2 u4 u8 u25 vdd vss tapdac
 xbias iref vdd park btail bdcc vdd vss bias
 
-* wire loads, as in the slice: ck 100 um to clkdiv, ckm and ckmb 100 um to retime, 60 um from each predrv
+* wire loads, as in the slice: ck 100 um to clkdiv, ckm and ckmb 100 um to retime, 60 um from retime to
+* each predrv, which is placed at its cmlmux data gates
 cw_ck ck vss 20f
 cw_ckm ckm vss 20f
 cw_ckmb ckmb vss 20f
-cw_me me vss 12f
-cw_meb meb vss 12f
-cw_mo mo vss 12f
-cw_mob mob vss 12f
-cw_pe pe vss 12f
-cw_peb peb vss 12f
-cw_po po vss 12f
-cw_pob pob vss 12f
+cw_rme rme vss 12f
+cw_rmeb rmeb vss 12f
+cw_rmo rmo vss 12f
+cw_rmob rmob vss 12f
+cw_rpe rpe vss 12f
+cw_rpeb rpeb vss 12f
+cw_rpo rpo vss 12f
+cw_rpob rpob vss 12f
 
 .ends clocked_tx

@@ -56,15 +56,15 @@ cw_ck ck vss 20f
 cw_de de vss 20f
 cw_do do vss 20f
 
-* wire, 60 um from each predrv to its cmlmux
-cw_me me vss 12f
-cw_meb meb vss 12f
-cw_mo mo vss 12f
-cw_mob mob vss 12f
-cw_pe pe vss 12f
-cw_peb peb vss 12f
-cw_po po vss 12f
-cw_pob pob vss 12f
+* wire, 60 um from retime to each predrv, which is placed at its cmlmux data gates
+cw_rme rme vss 12f
+cw_rmeb rmeb vss 12f
+cw_rmo rmo vss 12f
+cw_rmob rmob vss 12f
+cw_rpe rpe vss 12f
+cw_rpeb rpeb vss 12f
+cw_rpo rpo vss 12f
+cw_rpob rpob vss 12f
 
 * wire, tap 200 um from the logic edge to tapsw
 cw_tap3 tap3 vss 40f
