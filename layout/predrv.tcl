@@ -3,44 +3,71 @@
 source [file join [file dirname [info script]] draw.tcl]
 start predrv
 
-# Each output moves about 0.3 mA on average into its 100 fF at 1.6 GHz, with edge peaks near
-# 7 mA. Against 6.8 mA/um of metal3, the output straps are 8 um wide and the supply bands 1.9 um
-# or more. Each pmos drain plate has 32 via1 and 40 via2 cuts, each nmos one 8 and 9, against
-# 0.29 and 0.48 mA per cut.
+# Each output moves about 100 fF by 1.8 V at 1.6 GHz, 0.3 mA on average. Against the kit's 2.8 mA/um
+# on metal2, 0.29 mA per via1 cut and 0.48 mA per via2 cut, its drains are joined by metal2 bars 0.3 um
+# wide over one via1 cut per drain strip, and leave through two via2 cuts. Each fF on an output costs
+# about 0.6 ps of setup at ss, so no supply metal runs over or beside an output.
 
+# sizes from spice/predrv.sp
 # The generator snaps finger widths to 10 nm, so 15.75 um is drawn as seven 2.25 um fingers.
+set wp 52.0
+set wn 15.75
 set pfingers 16
 set nfingers 7
-set hp [expr {52.0 / $pfingers / 2.0}]
-set hn [expr {15.75 / $nfingers / 2.0}]
+set hp [expr {$wp / $pfingers / 2.0}]
+set hn [expr {$wn / $nfingers / 2.0}]
+set pitch 0.48
 
-# nmos guard ring 0.5 um clear of the nwell
-set xm 10.5
-set dx 4.875
-set yp 6.5
+# pmos cells abut at the centre line, each nmos under the outer end of its pmos
+set half [expr {$pfingers / 2.0 * $pitch + 0.835}]
+set xm [expr {2 * $half}]
+set yp 0.0
 set yn [expr {$yp - $hp - 1.095 - 0.5 - 0.995 - $hn}]
+set rp [expr {$yp + $hp + 0.83}]
+set rn [expr {$yn - $hn - 0.785}]
+set bar 0.3
 
-# supply plate over the strips of the source parity, carried past the gate bar to the ring
-proc tie {inst parity dir ring} {
-  set xs [g $inst xs]
-  set x0 [expr {[lindex $xs 0] - 0.15}]
-  set x1 [expr {[lindex $xs end] + 0.15}]
+# via1 on every strip of one parity at the given end, the strip's own metal2 above it
+proc cuts {inst parity end} {
   set cy [g $inst cy]
-  set s [expr {$dir eq "up" ? 1 : -1}]
-  plate $inst $parity [expr {$cy + $s * 0.15}] [expr {$cy + $s * [g $inst h]}]
-  rect metal2 $x0 [expr {$cy + $s * [g $inst h]}] $x1 [expr {$ring + $s * 0.16}]
-  via via1 [expr {$x0 + 0.2}] [expr {$ring - 0.13}] [expr {$x1 - 0.2}] [expr {$ring + 0.13}]
-  via via2 [expr {$x0 + 0.1}] [expr {$ring - 0.14}] [expr {$x1 - 0.1}] [expr {$ring + 0.14}]
+  set h [g $inst h]
+  set y [expr {$end eq "top" ? $cy + $h - 0.23 : $cy - $h + 0.23}]
+  set k 0
+  set xs {}
+  foreach x [g $inst xs] {
+    if {$k % 2 == $parity} {
+      via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+      lappend xs $x
+    }
+    incr k
+  }
+  list $xs $y
+}
+
+# source strips straight to the ring rail, one metal2 stub each
+proc tie {inst parity end ring} {
+  lassign [cuts $inst $parity $end] xs y
+  foreach x $xs {
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ring
+  }
+}
+
+# drain strips joined by one bar, returned as its span and height
+proc drains {inst parity end} {
+  lassign [cuts $inst $parity $end] xs y
+  rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.16}]
+  list $xs $y
 }
 
 # one inverter, the right one drawn as the mirror image of the left
 # Generator cells on the right are flipped, so their poly contacts mirror those on the left too.
 proc inverter {name sign gate drain} {
-  global xm yp yn dx hp hn pfingers nfingers
-  set cx [expr {$xm + $sign * $dx}]
+  global xm half yp yn rp rn hp hn pitch pfingers nfingers wp wn bar
+  set cp [expr {$xm + $sign * $half}]
+  set cn [expr {$cp + $sign * ($pfingers - $nfingers) / 2.0 * $pitch}]
   set side [expr {$sign < 0 ? "left" : "right"}]
-  mos $name.p p 52 $pfingers 0.15 $cx $yp $side
-  mos $name.n nl 15.75 $nfingers 0.15 [expr {$cx + $sign * ($pfingers - $nfingers) / 2.0 * 0.48}] $yn $side
+  mos $name.p p $wp $pfingers 0.15 $cp $yp $side
+  mos $name.n nl $wn $nfingers 0.15 $cn $yn $side
   if {$sign > 0} {
     foreach device {p n} {
       select cell $name.$device
@@ -49,48 +76,49 @@ proc inverter {name sign gate drain} {
     }
   }
 
-  # sources to the rings, drains to the output strap
+  # sources to the rings
   # The nmos has an odd finger count, so its outer strip changes parity on the mirrored side.
   set source [expr {$sign > 0 ? 1 : 0}]
-  tie $name.p 0 up [expr {$yp + $hp + 0.83}]
-  tie $name.n $source down [expr {$yn - $hn - 0.785}]
-  plate $name.p 1 [expr {$yp - 0.15}] [expr {$yp - $hp}]
-  plate $name.n [expr {1 - $source}] [expr {$yn + 0.15}] [expr {$yn + $hn}]
-  set xs [g $name.p xs]
-  set x0 [expr {[lindex $xs 0] - 0.15}]
-  set x1 [expr {[lindex $xs end] + 0.15}]
-  rect metal3 $x0 [expr {$yn + 0.3}] $x1 [expr {$yp - 0.3}]
-  tag $drain metal3 $cx [expr {($yn + $yp) / 2.0}]
+  tie $name.p 0 top $rp
+  tie $name.n $source bottom $rn
 
-  # gate side bars in line, joined across the gap, input taken out at the block edge
+  # drains joined at the ends that face each other, linked at the inner nmos drain strip
+  lassign [drains $name.p 1 bottom] pxs py
+  lassign [drains $name.n [expr {1 - $source}] top] nxs ny
+  set xl [expr {$sign < 0 ? [lindex $nxs end] : [lindex $nxs 0]}]
+  rect metal2 [expr {$xl - $bar / 2.0}] $ny [expr {$xl + $bar / 2.0}] $py
+  set ym [expr {($yn + $hn + $yp - $hp) / 2.0}]
+  via via2 [expr {$xl - 0.14}] [expr {$ym - 0.34}] [expr {$xl + 0.14}] [expr {$ym + 0.34}]
+  tag $drain metal3 $xl $ym
+
+  # gate side bars in line, joined across the gap, input on a pad at the block edge
   set ya [expr {$yn + $hn + [g $name.n gy1] - 0.23}]
   set yb [expr {$yp - $hp - [g $name.p gy1] + 0.23}]
   set outer [g $name.p gx]
   rect metal1 [expr {$outer + $sign * 0.27}] $ya [expr {$outer - $sign * 0.13}] $yb
-  set ym [expr {($ya + $yb) / 2.0}]
   via via1 [expr {$outer - 0.13}] [expr {$ym - 0.13}] [expr {$outer + 0.13}] [expr {$ym + 0.13}]
-  set edge [expr {$xm + $sign * ($xm - 0.3)}]
-  rect metal2 $outer [expr {$ym - 0.16}] [expr {$edge + $sign * 0.3}] [expr {$ym + 0.16}]
-  via via2 [expr {$edge - 0.14}] [expr {$ym - 0.14}] [expr {$edge + 0.14}] [expr {$ym + 0.14}]
-  rect metal3 [expr {$edge - 0.3}] [expr {$ym - 0.4}] [expr {$edge + 0.3}] [expr {$ym + 0.4}]
-  tag $gate metal3 $edge $ym
+  via via2 [expr {$outer - 0.14}] [expr {$ym - 0.14}] [expr {$outer + 0.14}] [expr {$ym + 0.14}]
+  rect metal3 [expr {$outer - 0.3}] [expr {$ym - 0.4}] [expr {$outer + 0.3}] [expr {$ym + 0.4}]
+  tag $gate metal3 $outer $ym
 }
 
 inverter left -1 inb out
 inverter right 1 in outb
 
-# supply bands and rails across both inverters
+# supply rails on the rings, metal3 bands over them
+# Each band is 0.6 um wide, for the 0.6 mA average of both inverters and under 10 mV drop at the edge
+# peaks, and stays off the gate bars and drains.
 set xa [expr {[lindex [g left.p xs] 0] - 0.5}]
 set xb [expr {[lindex [g right.p xs] end] + 0.5}]
-set rp [expr {$yp + $hp + 0.83}]
-set rn [expr {$yn - $hn - 0.785}]
-rail $xa $xb $rp
-rail $xa $xb $rn
-rect metal3 [expr {$xa - 0.2}] [expr {$yp + 0.3}] [expr {$xb + 0.2}] [expr {$rp + 0.3}]
-rect metal3 [expr {$xa - 0.2}] [expr {$rn - 0.3}] [expr {$xb + 0.2}] [expr {$yn - 0.3}]
-set xw [expr {[lindex [g right.p xs] end] + 0.835 - $xm}]
-rect nwell [expr {$xm - $xw}] [expr {$yp - $hp - 1.095}] [expr {$xm + $xw}] [expr {$yp + $hp + 1.095}]
-tag vdd metal3 $xm [expr {$rp - 0.5}]
-tag vss metal3 $xm [expr {$rn + 0.5}]
+foreach ring [list $rp $rn] {
+  rail $xa $xb $ring
+  rect metal2 $xa [expr {$ring - 0.16}] $xb [expr {$ring + 0.16}]
+  via via1 [expr {$xa + 0.2}] [expr {$ring - 0.13}] [expr {$xb - 0.2}] [expr {$ring + 0.13}]
+  via via2 [expr {$xa + 0.1}] [expr {$ring - 0.14}] [expr {$xb - 0.1}] [expr {$ring + 0.14}]
+  rect metal3 [expr {$xa - 0.2}] [expr {$ring - 0.3}] [expr {$xb + 0.2}] [expr {$ring + 0.3}]
+}
+rect nwell 0 [expr {$yp - $hp - 1.095}] [expr {2 * $xm}] [expr {$yp + $hp + 1.095}]
+tag vdd metal3 $xm $rp
+tag vss metal3 $xm $rn
 
 finish
