@@ -8,12 +8,11 @@ start predrv
 # wide over one via1 cut per drain strip, and leave through two via2 cuts. Each fF on an output costs
 # about 0.6 ps of setup at ss, so no supply metal runs over or beside an output.
 
-# sizes from spice/predrv.sp
-# The generator snaps finger widths to 10 nm, so 15.75 um is drawn as seven 2.25 um fingers.
-set wp 52.0
-set wn 15.75
-set pfingers 16
-set nfingers 7
+# sizes from spice/predrv.sp, in fingers that the generator draws exactly at its 10 nm grid
+set wp 36.0
+set wn 16.0
+set pfingers 12
+set nfingers 8
 set hp [expr {$wp / $pfingers / 2.0}]
 set hn [expr {$wn / $nfingers / 2.0}]
 set pitch 0.48
@@ -77,8 +76,8 @@ proc inverter {name sign gate drain} {
   }
 
   # sources to the rings
-  # The nmos has an odd finger count, so its outer strip changes parity on the mirrored side.
-  set source [expr {$sign > 0 ? 1 : 0}]
+  # With an odd finger count the outer strip changes parity on the mirrored side.
+  set source [expr {$sign > 0 ? $nfingers % 2 : 0}]
   tie $name.p 0 top $rp
   tie $name.n $source bottom $rn
 
