@@ -45,13 +45,14 @@ proc tag {net layer x y} {
 # generator transistor centred at (cx, cy)
 # the offsets below are where the generator puts the strips and poly pads for l = 0.15 and l = 1.
 # Metal1 bars join the gate pads at both ends, because fingers alternate top and bottom contacts.
-proc mos {inst kind W nf L cx cy {side left}} {
+# extra passes more generator parameters, such as viasrc and viadrn for the metal1 on the strips
+proc mos {inst kind W nf L cx cy {side left} {extra {}}} {
   global geo cache
   set wf [expr {double($W) / $nf}]
   set gen [dict get {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
-  set key "$gen $wf $L $nf"
+  set key "$gen $wf $L $nf $extra"
   if {![info exists cache($key)]} {
-    set cache($key) [magic::gencell_makecell sky130::$gen w $wf l $L nf $nf guard 1]
+    set cache($key) [magic::gencell_makecell sky130::$gen w $wf l $L nf $nf guard 1 {*}$extra]
     load $::top
   }
   select cell [getcell $cache($key) child 0 0 parent [q $cx]um [q $cy]um]

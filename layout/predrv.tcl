@@ -6,7 +6,8 @@ start predrv
 # Each output moves about 100 fF by 1.8 V at 1.6 GHz, 0.3 mA on average. Against the kit's 2.8 mA/um
 # on metal2, 0.29 mA per via1 cut and 0.48 mA per via2 cut, its drains are joined by metal2 bars 0.3 um
 # wide over one via1 cut per drain strip, and leave through two via2 cuts. Each fF on an output costs
-# about 0.6 ps of setup at ss, so no supply metal runs over or beside an output.
+# about 0.6 ps of setup at ss, so no supply metal runs over or beside an output. The edges come to
+# about 1 mA RMS in each device, against 6.1 mA/um RMS on metal2.
 
 # sizes from spice/predrv.sp, in fingers that the generator draws exactly at its 10 nm grid
 set wp 36.0
@@ -65,8 +66,13 @@ proc inverter {name sign gate drain} {
   set cp [expr {$xm + $sign * $half}]
   set cn [expr {$cp + $sign * ($pfingers - $nfingers) / 2.0 * $pitch}]
   set side [expr {$sign < 0 ? "left" : "right"}]
-  mos $name.p p $wp $pfingers 0.15 $cp $yp $side
-  mos $name.n nl $wn $nfingers 0.15 $cn $yn $side
+  # Metal1 covers only the 40 % of each output strip next to its drain bar and the other 60 % of each
+  # supply strip, so the two barely face each other, which takes 4 fF off each output. The local
+  # interconnect alone carries the rest of each strip, about 2.7 ohm at each drain and 0.8 ohm at each
+  # source. The capacitance-only extraction does not see it, and it costs about 0.7 ps of setup at ss.
+  # The generator's source strips are the ones wired to the output here.
+  mos $name.p p $wp $pfingers 0.15 $cp $yp $side {viasrc +40 viadrn -60}
+  mos $name.n nl $wn $nfingers 0.15 $cn $yn $side {viasrc -40 viadrn +60}
   if {$sign > 0} {
     foreach device {p n} {
       select cell $name.$device
