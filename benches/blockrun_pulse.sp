@@ -58,11 +58,11 @@ cw_div_reset div_reset vss 40f
 xclkrx clk_p clk_n zero ck ckb vdd vss clkrx
 xpark zero en vdd vss park_inv
 xdcc ck ckb @DCC_PINS@ en bdcc cko ckbo vdd vss dcc
-xclkbuf cko ckbo en ckm ckmb vdd vss clkbuf
+xclkbuf cko ckbo en ckm ckmb ckr ckrb vdd vss clkbuf
 xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 
 * retime and predrivers
-xretime de do ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
+xretime de do ckr ckrb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
 xpdme rme rmeb me meb vdd vss predrv
 xpdmo rmo rmob mo mob vdd vss predrv
 xpdpe rpe rpeb pe peb vdd vss predrv
@@ -76,8 +76,8 @@ xbias iref vdd zero btail bdcc vdd vss bias
 
 * wire loads, as in the slice
 cw_ck ck vss 20f
-cw_ckm ckm vss 20f
-cw_ckmb ckmb vss 20f
+cw_ckr ckr vss 20f
+cw_ckrb ckrb vss 20f
 cw_me me vss 12f
 cw_meb meb vss 12f
 cw_mo mo vss 12f

@@ -11,10 +11,10 @@
 xclkrx clk_p clk_n park ck ckb vdd vss clkrx
 xpark park en vdd vss park_inv
 xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd vss dcc
-xclkbuf cko ckbo en ckm ckmb vdd vss clkbuf
+xclkbuf cko ckbo en ckm ckmb ckr ckrb vdd vss clkbuf
 
 * retime and predrivers
-xretime de do ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
+xretime de do ckr ckrb rme rmeb rmo rmob rpe rpeb rpo rpob vdd vss retime
 xpdme rme rmeb me meb vdd vss predrv
 xpdmo rmo rmob mo mob vdd vss predrv
 xpdpe rpe rpeb pe peb vdd vss predrv
@@ -28,8 +28,8 @@ xbias iref vdd park btail bdcc vdd vss bias
 
 * wire loads, as in the slice: ck 100 um to clkdiv, ckm and ckmb 100 um to retime, 60 um from each predrv
 cw_ck ck vss 20f
-cw_ckm ckm vss 20f
-cw_ckmb ckmb vss 20f
+cw_ckr ckr vss 20f
+cw_ckrb ckrb vss 20f
 cw_me me vss 12f
 cw_meb meb vss 12f
 cw_mo mo vss 12f

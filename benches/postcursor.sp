@@ -26,7 +26,7 @@ xrx clk_p clk_n park ck ckb vdd vss clkrx
 cw_ck ck vss 20f
 xenable park clken vdd vss park_inv
 xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 clken bdcc cko ckbo vdd vss dcc
-xclkbuf cko ckbo clken ckm ckmb vdd vss clkbuf
+xclkbuf cko ckbo clken ckm ckmb ckr ckrb vdd vss clkbuf
 vdcc0 dcc0 0 {vdd*(duty_code%2)}
 vdcc1 dcc1 0 {vdd*(floor(duty_code/2)%2)}
 vdcc2 dcc2 0 {vdd*(floor(duty_code/4)%2)}
@@ -49,7 +49,7 @@ cw_de de vss 30f
 cw_do do vss 30f
 
 * retime and predrivers
-xretime de do ckm ckmb me meb mo mob pe peb po pob vdd vss retime
+xretime de do ckr ckrb me meb mo mob pe peb po pob vdd vss retime
 xdrvme me meb mein mebin vdd vss predrv
 xdrvmo mo mob moin mobin vdd vss predrv
 xdrvpe pe peb pein pebin vdd vss predrv

@@ -9,7 +9,7 @@
 xclkrx clk_p clk_n park ck ckb vdd_clock vss clkrx
 xpark park en vdd_clock vss park_inv
 xdcc ck ckb dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 en bdcc cko ckbo vdd_clock vss dcc
-xclkbuf cko ckbo en ckm ckmb vdd_clock vss clkbuf
+xclkbuf cko ckbo en ckm ckmb ckr ckrb vdd_clock vss clkbuf
 
 * dividers, taken ahead of the dcc
 xclkdiv ck div_reset ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd_clock vss clkdiv
@@ -17,7 +17,7 @@ xclkdiv ck div_reset ck800 ck400 clk200 wclk ck800b ck400b ck200b ck100b vdd_clo
 * serialiser and retiming
 * de and do cross here because retime sends its do input first, so d0 leaves first at the pad
 xser16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk200 ck400 ck800 park de do vdd_serial vss ser16
-xretime do de ckm ckmb rme rmeb rmo rmob rpe rpeb rpo rpob vdd_launch vss retime
+xretime do de ckr ckrb rme rmeb rmo rmob rpe rpeb rpo rpob vdd_launch vss retime
 
 * predrivers
 xpdme rme rmeb me meb vdd_launch vss predrv
@@ -42,8 +42,8 @@ xstrongarm cmp_inp cmp_inn cmp_strobe cmp_q vdd_cal vss strongarm
 * wire loads at 0.2 fF/um
 
 * wire, ckm and ckmb 100 um from clkbuf to retime
-cw_ckm ckm vss 20f
-cw_ckmb ckmb vss 20f
+cw_ckr ckr vss 20f
+cw_ckrb ckrb vss 20f
 
 * wire, ckm and ckmb 40 um from the clkbuf row to dccsense
 cw_sense_ckm ckm vss 8f

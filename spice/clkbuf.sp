@@ -1,4 +1,5 @@
-.subckt clkbuf cko ckbo en ckm ckmb vdd vss
+.subckt clkbuf cko ckbo en ckm ckmb ckr ckrb vdd vss
+.param wr=16
 
 * ckm phase, low when parked
 xgmpa ckm1 cko vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balanced against the stack
@@ -11,6 +12,8 @@ xbmp ckm3 ckm2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 
 xbmn ckm3 ckm2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=3 ad=1.933 as=1.933 pd=14.49 ps=14.49 $ fan-out 3.2
 xcmp ckm ckm3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93 $ mux clock pairs and dummies, retime clock gates and wire: 120 ps 20-80 rise at ss
 xcmn ckm ckm3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ same load, 75 ps 20-80 fall at ss
+xcrp ckr ckm3 vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l=0.15 nf=6 ad={wr*0.15} as={wr*0.15} pd={wr*1.15} ps={wr*1.15} $ retime
+xcrn ckr ckm3 vss vss sky130_fd_pr__nfet_01v8 w={wr/2} l=0.15 nf=3 ad={wr*0.075} as={wr*0.075} pd={wr*0.6} ps={wr*0.6} $ retime
 
 * ckmb phase, low when parked
 xgmbpa ckmb1 ckbo vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balanced against the stack
@@ -23,6 +26,8 @@ xbmbp ckmb3 ckmb2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.
 xbmbn ckmb3 ckmb2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=3 ad=1.933 as=1.933 pd=14.49 ps=14.49 $ fan-out 3.2
 xcmbp ckmb ckmb3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93 $ mux clock pairs and dummies, retime clock gates and wire: 120 ps 20-80 rise at ss
 xcmbn ckmb ckmb3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ same load, 75 ps 20-80 fall at ss
+xcrbp ckrb ckmb3 vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l=0.15 nf=6 ad={wr*0.15} as={wr*0.15} pd={wr*1.15} ps={wr*1.15} $ retime
+xcrbn ckrb ckmb3 vss vss sky130_fd_pr__nfet_01v8 w={wr/2} l=0.15 nf=3 ad={wr*0.075} as={wr*0.075} pd={wr*0.6} ps={wr*0.6} $ retime
 
 * wire, 150 um to each of main and post at 0.2 fF/um
 cw_ckm ckm vss 60f
