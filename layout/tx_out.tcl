@@ -5,9 +5,11 @@ start tx_out
 
 # Electromigration follows the kit's technology LEF (average current at Tj 90 C): 2.8 mA/um on
 # metal1 and metal2, 6.8 mA/um on metal3 and metal4, 0.29 mA per via1 cut and 0.48 mA per via2
-# or via3 cut. Every path that carries the whole 12.5 mA tail (mux tails and drains, tmain, tpost,
-# txp, txn) is 2 um or more of metal3 or metal4 and crosses each via level through 36 or more cuts.
-# Each switch, leg and finger has cuts for its own share.
+# or via3 cut. Every path that carries the whole 12.5 mA tail (mux tails, tmain, tpost) is 2 um or
+# more of metal3 or metal4 and crosses each via level through 36 or more cuts. txp and txn each carry
+# half the tail on average, so their buses, trunks and load band are 1.2 to 1.8 um wide with 14 or
+# more cuts a via. Each switch, leg and finger has cuts for its own share.
+# The pad nets are kept short and off the mux sources because every fF on them costs return loss.
 
 set xm 94.0
 set width [expr {2 * $xm}]
@@ -17,6 +19,7 @@ set legs {{4 16 6.06 192 32} {3 8 6.07 96 16} {2 4 6.09 48 8} {1 2 6.13 24 4} {0
           {f1 10 6.07 120 20} {f2 10 6.07 120 20} {f3 10 6.07 120 20} {f4 10 6.07 120 20}}
 set ysw -17.8
 set yres -28.9
+set band [list [expr {$yres - 5.0}] [expr {$yres - 3.2}]]
 foreach side {p n} sign {-1 1} {
   set x 6.0
   foreach leg $legs {
@@ -51,8 +54,7 @@ foreach side {p n} sign {-1 1} {
   # vdd band over the sources and the pad band under the resistor feet
   set a [expr {$xm + $sign * ($xm - 6.0)}]
   rect metal3 $a [expr {$ysw + 0.3}] $xm [expr {$ysw + 3.0}]
-  set foot [expr {$yres - 3.1}]
-  rect metal3 [expr {$xm + $sign * ($xm - 0.5)}] [expr {$foot - 2.6}] [expr {$xm + $sign * 0.5}] [expr {$foot - 0.1}]
+  rect metal3 [expr {$xm + $sign * ($xm - 6.3)}] [lindex $band 0] [expr {$xm + $sign * 0.5}] [lindex $band 1]
   rect nwell $a [expr {$ysw - 4.1}] $xm [expr {$ysw + 4.1}]
 
   # nwell tie along the top of the switch row
@@ -85,9 +87,9 @@ foreach side {p n} sign {-1 1} {
 channel z -6.0 {vdd vss trim0 trim1 trim2 trim3 trim4 {p.trimb0 n.trimb0} {p.trimb1 n.trimb1}
   {p.trimb2 n.trimb2} {p.trimb3 n.trimb3} {p.trimb4 n.trimb4}}
 
-# cmlmux row, main below the loads and post mirrored at the bottom
-# Sources face the tapsw. The row runs a, ab, the ckb dummy and ck, then its mirror image.
-proc mux {m ch cy dir gates} {
+# cmlmux rows, main below the loads and post below main's channel
+# Sources and gates face down, drains up. The row runs a, ab, the ckb dummy and ck, then its mirror image.
+proc mux {m ch cy gates} {
   global xm
   lassign $gates a ab b bb ck ckb
   set row [list xa nl 64 8 $a left  xab nl 64 8 $ab left  xna nl 80 8 $ckb left  xck nl 160 16 $ck left \
@@ -96,55 +98,61 @@ proc mux {m ch cy dir gates} {
   foreach {id kind W nf gate side} $row {
     set bw [expr {$nf * 0.48 + 1.14}]
     mos $m.$id $kind $W $nf 0.15 [expr {$x + $bw / 2.0}] $cy $side
-    pin $ch $gate {*}[gpin $m.$id $dir]
+    pin $ch $gate {*}[gpin $m.$id down]
     set x [expr {$x + $bw + 0.6}]
   }
 
-  # sources on the tapsw side, drains on the pad side
-  set s [expr {$dir eq "down" ? -1 : 1}]
   foreach id {xa xab xna xck xckb xnb xbb xb} {
     set h [g $m.$id h]
-    plate $m.$id 0 [expr {$cy + $s * 0.15}] [expr {$cy + $s * $h}]
-    plate $m.$id 1 [expr {$cy - $s * 0.15}] [expr {$cy - $s * $h}]
+    plate $m.$id 0 [expr {$cy - 0.15}] [expr {$cy - $h}]
+    plate $m.$id 1 [expr {$cy + 0.15}] [expr {$cy + $h}]
   }
-  set x0 [expr {[lindex [g $m.xa xs] 0] - 0.15}]
-  set band {{xa xna} {xck xckb} {xnb xb}}
-  foreach group $band {
+  foreach group {{xa xna} {xck xckb} {xnb xb}} {
     lassign $group first last
-    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy + $s * 0.3}] \
-        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy + $s * 4.0}]
+    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy - 0.3}] \
+        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy - 4.0}]
   }
   foreach group {{xna xck} {xckb xnb}} dummy {xna xnb} {
     lassign $group first last
-    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy - $s * 0.3}] \
-        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy - $s * 4.0}]
-    rect metal3 [expr {[lindex [g $m.$dummy xs] 0] - 0.15}] [expr {$cy - $s * 4.0}] \
-        [expr {[lindex [g $m.$dummy xs] end] + 0.15}] [expr {$cy + $s * 4.0}]
+    rect metal3 [expr {[lindex [g $m.$first xs] 0] - 0.15}] [expr {$cy + 0.3}] \
+        [expr {[lindex [g $m.$last xs] end] + 0.15}] [expr {$cy + 4.0}]
+    rect metal3 [expr {[lindex [g $m.$dummy xs] 0] - 0.15}] [expr {$cy - 4.0}] \
+        [expr {[lindex [g $m.$dummy xs] end] + 0.15}] [expr {$cy + 4.0}]
   }
 
-  # drains to two metal4 tracks, op near the row and on beyond it
+  # drain buses above the row, on nearer and op beyond
+  # op climbs in metal4 over the on bus; neither bus crosses the sources' metal3
   foreach id {xa xab xbb xb} {
     set xs [g $m.$id xs]
-    set l [expr {[lindex $xs 0] - 0.15}]
-    set r [expr {[lindex $xs end] + 0.15}]
+    set xc($id) [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set h [g $m.$id h]
     if {$id in {xa xb}} {
-      rect metal3 $l [expr {$cy - $s * 0.3}] $r [expr {$cy - $s * 5.6}]
-      via via3 [expr {$l + 0.1}] [expr {$cy - $s * 2.9}] [expr {$r - 0.1}] [expr {$cy - $s * 5.5}]
+      rect metal3 [expr {$xc($id) - 0.6}] [expr {$cy + $h - 0.5}] [expr {$xc($id) + 0.6}] [expr {$cy + 7.6}]
     } else {
-      via via3 [expr {$l + 0.1}] [expr {$cy - $s * 0.4}] [expr {$r - 0.1}] [expr {$cy - $s * 2.3}]
+      via via3 [expr {$xc($id) - 0.5}] [expr {$cy + 0.5}] [expr {$xc($id) + 0.5}] [expr {$cy + $h - 0.4}]
+      rect metal4 [expr {$xc($id) - 0.6}] [expr {$cy + 0.4}] [expr {$xc($id) + 0.6}] [expr {$cy + 10.8}]
+      via via3 [expr {$xc($id) - 0.5}] [expr {$cy + 9.7}] [expr {$xc($id) + 0.5}] [expr {$cy + 10.7}]
     }
   }
-  set x1 [expr {[lindex [g $m.xb xs] end] + 0.15}]
-  dict create op [list [expr {$cy - $s * 0.3}] [expr {$cy - $s * 2.4}]] on [list [expr {$cy - $s * 2.8}] [expr {$cy - $s * 5.6}]] \
-      x0 $x0 x1 $x1 tail [list [expr {$cy + $s * 0.3}] [expr {$cy + $s * 3.9}]]
+  rect metal3 [expr {$xc(xa) - 0.6}] [expr {$cy + 6.4}] [expr {$xc(xb) + 0.6}] [expr {$cy + 7.6}]
+  rect metal3 [expr {$xc(xab) - 0.6}] [expr {$cy + 9.6}] [expr {$xc(xbb) + 0.6}] [expr {$cy + 10.8}]
+  dict create on [list [expr {$cy + 6.4}] [expr {$cy + 7.6}]] op [list [expr {$cy + 9.6}] [expr {$cy + 10.8}]] \
+      tail [list [expr {$cy - 0.3}] [expr {$cy - 3.9}]]
 }
 
-set ymain -41.2
-set mm [mux main cm $ymain down {me meb mo mob ckm ckmb}]
+# main's op bus ends 1 um under the load band
+set ymain [expr {[lindex $band 0] - 11.8}]
+set mm [mux main cm $ymain {me meb mo mob ckm ckmb}]
+dict set mm feed band
 channel cm [expr {$ymain - 6.3}] {me meb mo mob ckm ckmb}
 
+set ypost [expr {$ymain - 21.8}]
+set pm [mux post cp $ypost {pe peb po pob ckm ckmb}]
+dict set pm feed trunk
+channel cp [expr {$ypost - 6.3}] {pe peb po pob ckm ckmb}
+
 # tapsw steering switches, pairs sharing their unit net
-set ysw2 -57.5
+set ysw2 [expr {$ypost - 16.3}]
 set row {xsm1 1 main0 u1  xsp1 1 post0 u1  xsm2 2 main1 u2  xsp2 2 post1 u2  xsm4 4 main2 u4  xsp4 4 post2 u4
          xsm8 8 main3 u8  xsp8 8 post3 u8  xsm25 25 parkb u25}
 set x [expr {$xm - 20.69}]
@@ -179,13 +187,13 @@ set sr [expr {$xm + 20.69}]
 rect metal4 [expr {$sl - 3.0}] [expr {$ysw2 + 0.3}] $sr [expr {$ysw2 + 2.5}]
 rect metal4 $sl [expr {$ysw2 + 2.9}] [expr {$sr + 3.0}] [expr {$ysw2 + 5.5}]
 
-# main tail down to its switch track
+# main tail down to its switch track, over the post mux
 lassign [dict get $mm tail] t0 t1
 via via3 [expr {$xm - 1.0}] [expr {min($t0, $t1)}] [expr {$xm + 1.0}] [expr {max($t0, $t1)}]
 rect metal4 [expr {$xm - 1.1}] [expr {$ysw2 + 2.9}] [expr {$xm + 1.1}] [expr {max($t0, $t1)}]
 
 # tapsw logic row, pmos left and nmos right of the switches, pins up
-set ytop -83.3
+set ytop [expr {$ysw2 - 25.8}]
 set x 6.0
 proc cell {inst kind W L pins {side left}} {
   global x ytop
@@ -239,34 +247,41 @@ channel s [expr {$ysw2 - 6.2}] {u1 u2 u4 u8 u25 parkb main0 post0 main1 post1 ma
 link4 s main [expr {$sr + 2.0}] [expr {$ysw2 + 3.2}]
 link4 s post [expr {$sl - 2.0}] [expr {$ysw2 + 0.6}]
 
-# post mux and its channel
-set ypost [expr {$ytop - 3.66 - 0.5 - 4.2 - 6.1}]
-set pm [mux post cp $ypost up {pe peb po pob ckm ckmb}]
-channel cp [expr {$ytop - 3.66 - 0.5}] {ckm ckmb pe peb po pob}
-
-# post tail up to its switch track
+# post tail to its switch track, round the left end of the main track
 lassign [dict get $pm tail] t0 t1
-via via3 [expr {$xm - 1.0}] [expr {min($t0, $t1)}] [expr {$xm + 1.0}] [expr {max($t0, $t1)}]
-rect metal4 [expr {$xm - 1.1}] [expr {min($t0, $t1)}] [expr {$xm + 1.1}] [expr {$ysw2 + 2.5}]
+via via3 [expr {$xm - 8.5}] [expr {min($t0, $t1)}] [expr {$xm - 6.5}] [expr {max($t0, $t1)}]
+rect metal4 [expr {$sl - 3.0}] [expr {$ypost - 2.6}] [expr {$xm - 6.4}] [expr {$ypost - 0.4}]
+rect metal4 [expr {$sl - 3.0}] [expr {$ysw2 + 0.3}] [expr {$sl - 0.9}] [expr {$ypost - 0.4}]
 
-# drain tracks to the pad trunks, crossed for the post mux
+# pad feeds, main straight up into the load band and post through a metal4 trunk each side
 proc drain {mx name pad} {
-  global width
+  global xm band
   lassign [dict get $mx $name] y0 y1
-  if {$pad eq "txp"} {set a 0.5; set b [dict get $mx x1]; set t 0.5} {set a [dict get $mx x0]; set b [expr {$width - 0.5}]; set t [expr {$width - 4.5}]}
-  rect metal4 $a $y0 $b $y1
-  via via3 [expr {$t + 0.2}] [expr {min($y0, $y1) + 0.1}] [expr {$t + 3.8}] [expr {max($y0, $y1) - 0.1}]
+  lassign $band b0 b1
+  set sign [expr {$pad eq "txp" ? -1 : 1}]
+  if {[dict get $mx feed] eq "band"} {
+    set x [expr {$xm + $sign * 3.0}]
+    if {$name eq "op"} {
+      rect metal3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $b0
+    } else {
+      via via3 [expr {$x - 1.2}] [expr {$y0 + 0.1}] [expr {$x + 1.2}] [expr {$y1 - 0.1}]
+      rect metal4 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $b1
+      via via3 [expr {$x - 1.2}] [expr {$b0 + 0.1}] [expr {$x + 1.2}] [expr {$b1 - 0.1}]
+    }
+  } else {
+    set x [expr {$xm + $sign * 28.0}]
+    rect metal3 [expr {$xm + $sign * 15.0}] $y0 [expr {$x + $sign * 1.3}] $y1
+    via via3 [expr {$x - 1.2}] [expr {$y0 + 0.1}] [expr {$x + 1.2}] [expr {$y1 - 0.1}]
+    rect metal4 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $b1
+    via via3 [expr {$x - 1.2}] [expr {$b0 + 0.1}] [expr {$x + 1.2}] [expr {$b1 - 0.1}]
+  }
 }
 drain $mm op txp
 drain $mm on txn
 drain $pm op txn
 drain $pm on txp
-set ylow [expr {$ypost - 5.6}]
-set yfoot [expr {$yres - 3.1 - 0.1}]
-rect metal3 0.5 $ylow 4.5 $yfoot
-rect metal3 [expr {$width - 4.5}] $ylow [expr {$width - 0.5}] $yfoot
-tag txp metal3 2.5 [expr {$yfoot - 1.0}]
-tag txn metal3 [expr {$width - 2.5}] [expr {$yfoot - 1.0}]
+tag txp metal3 [expr {$xm - 30.0}] [expr {[lindex $band 0] + 0.9}]
+tag txn metal3 [expr {$xm + 30.0}] [expr {[lindex $band 0] + 0.9}]
 tag vdd metal3 $xm [expr {$ysw + 1.5}]
 
 # clock links between the two mux channels, supply links between the load and tapsw channels
