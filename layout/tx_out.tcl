@@ -15,22 +15,21 @@ set xm 94.0
 set width [expr {2 * $xm}]
 
 # zload pair, txp load on the left, txn load mirrored on the right
-# each leg's slot is set by its switch; the resistors sit on a common foot line over the pad band
-set legs {{4 8 2.39 192 32 17.13} {3 4 2.41 96 16 9.13} {2 2 2.45 48 8 5.13} {1 1 2.51 24 4 3.13}
-          {0 0.5 2.53 12 2 2.13} {f1 5 2.4 120 20 11.13} {f2 5 2.4 120 20 11.13} {f3 5 2.4 120 20 11.13}
-          {f4 5 2.4 120 20 11.13}}
+set legs {{4 16 6.06 192 32} {3 8 6.07 96 16} {2 4 6.09 48 8} {1 2 6.13 24 4} {0 1 6.2 12 2}
+          {f1 10 6.07 120 20} {f2 10 6.07 120 20} {f3 10 6.07 120 20} {f4 10 6.07 120 20}}
 set ysw -17.8
 set yres -28.9
 set band [list [expr {$yres - 5.0}] [expr {$yres - 3.2}]]
 foreach side {p n} sign {-1 1} {
   set x 6.0
   foreach leg $legs {
-    lassign $leg id rw rl pw pnf cw
+    lassign $leg id rw rl pw pnf
+    set cw [expr {$rw + 1.13}]
     set cx [expr {$xm + $sign * ($xm - $x - $cw / 2.0)}]
     set sw $side.s$id
     set r $side.r$id
     mos $sw p $pw $pnf 0.15 $cx $ysw [expr {$sign < 0 ? "left" : "right"}]
-    res $r $rw $rl $cx [expr {$yres - 3.035 + $rl / 2.0}]
+    res $r $rw $rl $cx $yres
     set h [g $sw h]
 
     # source to vdd above, drain down to the resistor head
