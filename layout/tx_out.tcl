@@ -121,7 +121,9 @@ proc mux {m ch cy gates} {
   }
 
   # drain buses above the row, on nearer and op beyond
-  # op climbs in metal4 over the on bus; neither bus crosses the sources' metal3
+  # op climbs in metal4 over the on bus. Neither bus crosses the sources' metal3, and the buses keep
+  # 2.8 um apart and 2 um from the load band and the channel above, because side coupling to the
+  # other pad or a clock track counts against return loss as much as wire to ground.
   foreach id {xa xab xbb xb} {
     set xs [g $m.$id xs]
     set xc($id) [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
@@ -130,23 +132,22 @@ proc mux {m ch cy gates} {
       rect metal3 [expr {$xc($id) - 0.6}] [expr {$cy + $h - 0.5}] [expr {$xc($id) + 0.6}] [expr {$cy + 7.6}]
     } else {
       via via3 [expr {$xc($id) - 0.5}] [expr {$cy + 0.5}] [expr {$xc($id) + 0.5}] [expr {$cy + $h - 0.4}]
-      rect metal4 [expr {$xc($id) - 0.6}] [expr {$cy + 0.4}] [expr {$xc($id) + 0.6}] [expr {$cy + 10.8}]
-      via via3 [expr {$xc($id) - 0.5}] [expr {$cy + 9.7}] [expr {$xc($id) + 0.5}] [expr {$cy + 10.7}]
+      rect metal4 [expr {$xc($id) - 0.6}] [expr {$cy + 0.4}] [expr {$xc($id) + 0.6}] [expr {$cy + 11.6}]
+      via via3 [expr {$xc($id) - 0.5}] [expr {$cy + 10.5}] [expr {$xc($id) + 0.5}] [expr {$cy + 11.5}]
     }
   }
   rect metal3 [expr {$xc(xa) - 0.6}] [expr {$cy + 6.4}] [expr {$xc(xb) + 0.6}] [expr {$cy + 7.6}]
-  rect metal3 [expr {$xc(xab) - 0.6}] [expr {$cy + 9.6}] [expr {$xc(xbb) + 0.6}] [expr {$cy + 10.8}]
-  dict create on [list [expr {$cy + 6.4}] [expr {$cy + 7.6}]] op [list [expr {$cy + 9.6}] [expr {$cy + 10.8}]] \
+  rect metal3 [expr {$xc(xab) - 0.6}] [expr {$cy + 10.4}] [expr {$xc(xbb) + 0.6}] [expr {$cy + 11.6}]
+  dict create on [list [expr {$cy + 6.4}] [expr {$cy + 7.6}]] op [list [expr {$cy + 10.4}] [expr {$cy + 11.6}]] \
       tail [list [expr {$cy - 0.3}] [expr {$cy - 3.9}]]
 }
 
-# main's op bus ends 1 um under the load band
-set ymain [expr {[lindex $band 0] - 11.8}]
+set ymain [expr {[lindex $band 0] - 13.6}]
 set mm [mux main cm $ymain {me meb mo mob ckm ckmb}]
 dict set mm feed band
 channel cm [expr {$ymain - 6.3}] {me meb mo mob ckm ckmb}
 
-set ypost [expr {$ymain - 21.8}]
+set ypost [expr {$ymain - 24.0}]
 set pm [mux post cp $ypost {pe peb po pob ckm ckmb}]
 dict set pm feed trunk
 channel cp [expr {$ypost - 6.3}] {pe peb po pob ckm ckmb}
