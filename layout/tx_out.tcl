@@ -12,7 +12,6 @@ start tx_out
 # The pad nets are kept short and off the mux sources because every fF on them costs return loss.
 
 set xm 94.0
-set width [expr {2 * $xm}]
 
 # zload pair, txp load on the left, txn load mirrored on the right
 set legs {{4 16 6.06 192 32} {3 8 6.07 96 16} {2 4 6.09 48 8} {1 2 6.13 24 4} {0 1 6.2 12 2}
