@@ -248,10 +248,12 @@ link4 s main [expr {$sr + 2.0}] [expr {$ysw2 + 3.2}]
 link4 s post [expr {$sl - 2.0}] [expr {$ysw2 + 0.6}]
 
 # post tail to its switch track, round the left end of the main track
+# The jog runs under the source band rather than over it, so it does not load sa alone.
 lassign [dict get $pm tail] t0 t1
 via via3 [expr {$xm - 8.5}] [expr {min($t0, $t1)}] [expr {$xm - 6.5}] [expr {max($t0, $t1)}]
-rect metal4 [expr {$sl - 3.0}] [expr {$ypost - 2.6}] [expr {$xm - 6.4}] [expr {$ypost - 0.4}]
-rect metal4 [expr {$sl - 3.0}] [expr {$ysw2 + 0.3}] [expr {$sl - 0.9}] [expr {$ypost - 0.4}]
+rect metal4 [expr {$xm - 8.6}] [expr {$ypost - 6.3}] [expr {$xm - 6.4}] [expr {$ypost - 0.4}]
+rect metal4 [expr {$sl - 3.0}] [expr {$ypost - 6.3}] [expr {$xm - 6.4}] [expr {$ypost - 4.3}]
+rect metal4 [expr {$sl - 3.0}] [expr {$ysw2 + 0.3}] [expr {$sl - 0.9}] [expr {$ypost - 4.3}]
 
 # pad feeds, main straight up into the load band and post through a metal4 trunk each side
 proc drain {mx name pad} {
