@@ -336,7 +336,11 @@ not yet met stands in ``signoff/pending``.
        slow and cold on the kit's binned models runs as ``make dcc-sweep-binned``
        (``doc/binned_models.md``). There every code keeps both phases with clk_p high 40, 45 and
        50 % (narrowest pulse 121.33, 190.99 and 166.24 ps), and ckm is lost from code 48 up with
-       55 % (2026-12-22).
+       55 % (2026-12-22). When predrv was drawn its output wire cost about 10 ps of setup at ss,
+       so retime now takes its clock from its own final stage in clkbuf (ckr and ckrb), and that
+       stage's width sets the launch against the mux clock pins. With the drawn predrv and a 14 um
+       stage, ``window`` gives 138.4 and 116.6, 95.5 and 151.4, 172.2 and 91.0 ps at tt, ss and
+       ff (single runs, 2026-12-22).
    * - R26
      - zout is held at DC only. The pads' 200 fF and tx_out's extracted 152 fF per side lower the
        match at Nyquist and above, where reflections between the slice and the retimer add to the
@@ -344,8 +348,14 @@ not yet met stands in ``signoff/pending``.
        3.2 GHz.
      - minor
      - An ac bench of the pads and the extracted tx_out at the trim code nearest 50 ohm.
-     - Open, not built. To be covered by the row return_loss (sdd11_db of ``outstage``), at most
-       -12 dB from 50 MHz to 3.2 GHz at every corner, which stands in ``signoff/pending``.
+     - Open. ``outstage`` runs an ac deck of the pads and the extracted tx_out holding a steady
+       one and prints sdd11_db (row return_loss, at most -12 dB from 50 MHz to 3.2 GHz at every
+       corner). The first run read -9.82, -10.52 and -9.41 dB at tt, ss and ff, worst at 3.2 GHz,
+       because each pad saw about 700 fF there, not the wire alone of the estimate. tx_out was
+       redrawn for less wire on txp and txn (152 to 108 fF), which gave -10.47, -11.25 and
+       -10.00 dB (``make return-loss``, 2026-12-22, ``doc/return_loss.png``). The row stays in
+       ``signoff/pending`` with both attempts, because the four data devices and the zload feet
+       on each pad hold more than the margin left.
    * - R27
      - The specification asks for full rate and idle per corner, but the datasheet gives idle at the
        typical corner only, and its ss and ff columns read "not simulated".

@@ -17,7 +17,7 @@ the registers and the calibration sequence, is `doc/datasheet.md`.
 
 ```
 word[31:0] -> logic (wclk) -> gearbox 32:16 (clk200) -> ser16, TSPC 16:2 -> retime -> predrv x4 -> main and post cmlmux -> zload x2 -> txp/txn
-clk_p/clk_n 1.6 GHz -> clkrx -> dcc -> clkbuf -> ckm/ckmb (cmlmux, retime, dccsense)
+clk_p/clk_n 1.6 GHz -> clkrx -> dcc -> clkbuf -> ckm/ckmb (cmlmux, dccsense), ckr/ckrb (retime)
                          \-> clkdiv /2 /4 /8 /16 (held by div_reset) -> ser16 clocks, clk200, wclk
 iref -> bias -> tapdac -> tapsw (main/post split)        rext -> zrep -> cmpmux -> strongarm -> logic
 txp/txn -> pads 200 fF -> FR-4 stripline model, 14 dB at 1.6 GHz -> pads 200 fF -> 100 ohm receiver
@@ -27,14 +27,15 @@ txp/txn -> pads 200 fF -> FR-4 stripline model, 14 dB at 1.6 GHz -> pads 200 fF 
 
 Each block is one subcircuit under `spice/`. The leaf blocks and the drawn tx_out are listed as
 cells in `signoff/lane.toml`, and the parents (`clkdiv`, `ser16`, `atrem_tx`) are included by the
-bench scripts. tx_out is simulated from its layout's capacitance extraction (`parasitics = "c"`),
-and its schematic with cmlmux, tapsw and zload serves LVS.
+bench scripts. tx_out and predrv are simulated from their layouts' capacitance extractions
+(`parasitics = "c"`), and their schematics serve LVS. retime is drawn too, but the lane still
+simulates its schematic, because its extraction does not yet capture data at ss and tt.
 
 | Block | Function |
 |---|---|
 | clkrx | two-phase clock input buffers, the ckb half parks in idle |
 | dcc | each clock edge from its own starved node, 64 codes. cko rises on ck's rise delayed by a1 (63 - n units) and falls on ckb's rise delayed by b1 (n units and 46 fixed), ckbo the other way, and pass gates on a fixed copy of ck join the two paths while both inputs rest at the same level |
-| clkbuf | drives ckm and ckmb to both muxes and the retime latches |
+| clkbuf | drives ckm and ckmb to both muxes and dccsense, and ckr and ckrb to retime from a final stage of its own, whose width sets where retime launches against the mux clock pins |
 | div2, clkdiv | TSPC divide-by-two, four in a chain (800, 400, 200, 100 MHz). While div_reset is high the first stage is held with x low and the later three with their state low, and two minimum TSPC flops on ck release them after the second rising ck edge that sees div_reset low |
 | mux2_tspc, ser16 | TSPC 2:1 stage with its latches and park, three stages form the 16:2 tree |
 | retime | me and mo on opposite phases, pe and po latched one UI later |
@@ -484,25 +485,54 @@ ff against at least 500.
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
 | negative post cursor after a single one, even and odd UI (UI) | 1.000, 1.001 | 1.007, 1.004 | 0.999, 1.000 | 0.9 to 1.1 (project rows) |
 
-### Layout of tx_out
+### Layout
 
-`layout/tx_out.tcl` draws tx_out from Magic's SKY130 device generators, 188 by 106 um (18,897 um2).
-The two zload are placed at the top, mirrored about the centre line, with the main cmlmux, the tapsw
-switches and the post cmlmux (the main mux mirrored) below. txp and txn run down both sides on 4 um
-of metal3. Every path of the 12.5 mA tail is at least 2 um of metal3 or metal4 with 36 or more cuts
-per via level (kit limits at 90 C of 6.8 mA per um and 0.48 mA per cut). The tx_out configuration
-finds no DRC violation (KLayout's deck and Magic's full rules, antenna rules not run) and matches
-layout to schematic. Capacitances are from `signoff extract signoff/tx_out.toml tx_out`
-(2026-12-20), and the picture is `doc/tx_out_layout.png`.
+Three blocks are drawn from Magic's SKY130 device generators by short Tcl scripts under `layout/`
+(shared procedures in `layout/draw.tcl`), and `make layout` draws, matches and extracts each with
+capacitance only. Every one is DRC clean in KLayout's deck and Magic's full rules (antenna rules not
+run) and matches its schematic in LVS (`signoff run signoff/NAME.toml --only drc,lvs,pex`,
+2026-12-22). Electromigration follows the kit's technology LEF at 90 C: 2.8 mA/um on metal1 and
+metal2, 6.8 mA/um on metal3 and metal4, 0.29 mA per via1 cut and 0.48 mA per via2 or via3 cut.
 
-| Net | Extracted (fF) | To vss (fF) | Estimated before (fF) |
-|---|---|---|---|
-| txp, txn | 151.9, 152.7 | 54.3, 54.3 | 40, 40 |
-| tmain, tpost | 211.7, 151.6 | 13.3, 11.3 | 20, 20 |
-| ckm, ckmb | 69.2, 69.4 | 18.8, 19.4 | 12, 12 |
+| Block | Size (um) | Area (um2) | Simulated in the lane | Picture |
+|---|---|---|---|---|
+| tx_out | 177.3 by 114.9 | 20,361 | extraction | `doc/tx_out_layout.png` |
+| predrv | 14.96 by 9.80 | 147 | extraction | `doc/predrv_layout.png` |
+| retime | 136.5 by 100.8 | 13,757 | schematic | `doc/retime_layout.png` |
 
-Most of tmain's capacitance couples inside the switch and clock-pair devices (50.8 fF to u25 and
-33 fF each to the mux sources), and txp carries 19 fF to txn.
+tx_out places the two zload at the top, mirrored about the centre line, with the main cmlmux, the
+tapsw switches and the post cmlmux below. Each mux collects its drains on two short metal3 buses
+above its row that cross none of its source nodes, main feeds the load band directly and post
+through a 1.2 um metal4 trunk on each side, and txp and txn stay 2 to 2.8 um apart. This keeps the
+pad nets' own wire low for the return loss. Every path of the 12.5 mA tail crosses each via level
+through 36 or more cuts.
+
+predrv draws each inverter as a pmos over an lvt nmos, the right one the mirror image of the left.
+The drains are joined by 0.3 um metal2 bars where pmos and nmos face each other, and metal1 covers
+only the part of each finger strip next to its drain or supply bar, which takes about 4 fF off each
+output. Each predriver is placed at its mux's data gates, so the 60 um of wire from retime (12 fF a
+net, estimated) sits on retime's outputs and not on the gates.
+
+retime is drawn with both paths mirrored about the clock spines. Its extraction carries about 95 fF
+on each keeper clock spine and 30 to 35 fF on every launch and output net, and with it the slice
+does not capture data at ss (pending `window_retime_drawn`), so the lane simulates its schematic.
+
+Capacitance of the main nets, from `make layout` on 2026-12-22, against the wire that the
+schematics carried before:
+
+| Block | Net | Extracted (fF) | To vss (fF) | Estimated before (fF) |
+|---|---|---|---|---|
+| tx_out | txp, txn | 108.2, 110.1 | 37.9, 38.8 | 40, 40 |
+| tx_out | tmain, tpost | 217.2, 148.1 | 14.6, 10.3 | 20, 20 |
+| tx_out | ckm, ckmb | 67.1, 67.5 | 20.0, 19.2 | 12, 12 |
+| tx_out | mux data gates (me to pob) | 6.3 to 6.8 | 2.2 to 2.6 | 12, the wire from predrv |
+| predrv | out, outb (mux data gates) | 7.1, 7.1 | 1.8, 1.8 | none |
+| predrv | in, inb | 9.1, 9.1 | 3.4, 3.4 | none |
+| retime | ck, ckb (ckr, ckrb at retime) | 93.2, 104.9 | 15.8, 16.3 | none, 20 for the run from clkbuf |
+| retime | me, meb | 33.2, 34.5 | 8.3, 8.2 | none |
+
+txp carries 6.3 fF to txn and about 55 fF to the four mux source nodes, and most of tmain's
+capacitance couples inside the switch and clock-pair devices.
 
 ### Calibration blocks
 

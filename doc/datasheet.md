@@ -191,11 +191,12 @@ Each figure is marked with the view it comes from:
 
 - model is the C++ link model around the Verilated logic, on block-run tables of the same corner
 - schematic is the transistor netlists with junction areas and estimated wire loads
-- extracted is the same, with tx_out simulated from its layout's capacitance extraction in place of
-  its schematic and estimated wire loads
+- extracted is the same, with tx_out and the predrivers simulated from their layouts' capacitance
+  extractions in place of their schematics and estimated wire loads
 
-tx_out (both CML muxes, their loads and the tap switches) is the only block drawn, so every bench
-that holds it gives extracted figures. The limits are the specification's unless marked as a project
+tx_out (both CML muxes, their loads and the tap switches) and predrv are drawn and simulated from
+their extractions, so every bench that holds them gives extracted figures. retime is drawn but still
+simulated from its schematic. The limits are the specification's unless marked as a project
 row. A stretch row gates nothing.
 
 Unless stated otherwise, every figure is from `.ci/run` on a clean clone of commit 4692988

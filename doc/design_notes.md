@@ -240,8 +240,20 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | predrv's six pmos fingers of 2.625 um were drawn 2.63 um wide | the kit's generator snaps a finger width to 10 nm | seven nmos fingers of 2.25 um and sixteen pmos fingers of 3.25 um, each a whole 10 nm |
 | With an odd finger count the mirrored predrv halves failed LVS | the right nmos started on the other diffusion net, so source and drain traded places | the right nmos's source and drain parity is flipped in layout/predrv.tcl |
 | predrv's input wire held 13.2 fF | the gate bars of the two devices were offset | the gate bars are aligned, 12.0 fF |
-| predrv extracted in the slice gave setup 71.1 ps at ss against 80 (window on lane.toml at ss, 2026-12-22) | 20.2 fF of output wire per side, which the schematic does not hold | not mended: lane.toml keeps the schematic predrv, pending window_predrv_drawn |
+| predrv extracted in the slice gave setup 71.1 ps at ss against 80 (window on lane.toml at ss, 2026-12-22) | 20.2 fF of output wire per side, which the schematic does not hold | mended by the redraw and the sizes below |
 | retime extracted in the slice never moved its outputs at ss (window at ss and ff, 2026-12-22) | the keeper clock spines kn and kp carry about 95 fF each, and the 1.4 and 0.7 um keeper inverters leave kn between 0.49 and 1.33 V, so the keepers fight the masters | attempt 1, keepers four times as wide: full swing with ideal clocks, 0 to 1.17 V in the slice, and the drawn launch path still about 80 ps slower than the schematic at ss; not kept, pending window_retime_drawn |
+| predrv redrawn compact with its old sizes (52/15.75 um) gave setup 74.0 ps at ss with 14.5 fF of wire on each output (window on lane.toml with predrv extracted, 2026-12-22) | about 13 fF of each output's wire is the finger strips' own metal1 and local interconnect, which grows with the width, so no routing removes it | predrv resized to 36/16 um for its layout (out and outb crossing within 3 ps of each other at ss), 79.3 ps, then metal1 on each strip cut back to the part next to its drain or supply bar, 7.1 fF of wire, 81.5 ps at ss, 92.5 ps of hold at ff and 125.7 ps at tt. The cut-back adds about 2.7 ohm of local interconnect at each drain, which the capacitance-only extraction leaves out and which costs about 0.7 ps at ss in a run with the resistors added by hand |
+| Moving the 60 um wire estimate (12 fF) from the mux data gates to the retime outputs, because each predriver is placed at its mux, cost 1.3 ps of setup at ss on the schematic (83.7 to 82.4 ps) | the retime drivers see the wire in place of the predrivers | kept, since the edge at the mux gate is the one the window reads and the drawn predrv gains more than that |
+| The compact retime redraw (113 by 75 um, a keeper clock inverter pair beside each latch, no keeper spines) still gave no data edges at ss and tt, and margin 115.7 ps at ff (window on lane.toml with retime extracted, 2026-12-22) | with 6 to 10 fF on de and deb and about 15 fF on em and om, the 1 um stacked nmos of the masters leave em between 0.6 and 1.2 V when ck rises, the minimum keepers cannot resolve it and the slave takes a mid-level. The launch and output wire (el, os, peq, poq about 24 fF, me to pob about 25 fF) also makes the launch path 228 ps at ss against 187 ps on the schematic | keeper clock inverters of 1.5/0.75 um (0.42 um left a local kn at 1.26 V at ss) and lvt master data nmos kept on the branch, not on main. Doubling the master, slave and input inverter stacks slowed de and still failed. Launch stacks, drivers and loads 1.3 and 1.6 times larger gave 210 and 200 ps at ss, with diminishing returns, because the devices load themselves |
+| A launch path that grows slower with its layout cannot be re-centred with device sizes alone: ss setup falls as the path slows and ff hold falls as it speeds up, with an ss to ff ratio of about 1.9 | retime and the mux data gates were clocked from the same ckm, so only the launch delay set the window's place | retime now takes its clock from its own final stage in clkbuf (ckr, ckrb off ckm3 and ckmb3), and the mux clock pins lose retime's clock gates and wire. With predrv drawn, a 24 um stage gave setup 130.2 ps at ss and hold 65.1 ps at ff, 16 um 104.4 and 84.2 ps, 14 um 95.7 and 90.9 ps, and 8 um (schematic predrv) 47.9 ps of setup at ss (window at ss and ff on lane.toml, 2026-12-22). 14 um is kept. The shift grows faster with the width at ss than at ff, so the split gained about 20 ps at ss for the same hold at ff |
+
+## Output stage return loss
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first outstage ac bench was written on a branch and never run, because its runs stopped on a missing model build | the branch had not run `make all` first | the bench runs after `make all`, as every target that simulates does |
+| The pads' differential return loss read -9.82, -10.52 and -9.41 dB at tt, ss and ff, each worst at 3.2 GHz, against -12 dB (outstage, 2026-12-22) | each pad saw about 700 fF at 3.2 GHz at tt: 200 fF of pad, about 280 fF of mux and load devices and 152 fF of tx_out's own wire on txp (54 fF to vss from the 4 um pad trunks and drain tracks, 19 fF to txn, about 68 fF to the four mux source nodes under the drain tracks) | attempt 1: tx_out redrawn with the post mux under main's channel, each mux's drains on short metal3 buses above its row that cross no source node, main into the load band directly and post through a 1.2 um metal4 trunk each side, txp and txn 2 to 2.8 um apart. txp wire 108 fF, -10.47, -11.25 and -10.00 dB. Attempt 2: zload legs at half width for the same resistance, -10.85, -11.74 and -10.30 dB, backed out because zrep's replica copies the leg geometry so that the poly heads track over corners. The row stays pending |
+| About 645 fF per pad remains at tt after attempt 1, against about 520 fF that meets the row | the four 64 um data devices on each pad add about 0.56 fF per um of width and about 39 fF of strip coupling, and the zload feet about 23 fF. All the wire left on txp (108 fF) is less than ff needs | narrower data devices (48 um) would take about 36 fF off each pad, but at ss the sink nodes fall from 0.27 to 0.20 V and the swing by about 8 %, so they were not drawn |
 
 ## Sign-off cost
 
