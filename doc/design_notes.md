@@ -245,6 +245,11 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | predrv redrawn compact with its old sizes (52/15.75 um) gave setup 74.0 ps at ss with 14.5 fF of wire on each output (window on lane.toml with predrv extracted, 2026-12-22) | about 13 fF of each output's wire is the finger strips' own metal1 and local interconnect, which grows with the width, so no routing removes it | predrv resized to 36/16 um for its layout (out and outb crossing within 3 ps of each other at ss), 79.3 ps, then metal1 on each strip cut back to the part next to its drain or supply bar, 7.1 fF of wire, 81.5 ps at ss, 92.5 ps of hold at ff and 125.7 ps at tt. The cut-back adds about 2.7 ohm of local interconnect at each drain, which the capacitance-only extraction leaves out and which costs about 0.7 ps at ss in a run with the resistors added by hand |
 | Moving the 60 um wire estimate (12 fF) from the mux data gates to the retime outputs, because each predriver is placed at its mux, cost 1.3 ps of setup at ss on the schematic (83.7 to 82.4 ps) | the retime drivers see the wire in place of the predrivers | kept, since the edge at the mux gate is the one the window reads and the drawn predrv gains more than that |
 | The compact retime redraw (113 by 75 um, a keeper clock inverter pair beside each latch, no keeper spines) still gave no data edges at ss and tt, and margin 115.7 ps at ff (window on lane.toml with retime extracted, 2026-12-22) | with 6 to 10 fF on de and deb and about 15 fF on em and om, the 1 um stacked nmos of the masters leave em between 0.6 and 1.2 V when ck rises, the minimum keepers cannot resolve it and the slave takes a mid-level. The launch and output wire (el, os, peq, poq about 24 fF, me to pob about 25 fF) also makes the launch path 228 ps at ss against 187 ps on the schematic | keeper clock inverters of 1.5/0.75 um (0.42 um left a local kn at 1.26 V at ss) and lvt master data nmos kept on the branch, not on main. Doubling the master, slave and input inverter stacks slowed de and still failed. Launch stacks, drivers and loads 1.3 and 1.6 times larger gave 210 and 200 ps at ss, with diminishing returns, because the devices load themselves |
+| The compact retime's masters left em at 0.85 V and emb at 0.45 V when ck rose at ss | 1 um nmos stacks and 0.42 um keepers cannot move about 30 fF in the half period, and keepers regenerate slowly near mid-rail | master nmos stacks 3 um, a 2 um pull-up pair on em/emb and om/omb, and on the slave 2 um nmos with a 1.5 um pair (on the branch of attempt 3) |
+| Keepers of 1 and 1.5 um made capture worse | their clocks turn them off about 100 ps late, so they fight the opening master | not kept |
+| os launched late | the 3/1.5 um launch buffers omd and ombd drive about 52 fF of drawn wire and stack gate | 6/3 um buffers with lvt nmos |
+| With its real extraction the odd master still missed at ss | om grew from 15 to 22 fF when the rows grew, and the bench launches do 13 ps later | the masters take their clock from their own keeper clock pair, so they stay open one inverter delay after ck rises, which gained about 100 ps on os. The window then read 7.1 ps of setup at ss, 92.6 ps of margin at tt and 116.7 ps at ff with the ckr stage at 24 um (signoff sim window on retime.toml, 2026-12-23). mo is limited by its data at ss, from do through om, ombd and os on the slow pmos side, and a wider ckr stage helps me, pe and po but not mo. Not on main; the lane keeps the schematic retime |
+| Magic wrote ps=1.01676k on a load device whose drain and source are both vdd, and merge_fingers.py stopped on it | the script read bare numbers only | values with a unit suffix are read (on the branch of attempt 3) |
 | A launch path that grows slower with its layout cannot be re-centred with device sizes alone: ss setup falls as the path slows and ff hold falls as it speeds up, with an ss to ff ratio of about 1.9 | retime and the mux data gates were clocked from the same ckm, so only the launch delay set the window's place | retime now takes its clock from its own final stage in clkbuf (ckr, ckrb off ckm3 and ckmb3), and the mux clock pins lose retime's clock gates and wire. With predrv drawn, a 24 um stage gave setup 130.2 ps at ss and hold 65.1 ps at ff, 16 um 104.4 and 84.2 ps, 14 um 95.7 and 90.9 ps, and 8 um (schematic predrv) 47.9 ps of setup at ss (window at ss and ff on lane.toml, 2026-12-22). 14 um is kept. The shift grows faster with the width at ss than at ff, so the split gained about 20 ps at ss for the same hold at ff |
 
 ## Output stage return loss
