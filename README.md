@@ -243,18 +243,18 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 | extracted tx_out |
-| bits compared | 192 | 192 | 192 | at least 127 | extracted tx_out |
-| eye height at the far-end pads (mVppd) | 163.9 | 154.3 | 169.2 | at least 60 at ss, extracted (stretch 100) | extracted tx_out |
-| eye width (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss, extracted | extracted tx_out |
-| eye height of the model (mVppd) | 158.9 | 152.4 | 165.3 | | model |
-| model against transistors (%) | 3.1 | 1.2 | 2.3 | at most 20 | both |
-| energy (pJ/bit) | 14.2 | 13.1 | 15.2 | at most 30 at tt (stretch 22) | extracted tx_out |
+| bit errors | 0 | 0 | 0 | 0 | extracted |
+| bits compared | 192 | 192 | 192 | at least 127 | extracted |
+| eye height at the far-end pads (mVppd) | 163.4 | 154.4 | 168.7 | at least 60 at ss, extracted (stretch 100) | extracted |
+| eye width (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss, extracted | extracted |
+| eye height of the model (mVppd) | 157.7 | 151.9 | 164.4 | | model |
+| model against transistors (%) | 3.5 | 1.6 | 2.6 | at most 20 | both |
+| energy (pJ/bit) | 14.3 | 13.2 | 15.3 | at most 30 at tt (stretch 22) | extracted |
 | energy with the routed logic (pJ/bit) | 15.8 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
 | tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 208, 186 | 295, 267 | 148, 137 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 96 | 114 | 82 | | schematic |
-| UIs simulated, CPU seconds of the bench | 334, 567 | 335, 500 | 333, 678 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 334, 1246 | 335, 1218 | 333, 1710 | at most 450 UIs (project row) | |
 
 Each lane run checks that clk200 first rises within 20 ps of its prerun, which runs at the reset
 codes. `make phase` runs the lane at tap 8 on the bench channel made 30 % shorter, and at tt, ss and
@@ -270,13 +270,13 @@ idle bench reads 4.52 mW in vdd_cal with it on at tt, so tracking adds about 0.1
 
 | Power at full rate (mW) | tt | ss | ff |
 |---|---|---|---|
-| vdd_clock: clkrx, dcc, clkbuf, clkdiv | 15.31 | 14.12 | 16.50 |
+| vdd_clock: clkrx, dcc, clkbuf, clkdiv | 15.72 | 14.53 | 16.92 |
 | vdd_serial: ser16 | 0.81 | 0.75 | 0.87 |
-| vdd_launch: retime, predrv | 4.19 | 3.87 | 4.56 |
-| vdd_driver: tx_out, tapdac | 24.79 | 22.80 | 26.57 |
+| vdd_launch: retime, predrv | 4.01 | 3.70 | 4.38 |
+| vdd_driver: tx_out, tapdac | 24.86 | 22.93 | 26.62 |
 | vdd_bias: bias | 0.26 | 0.24 | 0.27 |
 | vdd_cal: zrep, dccsense, cmpmux, strongarm | 0.00 | 0.00 | 0.00 |
-| slice | 45.35 | 41.78 | 48.77 |
+| slice | 45.65 | 42.25 | 49.06 |
 
 The routed logic adds 5.16 mW (1.61 pJ/bit) from the flow bench at its typical corner. The clock
 domain takes 0.95 mW less at tt than with the corrector before its redesign (16.26 mW in the CI run
@@ -290,11 +290,11 @@ again.
 |---|---|---|---|---|---|
 | word clocks from reset release to DATA | 1032 | 995 | 1031 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -322 | -288 | -343 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -315 | -284 | -333 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
-| output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted tx_out |
+| output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted |
 | trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 2.45 | 3.67 | 2.60 | at most 10 | extracted tx_out |
+| even against odd UI at the pad at the dcc code found (ps) | 2.16 | 3.34 | 3.32 | at most 10 | extracted |
 | UI difference at the mux clock pins at the sensor's zero (ps) | -13.10 | -13.19 | -12.89 | | extracted tx_out |
 
 The sensor's zero sits about 13 ps of UI difference away from equal high times at the mux clock
@@ -362,11 +362,11 @@ worst of both muxes, both pairs and both directions at the three codes.
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | dcc code found, offset in codes | 29, 1.98 | 35, 2.06 | 31, 2.19 | | extracted tx_out |
-| setup at the mux data gates (ps) | 133.9 | 82.6 | 177.5 | at least 80 (project row) | extracted tx_out |
-| hold at the mux data gates (ps) | 124.5 | 163.8 | 91.6 | at least 80 (project row) | extracted tx_out |
-| window width at the code found, one offset below and one above (ps) | 264, 267, 258 | 250, 256, 246 | 273, 278, 269 | | extracted tx_out |
-| ckm high-time reach from code 32, up and down (ps) | 56.8, 57.3 | 58.1, 55.8 | 47.7, 48.9 | at least 45 (project rows) | extracted tx_out |
-| ckmb high-time reach from code 32, up and down (ps) | 58.3, 56.5 | 63.0, 56.7 | 48.7, 47.4 | at least 45 (project rows) | extracted tx_out |
+| setup at the mux data gates (ps) | 138.4 | 95.5 | 172.2 | at least 80 (project row) | extracted |
+| hold at the mux data gates (ps) | 116.6 | 151.4 | 91.0 | at least 80 (project row) | extracted |
+| window width at the code found, one offset below and one above (ps) | 260, 264, 255 | 250, 256, 247 | 268, 273, 264 | | extracted |
+| ckm high-time reach from code 32, up and down (ps) | 57.6, 57.7 | 58.6, 56.7 | 47.9, 48.9 | at least 45 (project rows) | extracted |
+| ckmb high-time reach from code 32, up and down (ps) | 58.3, 56.1 | 62.4, 56.3 | 48.8, 47.3 | at least 45 (project rows) | extracted |
 
 The dccsweep bench holds every code from 0 to 63 in place and reads each high and low pulse at
 mid-rail on the 48 nets of dcc and clkbuf that toggle. No code loses a phase at any corner or slow
@@ -476,14 +476,22 @@ ff against at least 500.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 778.2 | 716.6 | 803.7 | at least 500 |
-| de-emphasis at code 0 (dB) | -0.12 | -0.16 | -0.07 | within 0.5 of 0 |
-| de-emphasis at code 15 (dB) | 12.30 | 12.51 | 12.21 | at least 10 |
-| largest step (dB) | 1.611 | 1.611 | 1.613 | at most 2 |
-| smallest step (dB) | 0.421 | 0.416 | 0.432 | at least 0.1 (monotonic) |
-| tail (mA) | 13.26 | 12.41 | 13.62 | at least 11.5 |
+| peak swing, tap 0 (mVppd) | 775.3 | 715.7 | 797.9 | at least 500 |
+| de-emphasis at code 0 (dB) | -0.12 | -0.15 | -0.07 | within 0.5 of 0 |
+| de-emphasis at code 15 (dB) | 12.27 | 12.50 | 12.18 | at least 10 |
+| largest step (dB) | 1.609 | 1.608 | 1.612 | at most 2 |
+| smallest step (dB) | 0.415 | 0.412 | 0.427 | at least 0.1 (monotonic) |
+| tail (mA) | 13.24 | 12.38 | 13.61 | at least 11.5 |
 | load at the trim code (ohm) | 50.34 | 50.14 | 49.60 | |
-| negative post cursor after a single one, even and odd UI (UI) | 1.000, 1.001 | 1.007, 1.004 | 0.999, 1.000 | 0.9 to 1.1 (project rows) |
+| negative post cursor after a single one, even and odd UI (UI) | 1.004, 1.004 | 1.015, 1.011 | 1.000, 1.001 | 0.9 to 1.1 (project rows) |
+| differential return loss, worst from 50 MHz to 3.2 GHz (dB), at | -10.42, 3.2 GHz | -11.19, 3.2 GHz | -9.96, 3.2 GHz | at most -12 |
+
+The return loss comes from an ac run of the pads and the extracted tx_out at the trim code, with
+the predrivers holding a steady one and the port a 100 ohm differential source (`benches/outstage_ac.sp`,
+plotted by `make return-loss` in `doc/return_loss.png`). It misses its row at every corner, worst at
+3.2 GHz, where each pad still sees about 645 fF at tt against about 520 fF that would meet -12 dB:
+200 fF of pad, the drains and strip coupling of the four 64 um data devices, the zload feet and 108
+fF of wire (pending `return_loss`, with the two attempts in the design notes).
 
 ### Layout
 
