@@ -97,8 +97,10 @@ module atrem_logic #(
     .fault(rext_fault)
   );
 
+  // 80 wclk, because 40 left about 0.05 mV of the last step in the duty sensor, and a trip that close
+  // to a code made the loop follow its own steps over three codes into its time-out
   atrem_cal #(
-    .WIDTH(6), .WAIT(40), .TIMEOUT(4096), .RANGE_CHECK(1'b0), .LOOP_SELECT(2'd0)
+    .WIDTH(6), .WAIT(80), .TIMEOUT(4096), .RANGE_CHECK(1'b0), .LOOP_SELECT(2'd0)
   ) dcc_loop (
     .clk(wclk_gated), .reset_n, .run(dcc_run), .cmp_q, .code(dcc_found), .cmp_sel(dcc_sel),
     .cmp_swap(dcc_swap), .cmp_strobe(dcc_strobe), .done(dcc_done), .timeout(dcc_timeout),

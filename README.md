@@ -65,7 +65,9 @@ The sequencer goes from reset through BIAS, ZCAL and DCC to DATA, and between DA
 starts the trim loop only when the 2 mA drop across rext lies between vdd/3 and 5 vdd/9. Each loop
 settles at the rounded mean of its straight and swapped trip codes, each of which needs eight
 decisions within two adjacent codes. A decision past an end code counts as a move, so a pinned loop
-runs into its time-out. DCC decides 40 wclk (400 ns) or more after each code change.
+runs into its time-out. DCC decides 80 wclk (800 ns) or more after each code change, because 400 ns
+left about 0.05 mV of the last step in the sensor, and a trip that close to a code made the loop
+follow its own last step over three codes into its time-out.
 
 | State | Exit | Time-out |
 |---|---|---|
@@ -288,7 +290,7 @@ again.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| word clocks from reset release to DATA | 1032 | 995 | 1031 | | model |
+| word clocks from reset release to DATA | 1792 | 1675 | 1711 | | model, on the tables of the CI run of a0f5baf with the 80 wclk wait |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
 | estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -315 | -284 | -333 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |

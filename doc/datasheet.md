@@ -136,7 +136,8 @@ with the comparator straight and then swapped, and settles at the rounded mean o
 the same loop on the duty sensor from code 32, and the sequencer then enters DATA.
 
 The comparator is strobed at most once every four wclk. The trim loop decides 8 wclk after each
-code change and the duty loop 40 wclk (400 ns) after, so the duty sensor has settled. A trip code
+code change and the duty loop 80 wclk (800 ns) after, so the duty sensor has settled to well
+under a microvolt of the last step. A trip code
 needs eight decisions within two adjacent codes. A decision that asks to move past an end code
 counts as a move, so a loop pinned at an end runs into its time-out.
 
@@ -272,7 +273,7 @@ input clock high for 45 % of its period.
 | even against odd UI at the pad at the dcc code found (ps) | 2.45 | 3.67 | 2.60 | at most 10 | extracted |
 | trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
-| word clocks from reset release to DATA | 1032 | 995 | 1031 | | model |
+| word clocks from reset release to DATA | 1792 | 1675 | 1711 | | model, on the tables of the CI run of a0f5baf with the 80 wclk wait |
 | estimated error rate, log10 | -322 | -288 | -343 | at most -12 (stretch row) | model, estimate |
 
 In five mismatch samples at tt the output impedance at the trim code found read 49.87 to 50.12 ohm,
