@@ -207,7 +207,7 @@ The lane's energy at tt rose from 12.5 pJ/bit when clkbuf, the predrivers and th
 | A clean-clone CI run of a707eee missed setup by 0.051 ns at the slow corner, from the mode register through the PRBS checker's prediction and its count of wrong bits, after a flow run on the tracking logic of an earlier commit had given +0.192 ns | The tracker's logic moved the placement, and the path began at the register block, whose clock tree arrived 0.29 ns later than the checker's at the slow corner (2.11 against 1.82 ns). The count of 32 bits sat in one wclk with the prediction | The checker takes its polynomial from its own seen_mode register (every use of the prediction already waits for mode to equal seen_mode), and the wrong bits are counted by byte, then summed on the next wclk, so the error count follows one wclk later. Setup slack +0.468 ns, hold +0.108 ns, no router violation, 5.11 mW in DATA (signoff sim flow, 2026-12-21) |
 | The routed logic takes 5.43 mW in DATA against 4.72 mW before tracking, and its area rose from 16,424 to 20,871 um2 (flow bench, 2026-12-21) | About 78 more flops on the gated word clock toggle every wclk, although the two step counters change only on a decision | Left. A clock gate on the step counters would take most of it back. The whole slice stays within its energy goal |
 | The dcc step across its carry, 31 to 32, put one 250 ps UI on the mux at tt (ckmb low 206 ps against about 264, ckm high 290 ps against about 330), with no bit error but a 133 mV, 0.67 UI eye over the 16 UIs it reaches, against 155 to 170 mV over the rest of the run; 8 to 10 ps of edge movement at ss and ff. One-code steps elsewhere (dcc 39 to 40, 44 to 45, 40 to 41, and trim 13 to 14, 23 to 24, 4 to 5) gave no error and moved no ckm or ckmb pulse by more than 2.5 ps from its mean (make step at tt, ss and ff, 2026-12-21) | The code bits leave the kit flops 21 ps apart at tt (clock to q 185.7 ps falling against 207.0 ps rising), so bits 0 to 4 fall before bit 5 rises and the binary-weighted corrector sees code 0 for that long | None made. The loop settles at codes 30 to 32 with clk_p high 47.5 %, so tracking can cross the carry (pending dcc_carry_step). A corrector that cannot lose a pulse, or a code retimed at the slice with matched edges, is left to the corrector's redesign |
-| The CI run of a0f5baf failed ui_skew_mismatch: trained samples 4 and 5 at tt ended DCC in its time-out, left dcc at 32 and read 20.41 and 11.96 ps at the pad, where the run of 4692988 had met it with one time-out at 6.72 ps | every device added or resized in the clock path and launch path (the ckr stage, the resized predrv, the redrawn tx_out) changes the kit's mismatch draws, so each sample is another circuit, and two of the new five put the sensor's trip within the 0.05 mV residue of a step 410 ns after it (finding dcc_loop_cycle) | the duty loop decides 80 wclk after a code change in place of 40, where the residue is well under a microvolt. On that run's tables the model converges in all five samples (dcc 29, 32, 25, 28, 29) and keeps the codes found at tt, ss and ff and with the comparator offset at plus and minus 20 mV, training takes 1792, 1675 and 1711 wclk against 1032, 995 and 1031, and the logic bench and smoke test pass (2026-12-23). The convergence rule itself is left for the issue on hitless steps and offset-free tracking |
+| The CI run of a0f5baf failed ui_skew_mismatch: trained samples 4 and 5 at tt ended DCC in its time-out, left dcc at 32 and read 20.41 and 11.96 ps at the pad, where the run of 4692988 had met it with one time-out at 6.72 ps | every device added or resized in the clock path and launch path (the ckr stage, the resized predrv, the redrawn tx_out) changes the kit's mismatch draws, so each sample is another circuit, and two of the new five put the sensor's trip within the 0.05 mV residue of a step 410 ns after it (pending dcc_loop_cycle) | the duty loop decides 80 wclk after a code change in place of 40, where the residue is well under a microvolt. On that run's tables the model converges in all five samples (dcc 29, 32, 25, 28, 29) and keeps the codes found at tt, ss and ff and with the comparator offset at plus and minus 20 mV, training takes 1792, 1675 and 1711 wclk against 1032, 995 and 1031, and the logic bench and smoke test pass (2026-12-23). The convergence rule itself is not changed yet (pending dcc_loop_cycle) |
 
 ## Link model and block runs
 
