@@ -228,14 +228,20 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 4692988 (2026-12-22, 36 minutes 52 seconds
-of wall time, signoff on 4 of 8 cores, 138.7 CPU minutes, exit 0), called the CI run of 4692988. The
-lane configuration ended SIGNOFF OPEN, with 68 of the 70 rows of its spec check met, both goals of
-the slice met and all four faults caught. The rows left open are return_loss, which no bench prints
-yet, and dcc_step, 2.07 ps at ss against 2 ps (see Open items). The tx_out configuration ended
-SIGNOFF PASS. Each figure is marked schematic, extracted tx_out (tx_out's capacitance extraction in
-place of its schematic) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-A run this short proves no low error rate, and ngspice's devices are silent in transient.
+The lane, training, window and output stage tables are from `.ci/run` on a clean clone of commit
+a0f5baf (2026-12-22 and 23, 111 minutes of wall time and 375.9 CPU minutes, signoff on 4 of 8 cores
+while other simulations shared the machine for its first 40 minutes, exit 1), called the CI run of
+a0f5baf. Its lane configuration ended SIGNOFF FAIL on ui_skew_mismatch, because two of the five
+mismatch samples at tt ended the duty loop in its time-out (20.41 and 11.96 ps). The duty loop's
+longer wait that mends it (commit 87daae3) was run on the model over that run's tables, the logic
+bench, the smoke test, the flow and the trained bench with its samples at tt, but not through a
+whole CI run. Every other row of that run was met or is on the pending list, the four faults were
+caught, and the tx_out configuration ended SIGNOFF PASS, predrv and retime SIGNOFF OPEN. Tables
+that do not name that run quote the CI run of 4692988 (2026-12-22, 36 minutes 52 seconds of wall
+time, 138.7 CPU minutes, exit 0), before predrv was drawn into the lane. Each figure is marked
+schematic, extracted (tx_out and predrv from their capacitance extractions in place of their
+schematics) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run this
+short proves no low error rate, and ngspice's devices are silent in transient.
 
 ### Lane
 
