@@ -585,6 +585,11 @@ slow and cold.
 
 ### Cost of the sign-off
 
+The CI run of a0f5baf cost 375.9 CPU minutes in 111 minutes of wall time on a slower 8-core
+machine, where the yardstick (the trained bench of 49908d5 alone at tt) read 662.8 CPU s in 408 s,
+about 2.6 times the 258.0 s below, and other simulations shared the machine for its first 40
+minutes. The table below is from the run of 4692988.
+
 The CI run of 4692988 cost 138.7 CPU minutes (8324 s) in 36 minutes 52 seconds of wall time, the
 user and system time of every child that `.ci/run` waited for, with signoff on 4 of the 8 cores
 (`-j`, half the cores and at least two). The landed 03bac9d cost 116.9 CPU minutes in 29 minutes 26
