@@ -8,6 +8,10 @@ block run, even and odd UIs at the pad through the clock path, retime and tx_out
 
 .param ui=312.5p
 
+* the sensor starts at the clock means, because a start from the rails loads ckm and ckmb unevenly
+* for hundreds of ns and moves the pad's UIs by about 1.5 ps at tt
+.ic v(avgp)={vdd/2} v(xsense.avgp1)={vdd/2} v(avgn)={vdd/2} v(xsense.avgn1)={vdd/2}
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,6 +56,8 @@ set wr_singlescale
 tran 1p @STOP@ 0 @MAXSTEP@
 let pad = v(txp) - v(txn)
 wrdata @DIR@/@PREFIX@_pad.txt pad
+let pins = v(ckm) - v(ckmb)
+wrdata @DIR@/@PREFIX@_clock.txt v(ckm) v(ckmb) pins
 rusage all
 .endc
 

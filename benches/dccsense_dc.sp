@@ -14,6 +14,7 @@ op
 let transfer_p = v(avgp) / v(mid)
 let transfer_n = v(avgn) / v(mid)
 echo "sense_transfer $&transfer_p $&transfer_n"
+rusage all
 .endc
 
 .end
