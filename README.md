@@ -479,12 +479,14 @@ mW there).
 ### Output stage
 
 outstage runs at the trim code nearest 50 ohm from its own zload sweep (extracted tx_out). The drawn
-block's own configuration gives swing_drawn at tap 0 as 778.1, 716.7 and 803.6 mVppd at tt, ss and
-ff against at least 500.
+block's own configuration gives swing_drawn, the peak to peak of the tap-0 waveform of the drawn
+tx_out alone including transition overshoot, as 778.1, 716.7 and 803.6 mVppd at tt, ss and ff
+against at least 500. The swing figures include the overshoot at data transitions, and the settled
+long-run levels lie closer together.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 775.3 | 715.7 | 797.9 | at least 500 |
+| peak to peak of the tap-0 waveform, including transition overshoot (mVppd) | 775.3 | 715.7 | 797.9 | at least 500 |
 | de-emphasis at code 0 (dB) | -0.12 | -0.15 | -0.07 | within 0.5 of 0 |
 | de-emphasis at code 15 (dB) | 12.27 | 12.50 | 12.18 | at least 10 |
 | largest step (dB) | 1.609 | 1.608 | 1.612 | at most 2 |

@@ -245,13 +245,14 @@ the logic boundary and the logic itself.
 
 The outstage bench drives tx_out through the predrivers, with tapdac, bias, the pads and 100 ohm,
 at the trim code nearest 50 ohm found by its own load sweep at each corner. Its swing is peak to
-peak at tap 0. De-emphasis is 20 log10 of the Nyquist-pattern swing over the long-run swing at the
+peak at tap 0. The figure includes the overshoot at data transitions, and the settled long-run
+levels lie closer together. De-emphasis is 20 log10 of the Nyquist-pattern swing over the long-run swing at the
 pad, for each of the 16 tap codes.
 
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
-| peak swing, tap 0 (mVppd) | 778.2 | 716.6 | 803.7 | at least 500 | extracted |
-| peak swing of the drawn tx_out alone, tap 0 (mVppd) | 778.1 | 716.7 | 803.6 | at least 500 | extracted |
+| peak to peak of the tap-0 waveform, including transition overshoot (mVppd) | 778.2 | 716.6 | 803.7 | at least 500 | extracted |
+| peak to peak of the tap-0 waveform of the drawn tx_out alone, including transition overshoot (mVppd) | 778.1 | 716.7 | 803.6 | at least 500 | extracted |
 | de-emphasis at tap 0 (dB) | -0.12 | -0.16 | -0.07 | within 0.5 of 0 | extracted |
 | de-emphasis at tap 15 (dB) | 12.30 | 12.51 | 12.21 | at least 10 | extracted |
 | largest de-emphasis step (dB) | 1.611 | 1.611 | 1.613 | at most 2 | extracted |
