@@ -23,8 +23,10 @@ LAUNCH_PS = {"tt": 320, "ss": 370, "ff": 180}
 DECK_ERRORS = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix"
                          r"|no such vector|could not find|unknown subckt", re.I | re.M)
 
+
 class BlockRunError(Exception):
     pass
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
@@ -37,6 +39,7 @@ def environment():
     os.makedirs(settings["dir"], exist_ok=True)
     return settings
 
+
 def clock_high():
     """clk_p's high time as a fraction of the period, 45 % unless CLK_HIGH_PCT says otherwise."""
     text = os.environ.get("CLK_HIGH_PCT", "45")
@@ -48,21 +51,27 @@ def clock_high():
         raise ValueError(f"CLK_HIGH_PCT={text} is not a duty from 30 to 70 %")
     return percent / 100
 
+
 def launch_ps(corner):
     return LAUNCH_PS.get(corner[:2], LAUNCH_PS["tt"])
 
+
 cpu_total = [0.0]
+
 
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
+
 def cpu_seconds():
     return cpu_total[0]
+
 
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
 
 def render(settings, deck, **values):
     with open(os.path.join(ROOT, "benches", deck)) as file:
@@ -75,6 +84,7 @@ def render(settings, deck, **values):
     if left:
         raise BlockRunError(f"{deck}: no value for {', '.join(sorted(set(left)))}")
     return text
+
 
 # ngspice here reports wall-clock times in rusage, so the CPU seconds come from the kernel's child accounting
 def ngspice(settings, name, text):
@@ -98,6 +108,7 @@ def ngspice(settings, name, text):
         raise BlockRunError(f"{deck} stopped before its rusage report, see {log}")
     return output
 
+
 def read_columns(path, count):
     if not os.path.isfile(path) or os.path.getsize(path) == 0:
         raise BlockRunError(f"no waveform in {path}")
@@ -108,6 +119,7 @@ def read_columns(path, count):
     if data.shape[1] != count or data.shape[0] < 2:
         raise BlockRunError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {count} columns")
     return [data[:, i] for i in range(count)]
+
 
 def parse_taps(text):
     taps = []
@@ -122,9 +134,11 @@ def parse_taps(text):
         raise BlockRunError(f"bad tap list '{text}'")
     return taps
 
+
 def check_code(name, value, top):
     if not 0 <= value <= top:
         raise BlockRunError(f"{name} code {value} is outside 0 to {top}")
+
 
 def write_table(path, comments, lines):
     with open(path, "w") as file:
@@ -133,13 +147,16 @@ def write_table(path, comments, lines):
         for line in lines:
             file.write(line + "\n")
 
+
 # far-end pulse responses
 
 def bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
 
+
 def pins(code, width):
     return " ".join("one" if bit else "zero" for bit in reversed(bits(code, width)))
+
 
 def pwl(levels, changes, vdd, edge=50e-12):
     points = [f"0 {levels[0] * vdd:.4g}"]
@@ -148,12 +165,14 @@ def pwl(levels, changes, vdd, edge=50e-12):
             points.append(f"{time:.6e} {before * vdd:.4g} {time + edge:.6e} {after * vdd:.4g}")
     return " ".join(points)
 
+
 def single_ones(starts, vdd, edge=50e-12):
     points = ["0 0"]
     for time in starts:
         points.append(f"{time:.6e} 0 {time + edge:.6e} {vdd:.4g} {time + 2 * UI:.6e} {vdd:.4g} "
                       f"{time + 2 * UI + edge:.6e} 0")
     return " ".join(points)
+
 
 def channel_step(settings, prefix, length):
     edge = 100e-12
@@ -166,10 +185,12 @@ def channel_step(settings, prefix, length):
         raise BlockRunError("the channel step has not settled at the end of its run")
     return step
 
+
 def convolve(change, step, length):
     size = 1 << int(numpy.ceil(numpy.log2(len(change) + len(step))))
     product = numpy.fft.rfft(change, size) * numpy.fft.rfft(step, size)
     return numpy.fft.irfft(product, size)[:length]
+
 
 def crossing(grid, value, level):
     above = numpy.nonzero(value >= level)[0]
@@ -177,6 +198,7 @@ def crossing(grid, value, level):
         raise BlockRunError("no rising edge through half the main cursor")
     i = above[0]
     return grid[i - 1] + SAMPLE * (level - value[i - 1]) / (value[i] - value[i - 1])
+
 
 # All tap codes share one transient, a slot each in rising order so that a code change moves little
 # of the tail. The far end of each one is the channel's step response convolved with its near-end
@@ -192,9 +214,11 @@ SLOT_PAIRS = 13
 EVEN_PAIR = 1
 ODD_PAIR = 7
 
+
 def launch_time(grid, pulse_near, change):
     window = (grid >= change) & (grid <= change + 2e-9)
     return crossing(grid[window], pulse_near[window], pulse_near[window].max() / 2)
+
 
 def pulse(settings, folder, trim, dcc, taps=range(16), max_step=MAX_STEP, prefix="pulse"):
     check_code("trim", trim, 31)
@@ -221,10 +245,12 @@ def pulse(settings, folder, trim, dcc, taps=range(16), max_step=MAX_STEP, prefix
     step = channel_step(settings, prefix, 30e-9)
     return pulse_tables(settings["dir"], prefix, folder, taps, step, probe, starts, evens, odds, stop)
 
+
 # the tables name a UI by the data16 bit it carries. A one on de leaves in the ckm-high UI, which
 # carries the odd bits of data16 because atrem_tx crosses de and do, so the "even" slot of this deck
 # (ones on de) is written as the odd table and the other way round.
 DATA16_PARITY = {"even": "odd", "odd": "even"}
+
 
 def pulse_tables(work, prefix, folder, taps, step, probe, starts, evens, odds, stop):
     period = 2 * UI
@@ -299,6 +325,7 @@ def pulse_tables(work, prefix, folder, taps, step, probe, starts, evens, odds, s
     figures["sim_ns"] = 2e9 * stop
     return figures
 
+
 # tail settling after park falls
 
 def bias(settings, folder, trim=16, prefix="bias"):
@@ -331,6 +358,7 @@ def bias(settings, folder, trim=16, prefix="bias"):
                 [f"settle_ns = {settle_ns:.4f}"])
     return {"settle_ns": settle_ns, "tail_ma": final * 1e3}
 
+
 # small-signal impedance at the pads
 
 def pad_impedance(settings, codes, prefix):
@@ -346,6 +374,7 @@ def pad_impedance(settings, codes, prefix):
             raise BlockRunError(f"trim {code} gives {values[0]:.4g} and {values[1]:.4g} ohm at the pads")
     return found
 
+
 # The tail is held on txn, so txn sits a whole tail below vdd and txp at vdd. Their mean stands for the
 # pad at the running common mode, half a tail below vdd.
 def zload(settings, folder, prefix="zload"):
@@ -359,15 +388,19 @@ def zload(settings, folder, prefix="zload"):
     return {"zload_low_ohm": min(values), "zload_high_ohm": max(values), "trim_nearest_50": nearest,
             "zload_nearest_ohm": sum(found[nearest]) / 2}
 
+
 def zout(settings, trim, prefix="zout"):
     check_code("trim", trim, 31)
     zp, zn = pad_impedance(settings, [trim], prefix)[trim]
     return {"zout_ohm": (zp + zn) / 2, "zout_txp_ohm": zp, "zout_txn_ohm": zn}
 
+
 # even and odd UIs at the pad
 
-UISKEW_STOP = 10e-9
+# the pad is read over 10 to 15 ns, within 0.1 ps of a read at 30 ns at tt, ss and ff
+UISKEW_STOP = 15e-9
 UISKEW_UIS = 16
+
 
 def measure(command, wave, start, stop, *options):
     result = subprocess.run([MEASURE, command, "--wave", wave, "--start", f"{start:.6e}", "--stop", f"{stop:.6e}",
@@ -375,6 +408,7 @@ def measure(command, wave, start, stop, *options):
     if result.returncode != 0:
         raise BlockRunError(f"atrem_measure {command} failed: {result.stderr.strip()}")
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
 
 # the clock means at the mux pins over the last 16 periods, one whole cycle of clkdiv's load on ck, and
 # the UI difference there as in the dcc table, the UI with ckm low less the UI with ckm high
@@ -396,6 +430,7 @@ def pin_figures(wave, end):
         raise BlockRunError("atrem_measure duty printed no UIs for ckm - ckmb")
     figures["pin_ui_diff_ps"] = duty["odd_ps"] - duty["even_ps"]
     return figures
+
 
 def uiskew(settings, trim, dcc, tap=0, max_step=MAX_STEP, prefix="uiskew", stop=UISKEW_STOP, read_pins=False):
     check_code("trim", trim, 31)
@@ -427,6 +462,7 @@ def uiskew(settings, trim, dcc, tap=0, max_step=MAX_STEP, prefix="uiskew", stop=
     if read_pins:
         result.update(pin_figures(clock, time[-1]))
     return result
+
 
 # command line
 
@@ -470,6 +506,7 @@ def main():
                          arguments.prefix)
     figures["cpu_seconds"] = cpu_seconds()
     print_figures(figures)
+
 
 if __name__ == "__main__":
     try:

@@ -12,9 +12,15 @@ dcc code sweep in the slice, high times at the mux clock pins and pulses inside 
 xpath clk_p clk_n park de do dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
 + iref ck ckm ckmb txp txn vdd vss clocked_tx
 
-* first divider of clkdiv on ck, sensor on the mux clock pins
-xdiv800 ck ck800 ck800b vdd vss div2
+* clkdiv on ck, sensor on the mux clock pins
+.include @ROOT@/spice/clkdiv.sp
+xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 xsense ckm ckmb avgp avgn vdd vss dccsense
+
+* divider reset, released at 1.5 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
+xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
+cw_div_reset div_reset vss 40f
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -14,10 +14,17 @@ dccsense sweep, clock path into tx_out and retime, every dcc code in one transie
 xpath clk_p clk_n park de do dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
 + iref ck ckm ckmb txp txn vdd vss clocked_tx
 
-* the rest after it: the first divider of clkdiv, the only load it puts on ck, and the sensor on
-* the mux clock pins, as in the slice
-xdiv800 ck ck800 ck800b vdd vss div2
+* the rest after it: the whole clkdiv on ck and the sensor on the mux clock pins, as in the slice.
+* The first divider alone, without the release flops and its clear device, moved the ckm high time by about
+* 8 ps against ckmb at tt
+.include @ROOT@/spice/clkdiv.sp
+xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 xsense ckm ckmb avgp avgn vdd vss dccsense
+
+* divider reset, released at 1.5 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
+xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
+cw_div_reset div_reset vss 40f
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -80,7 +80,7 @@ sed -i "s/@STOP@/$stop/" "$dir/dccsense_sweep.cir"
 run_deck "$dir/dccsense_sweep.cir" "$dir/dccsense_sweep.log"
 [ -s "$dir/dccsense_sweep.txt" ] || fail "missing waveform $dir/dccsense_sweep.txt"
 
-# the sensor's dc transfer: avgp settles below the ckm mean by the divider of its resistor to vss
+# the sensor's dc transfer, from a copy with both clock pins at mid-rail
 deck "$root/benches/dccsense_dc.sp" "$dir/dccsense_dc.cir"
 run_deck "$dir/dccsense_dc.cir" "$dir/dccsense_dc.log"
 awk '$1 == "sense_transfer" && NF == 3 {print $2, $3; found = 1} END {exit !found}' "$dir/dccsense_dc.log" \

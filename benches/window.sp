@@ -7,14 +7,23 @@ window, setup and hold at the cmlmux data gates over the trained dcc code and th
 .option klu
 .param period=625p trim=@TRIM@ tap=13 code=32 toggle=0 launch=0
 
+* the sensor starts near the clock means, because a start from the rails loads ckm and ckmb unevenly for hundreds of ns
+.ic v(avgp)={vdd/2} v(xsense.avgp1)={vdd/2} v(avgn)={vdd/2} v(xsense.avgn1)={vdd/2}
+
 * slice path first, as in the dcc table and pad runs
 xpath clk_p clk_n park de do dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 tap3 tap2 tap1 tap0 trim4 trim3 trim2 trim1 trim0
 + iref ck ckm ckmb txp txn vdd vss clocked_tx
 
 * loads on ck and on the mux clock pins
 * the sensor settles to the means of ckm and ckmb through its dc transfer, which a copy held at mid-rail gives
-xdiv800 ck ck800 ck800b vdd vss div2
+.include @ROOT@/spice/clkdiv.sp
+xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 xsense ckm ckmb avgp avgn vdd vss dccsense
+
+* divider reset, released at 1.5 ns as in the slice decks
+vdiv_reset div_resets 0 pwl(0 {vdd} 1.5n {vdd} 1.56n 0)
+xbdiv_reset div_resets vss vss vdd vdd div_reset sky130_fd_sc_hd__buf_2
+cw_div_reset div_reset vss 40f
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below is a failing case, and the plan was changed for
 every one of them. A second reading of the plan raised the cases D1 to D3, a review of the first
-lane as built raised R11 to R15, the runs of the trained lane raised T1 to T3, and a review of the
+lane as built raised R11 to R15, the runs of the trained lane raised T1 to T4, and a review of the
 trained slice with tx_out drawn raised R16 to R23. A review of the signed-off slice, which ran short
 block decks of its own, raised R24 to R26. A reading of the specification against the datasheet
 added R27, and a lane run outside CI added R28. The last column names the run or test that covers
@@ -387,3 +387,9 @@ not yet met stands in ``signoff/pending``.
        bench channel 30 % shorter. It passed its phase check with no bit error in 192 at tt, ss and
        ff (2026-12-22, on the present corrector after the CI run), with clk200 first rising 0.13,
        0.01 and 0.35 ps apart in the prerun and the lane.
+   * - T4
+     - Duty decks loaded ck with a bare divider, 8 ps off the slice. A resistor on avgp masked it,
+       so the loop settled 10 to 17 ps from equal pad UIs.
+     - serious
+     - Resistor removed, whole clkdiv in the duty decks.
+     - dccsettle, ui_skew_settled rows.

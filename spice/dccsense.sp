@@ -1,17 +1,13 @@
 .subckt dccsense ckm ckmb avgp avgn vdd vss
 
 * two equal rc sections per phase put the slow pole near 50 ns and the ripple far under 1 mV, which one section cannot do in 400 ns
-* res_high_po is used because its model is linear, so the settled outputs are the means of the clock pins, avgp scaled by
-* the divider of rpo against rp1 and rp2
+* res_high_po is used because its model is linear, so the settled outputs are the means of the clock pins
 
 * ckm phase
 xrp1 ckm avgp1 vss sky130_fd_pr__res_high_po w=0.69 l=41 $ 20 kohm, about 45 uA peak from the clock pin
 xcp1 avgp1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 20 ns with xrp1
 xrp2 avgp1 avgp vss sky130_fd_pr__res_high_po w=0.69 l=41 $ same as rp1, equal sections for the shortest settling at this ripple
 xcp2 avgp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds the comparator kickback to a few mV
-* equal means at the mux clock pins left 9 to 15 ps of UI difference at the pad with the corrector that joins two
-* starved paths (trained at tt, ss and ff, 2026-12-22), so rpo moves the zero by about 35 mV, about 12 ps, at every corner
-xrpo avgp vss vss sky130_fd_pr__res_high_po w=0.69 l=2100 $ 0.99 Mohm against the 40 kohm of rp1 and rp2, a ratio that holds over corners
 
 * ckmb phase
 xrn1 ckmb avgn1 vss sky130_fd_pr__res_high_po w=0.69 l=41 $ same as rp1

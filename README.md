@@ -45,7 +45,7 @@ simulates its schematic, because its extraction does not yet capture data at ss 
 | zload | res_high_po load with trim[4:0], 0.75 to 1.33 of nominal, evenly spaced in conductance |
 | bias | mirrors iref to the tail and the duty corrector, parks the tail |
 | zrep | bridge of an 8-times zload replica on the same trim against rext, ref at vdd/2, and the rext range check (2 mA into rext against vdd/3 and 5 vdd/9) |
-| dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins, with a 0.99 Mohm res_high_po from avgp to vss that moves the zero by about 35 mV (about 12 ps of UI difference) to where the pad's UIs are equal |
+| dccsense | two-section RC low-pass of ckm and ckmb on cap_mim_m3_1 at the mux clock pins, which settles to the two clock means |
 | cmpmux | transmission gates choosing duty, bridge, range low or range high, straight or swapped |
 | strongarm | StrongARM comparator with a track-and-hold front and an SR latch, a PMOS input pair for 0.5 V of common mode and an NMOS stage beside it for the upper part of the range |
 | tx_out | both cmlmux, tapsw and both zload, drawn in `layout/tx_out.tcl` |
@@ -78,8 +78,9 @@ follow its own last step over three codes into its time-out.
 | IDLE | 16 wclk after idle falls, with park low from the start of that wait | none |
 
 Both loops go on deciding in DATA, so the codes follow the die's temperature. zload moves about 6.5
-% from -40 to 110 C at a held trim. At a held dcc code the pad's UI difference reads 13.7 ps at ss
-moved to -40 C and 15.5 ps at ff moved to 110 C (trained in the CI run of 4692988). The tracker
+% from -40 to 110 C at a held trim. At a held dcc code the pad's UI difference reads 10.33 ps at tt
+moved to 110 C, 17.04 ps at ss moved to -40 C and 9.66 ps at ff moved to 110 C (trained at each
+corner, 2026-12-23). The tracker
 reads the duty sensor every 64 wclk and the bridge every 512 wclk, each as a pair of decisions 4
 wclk apart, straight and then swapped. A pair agrees when both orders ask for the same direction, so
 a comparator offset alone splits the pair and cannot move a code. A code steps by one after 16
@@ -164,7 +165,7 @@ time of the whole run.
 | Bench | Contents | Corners |
 |---|---|---|
 | lane | block-run tables, the link model trained from reset, the pulse pair of the tap code in use, then atrem_tx started trained on the logic's codes with the logic's PRBS7 data16 through pads and channel, with the phase check of clk200 against the prerun | tt, ss, ff |
-| trained | block-run tables with the duty sweep over codes 16 to 42, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
+| trained | block-run tables with the duty sweep over codes 16 to 42, the link model from reset with rext at 400, 240 and 560 ohm and with the comparator offset forced to plus and minus 20 mV, the pulse pair of the tap code for wake and the error-rate estimate, then zout at each trim code found and the UI difference at the pad through the clock path at the dcc code found, read over 10 to 15 ns with the sensor started at mid-rail, with the 45 % clock. The sweep also gives the sensor's slope, zero, ripple and settling. Outside the samples it then makes the tables again at the other end of the junction range (tt and ff at 110 C, ss at -40 C), moves the model's die there in DATA and measures zout and the UI difference at the pad at that temperature, at the codes tracking reached and at the trained codes held | tt, ss, ff, 5 mismatch samples at tt |
 | idle | block-run tables and the link model for the codes of its corner, then atrem_tx on those codes from full rate into idle for 80 ns, and a run from an operating point solved parked, with the power of each supply domain. At ss and ff the parked run alone, on the reset codes | tt, ss, ff |
 | bitorder | atrem_tx with a lone one on data16 bit 0 and then on bit 1 | tt |
 | logic | the Verilated logic around the model on `tests/cases/tt` and, for the tracking cases, `tests/cases/tt_hot`, 20 cases, and the Icarus reset test | no corners |
@@ -175,6 +176,7 @@ time of the whole run.
 | window | the clock path, retime, predrivers and tx_out with their real loads and the bias block: the trained dcc code found from the sensor's zero, setup and hold at the mux data gates at that code and at it moved by the comparator's 20 mV each way, and the dcc reach at the mux clock pins | tt, ss, ff |
 | dccsweep | every dcc code from 0 to 63 held in place in the clock path with the bias block, retime, predrivers, the extracted tx_out and dccsense as loads, at the trim code nearest 50 ohm, with 4 ps steps: the largest step of the ckm and ckmb high times at the mux clock pins, and the narrowest mid-rail pulse on every net of dcc and clkbuf that swings over half the supply. The ss run repeats the sweep slow and cold (ss models, 1.71 V, -40 C) and writes the node and code of each narrowest pulse to `pulses.txt` in its folder | tt, ss and slow and cold, ff |
 | clkdiv | clkrx and clkdiv with ser16's and the logic's clock pins as loads, started from each of its 16 states, div_reset asserted at 0.25 ns while the divider runs and released at 1.5 ns: the spread of the first clk200 and wclk rising edges over the 16 starts, to the nearest ps | tt, ss, ff |
+| dccsettle | the clock path, retime, predrivers, extracted tx_out, clkdiv and dccsense with each dcc code held 20 ns, tap 0 at the trim code nearest 50 ohm: a search from code 32 for the two codes around the sensor's settled zero (the clock means of the last 16 periods through the sensor's dc transfer), and the pad's UI difference at both. The ss run repeats it slow and cold (1.71 V, -40 C) and the ff run fast and hot (1.89 V, 110 C) | tt, ss and slow and cold, ff and fast and hot |
 | flow | the logic through the stock OpenROAD flow on sky130hd (`benches/flow.sh`, `flow/`) | no corners |
 | outstage (`signoff/tx_out.toml`) | the drawn tx_out alone on its extraction, driven by the predrivers, tapdac and bias, tap 0 at the trim code nearest 50 ohm on the drawn load | tt, ss, ff |
 
@@ -195,15 +197,15 @@ and step runs stop unless clk200 first rises within 20 ps of it. lane and traine
 of the tap code in use only (and trained none in its mismatch samples), because the 16 codes cost
 about 500 CPU s a corner.
 
-The duty sweep (`benches/table_dcc.sh`) covers codes 16 to 42 at the trim code nearest 50 ohm, with
-clkdiv's first divider on ck as in the slice. It reads the clock means at the mux pins and scales
-them by the sensor's dc transfer, taken from an operating point of a dccsense copy with both clock
-pins at mid-rail (`benches/dccsense_dc.sp`), because the resistor to vss pulls avgp below the ckm
-mean. The loop starts at code 32 and settles at the sensor's zero, at codes 28, 33 and 30 at tt, ss
-and ff and 24 to 28 over four of the five mismatch samples at tt in the CI run of 4692988, where the
-fifth ended in its time-out. The model stops with an error on a code outside the table, so a sample
-whose sensor zero leaves the window fails. `make tables` sweeps every code for the logic bench,
-whose pinned-loop case walks to an end.
+The duty sweep (`benches/table_dcc.sh`) covers codes 16 to 42 at the trim code nearest 50 ohm. It
+reads the clock means at the mux pins and scales them by the sensor's dc transfer, taken from an
+operating point of a dccsense copy with both clock pins at mid-rail (`benches/dccsense_dc.sp`). The
+sweep deck places the whole clkdiv on ck with its reset released at 1.5 ns, as do the window,
+dccsweep and pad decks, because the divider's load on ck moves the ckm high time against ckmb by
+several ps. The loop starts at code 32 and settles at the sensor's zero, at codes 26, 33 and 28 at
+tt, ss and ff and 23 to 30 over the five mismatch samples at tt (trained, 2026-12-23). The model
+stops with an error on a code outside the table, so a sample whose sensor zero leaves the window
+fails. `make tables` sweeps every code for the logic bench, whose pinned-loop case walks to an end.
 
 The tap register is 13 for the bench channel, the best far-end eye of the model over the 16 codes on
 the tables at tt (32 mV at tap 0, 155 mV at tap 13, 122 mV at tap 15). The channel
@@ -264,6 +266,9 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 | clk200 20 to 80 % rise at the logic (ps) | 96 | 114 | 82 | | schematic |
 | UIs simulated, CPU seconds of the bench | 334, 1246 | 335, 1218 | 333, 1710 | at most 450 UIs (project row) | |
 
+The lane figures are from the CI run of a0f5baf, before the duty sensor's repair. The model now
+trains dcc 26, 33 and 28 at tt, ss and ff, and the lane has not been run on those codes outside CI.
+
 Each lane run checks that clk200 first rises within 20 ps of its prerun, which runs at the reset
 codes. `make phase` runs the lane at tap 8 on the bench channel made 30 % shorter, and at tt, ss and
 ff it gave no bit error in 192 with clk200 first rising 0.13, 0.01 and 0.35 ps apart in the prerun
@@ -294,34 +299,38 @@ again.
 
 ### Training, wake and calibrated codes
 
+The figures of this table and of the tracking table below are from `signoff sim signoff/lane.toml
+trained --samples 0` at each corner on 2026-12-23, after the duty sensor's repair, not from a CI run.
+
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| word clocks from reset release to DATA | 1792 | 1675 | 1711 | | model, on the tables of the CI run of a0f5baf with the 80 wclk wait |
+| word clocks from reset release to DATA | 1954 | 1675 | 1873 | | model |
 | word clocks from leaving idle to error-free data | 19 | 19 | 19 | at most 32 | model |
-| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -315 | -284 | -333 | at most -12 (stretch) | model, estimate |
+| estimated error rate, log10 (2 ps rms jitter, 2 mV rms noise assumed) | -324 | -293 | -339 | at most -12 (stretch) | model, estimate |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
-| even against odd UI at the pad at the dcc code found (ps) | 2.16 | 3.34 | 3.32 | at most 10 | extracted |
-| UI difference at the mux clock pins at the sensor's zero (ps) | -13.10 | -13.19 | -12.89 | | extracted tx_out |
+| trim and dcc codes found, also with the comparator offset at +20 and -20 mV | 13, 26 | 23, 33 | 4, 28 | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 3.77 | 1.22 | 1.13 | at most 10 | extracted |
+| dcc code of the sensor's zero in the duty table | 26.71 | 33.31 | 28.53 | | extracted tx_out |
+| UI difference at the mux clock pins at the sensor's zero (ps) | -0.25 | -0.09 | -0.21 | | extracted tx_out |
 
-The sensor's zero sits about 13 ps of UI difference away from equal high times at the mux clock
-pins, which is where the pad's UIs are equal. The resistor from avgp to vss in dccsense puts it
-there. The error rate is estimated from the pulse responses over 4096 bits. Its bathtub at tt,
-`doc/bathtub_tt.png` (`make bathtub`, 2026-12-21), was drawn on the tables of `tests/cases/tt` made
-before the corrector's redesign (tap 13, trim 13 and dcc 39 found) and stays below 1e-12 from 0.148
-to 0.849 UI after the crossing, 0.700 UI in all. It was not drawn again.
+The sensor's zero in the duty table lies within 0.3 ps of equal UIs at the mux clock pins. The dccsettle bench holds each code 20 ns and finds the same zero on the
+settled clock path, at codes 26.88, 33.42 and 28.55, within 0.2 code of the duty table. At the two
+codes around it the pad reads 3.71 and 0.12 ps at tt, 1.35 and 2.21 ps at ss and 1.11 and 1.67 ps
+at ff, and slow and cold (zero at 28.79) 2.21 and 2.03 ps and fast and hot (25.07) 0.15 and 3.22 ps,
+with the mux clock pins 0.21, 0.11, 0.35, 0.93 and 0.09 ps from equal UIs at the zero (`signoff sim
+signoff/lane.toml dccsettle` at tt, ss and ff, 2026-12-23). The error rate is estimated from the
+pulse responses over 4096 bits. Its bathtub at tt, `doc/bathtub_tt.png` (`make bathtub`,
+2026-12-21), was drawn on the tables of `tests/cases/tt` made before the corrector's redesign (tap
+13, trim 13 and dcc 39 found) and stays below 1e-12 from 0.148 to 0.849 UI after the crossing, 0.700
+UI in all. It was not drawn again.
 
-Over the five mismatch samples at tt, zout at the trim code found reads 49.87 to 50.12 ohm, and the
-UI difference at the pad reads 4.87, 6.72, 1.07, 4.27 and 1.07 ps (dcc codes 27, 32, 24, 27 and 28).
-Sample 2 ended DCC in its time-out (dcc_timeout, 4358 word clocks to DATA) and runs on code 32,
-although its sensor's zero lies at code 31.59 inside the table. The row ui_skew_mismatch is met with
-it. The sensor reads 3.275 mV at code 32 against a comparator offset of 3.242 mV, so the decision there
-lies within the sensor's residue 410 ns after a one-code step (about 0.05 mV with its 76 ns time
-constant) and follows the direction of the last step. The loop then cycles over codes 31, 32 and 33
-and never makes the eight alternations it needs (the model on the sample's tables, 2026-12-22). It
-stands on the pending list as dcc_loop_cycle. In sample 4 the comparator offset of plus and minus 20 mV
-moved trim from 13 to 14, and at ff it moved dcc from 30 to 31. `doc/training_tt.png` is drawn by
+Over the five mismatch samples at tt, zout at the trim code found reads 49.92 to 50.07 ohm, and the
+UI difference at the pad reads 1.80, 0.47, 4.18, 0.68 and 4.48 ps at dcc codes 28, 30, 23, 26 and 27,
+no loop ending in its time-out (`signoff sim trained --samples 5` at tt, 2026-12-23). In sample 4 the
+comparator offset of plus and minus 20 mV moves trim from 13 to 14. The convergence rule and the
+residue behind the time-out of the CI run of a0f5baf are on the pending list as dcc_loop_cycle.
+`doc/training_tt.png` is drawn by
 `benches/trace_plot.py` from the model run at tt of trained in the run of 2884c6c, with the
 corrector before its redesign.
 
@@ -335,22 +344,22 @@ at that temperature, at the codes reached and at the trained codes held.
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | temperature moved to (C) | 110 | -40 | 110 | | |
-| trim and dcc trained, held | 13, 28 | 23, 33 | 4, 30 | | model |
-| trim and dcc reached by tracking | 16, 31 | 19, 29 | 8, 27 | | model |
-| trim and dcc of a fresh training there | 15, 30 | 19, 29 | 7, 27 | | model |
-| wclk from the step to the last move, moves | 24589, 6 | 32781, 8 | 32781, 7 | | model |
+| trim and dcc trained, held | 13, 26 | 23, 33 | 4, 28 | | model |
+| trim and dcc reached by tracking | 16, 29 | 19, 28 | 8, 25 | | model |
+| trim and dcc of a fresh training there | 15, 28 | 19, 28 | 7, 25 | | model |
+| wclk from the step to the last move, moves | 24589, 6 | 32781, 9 | 32781, 7 | | model |
 | output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted tx_out |
 | output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted tx_out |
-| even against odd UI at the pad at the dcc reached (ps) | 5.61 | 0.95 | 5.22 | at most 10 | extracted tx_out |
-| even against odd UI at the pad at the dcc held (ps) | 5.54 | 13.71 | 15.50 | | extracted tx_out |
+| even against odd UI at the pad at the dcc reached (ps) | 0.04 | 2.29 | 0.21 | at most 10 | extracted tx_out |
+| even against odd UI at the pad at the dcc held (ps) | 10.33 | 17.04 | 9.66 | | extracted tx_out |
 
-Held, the codes trained at ss and ff miss ui_skew by 3.7 and 5.5 ps at the other end of the range,
-and tracking brings them within it. At tt tracking ends one step past a fresh training (dcc 31
-against 30) and reads 5.61 ps against 5.54 ps at the code held. At ss tracking steps dcc from 33 to
-29 and so crosses the carry between 32 and 31. The tables there run the comparator with a 25 ps
-maximum step, because at ff, 1.89 V and 110 C the 50 ps of the trained bench's own table did not
-give a clean trip. The duty sweep there covers the trained code plus and minus 8 codes and at least
-code 32, where a fresh training starts.
+Held, the codes trained at tt and ss miss ui_skew by 0.3 and 7.0 ps at the other end of the range,
+and tracking brings every corner within it. At tt tracking ends one step past a fresh training (dcc
+29 against 28) and reads 0.04 ps. At ss tracking steps dcc from 33 to 28 and so crosses the carry
+between 32 and 31. The tables there run the comparator with a 25 ps maximum step, because at ff,
+1.89 V and 110 C the 50 ps of the trained bench's own table did not give a clean trip. The duty
+sweep there covers the trained code plus and minus 8 codes and at least code 32, where a fresh
+training starts.
 
 `make step` runs the lane with the codes stepped by one while data flows, and across the dcc carry
 from 31 to 32. Its last runs (2026-12-21, outside CI) were made with the corrector before its
@@ -362,36 +371,40 @@ carry.
 
 ### Retime window and duty reach
 
-The window bench finds the settled dcc code from the sensor's zero and moves it by the comparator's
-20 mV each way. Setup runs from the data pair entering 10 % of its final value to the clock crossing
-that selects it, and hold from the crossing that deselects it to the data leaving that band, the
-worst of both muxes, both pairs and both directions at the three codes.
+The window bench finds the dcc code from the sensor's zero and moves it by the comparator's 20 mV
+each way. Setup runs from the data pair entering 10 % of its final value to the clock crossing that
+selects it, and hold from the crossing that deselects it to the data leaving that band, the worst of
+both muxes, both pairs and both directions at the three codes. The figures are from `signoff sim
+signoff/lane.toml window` at each corner on 2026-12-23, after the duty sensor's repair. Its search
+reads each code over 3.1 to 4.35 ns and finds the zero at 27.46, 33.47 and 28.33, within 0.6 code of
+dccsettle's.
 
 | Figure | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| dcc code found, offset in codes | 29, 1.98 | 35, 2.06 | 31, 2.19 | | extracted tx_out |
-| setup at the mux data gates (ps) | 138.4 | 95.5 | 172.2 | at least 80 (project row) | extracted |
-| hold at the mux data gates (ps) | 116.6 | 151.4 | 91.0 | at least 80 (project row) | extracted |
-| window width at the code found, one offset below and one above (ps) | 260, 264, 255 | 250, 256, 247 | 268, 273, 264 | | extracted |
-| ckm high-time reach from code 32, up and down (ps) | 57.6, 57.7 | 58.6, 56.7 | 47.9, 48.9 | at least 45 (project rows) | extracted |
-| ckmb high-time reach from code 32, up and down (ps) | 58.3, 56.1 | 62.4, 56.3 | 48.8, 47.3 | at least 45 (project rows) | extracted |
+| dcc code found, offset in codes | 27, 1.93 | 33, 2.04 | 28, 2.16 | | extracted tx_out |
+| setup at the mux data gates (ps) | 146.0 | 101.5 | 179.7 | at least 80 (project row) | extracted |
+| hold at the mux data gates (ps) | 116.2 | 151.4 | 90.8 | at least 80 (project row) | extracted |
+| window width at the code found, one offset below and one above (ps) | 268, 266, 262 | 257, 253, 254 | 274, 271, 271 | | extracted |
+| ckm high-time reach from code 32, up and down (ps) | 57.3, 57.7 | 57.3, 56.8 | 47.7, 49.0 | at least 45 (project rows) | extracted |
+| ckmb high-time reach from code 32, up and down (ps) | 58.3, 56.0 | 63.3, 56.2 | 48.6, 47.3 | at least 45 (project rows) | extracted |
 
 The dccsweep bench holds every code from 0 to 63 in place and reads each high and low pulse at
 mid-rail on the 48 nets of dcc and clkbuf that toggle. No code loses a phase at any corner or slow
 and cold. The narrowest pulse is the high pulse on ar1, the restore behind the starved node a1, at
-code 0 at every condition.
+code 0, but at ss, where it is the low pulse on ckmb at code 0. The figures are from `signoff sim
+signoff/lane.toml dccsweep` at each corner on 2026-12-23, with the whole clkdiv on ck, while other
+simulations shared the machine, so their CPU time is not quoted.
 
 | Figure | tt | ss | ff | Slow and cold | Limit | Kind |
 |---|---|---|---|---|---|---|
-| largest step of the ckm or ckmb high time per code (ps), code | 1.96, 63 | 2.07, 1 | 1.61, 47 | 2.56, 63 | at most 2 at tt, ss and ff (project row) | extracted tx_out |
-| narrowest pulse on a net of dcc or clkbuf (ps) | 192.23 | 206.80 | 212.64 | 189.67 | at least 150 slow and cold (project row) | extracted tx_out |
-| ckm high-time reach from code 32, up and down (ps) | 57.21, 57.96 | 59.02, 58.03 | 47.86, 49.15 | 70.28, 65.42 | | extracted tx_out |
-| ckmb high-time reach from code 32, up and down (ps) | 56.80, 57.94 | 56.51, 60.76 | 47.60, 48.70 | 65.49, 67.17 | | extracted tx_out |
-| code of equal ckm and ckmb high times | 25 | 31 | 27 | 27 | | extracted tx_out |
-| CPU seconds | 353 | 628 with slow and cold | 353 | | | |
+| largest step of the ckm or ckmb high time per code (ps), code | 1.98, 63 | 2.13, 1 | 1.63, 48 | 2.53, 63 | at most 2 at tt, ss and ff (project row) | extracted tx_out |
+| narrowest pulse on a net of dcc or clkbuf (ps) | 192.04 | 196.88 | 212.50 | 188.39 | at least 150 slow and cold (project row) | extracted tx_out |
+| ckm high-time reach from code 32, up and down (ps) | 57.67, 57.99 | 58.37, 58.29 | 47.91, 49.16 | 69.69, 65.77 | | extracted tx_out |
+| ckmb high-time reach from code 32, up and down (ps) | 56.44, 58.41 | 56.17, 62.35 | 47.52, 48.71 | 64.62, 69.09 | | extracted tx_out |
+| code of equal ckm and ckmb high times | 27 | 34 | 29 | 30 | | extracted tx_out |
 
-dcc_step is missed at ss, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17
-(pending `dcc_step`). The design notes record the three attempts on the corrector and why the step
+dcc_step is missed at ss, where clkbuf stretches the step of ckmb's shortest low pulse (pending
+`dcc_step`). The design notes record the three attempts on the corrector and why the step
 at ss and the input duty range pull against each other.
 
 ### Input clock duty
@@ -555,7 +568,8 @@ capacitance couples inside the switch and clock-pair devices.
 ### Calibration blocks
 
 Schematic, from the comparator and zrep benches, and the sensor's figures from the duty sweep of
-trained, which holds the extracted tx_out as its load.
+trained, which holds the extracted tx_out as its load (the sensor's rows from trained at each corner,
+2026-12-23).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -565,9 +579,9 @@ trained, which holds the extracted tx_out as its load.
 | bridge balance code at 1.71 and 1.89 V against zload's | 0, 0 | 0, -1 | 0, 0 | within 1 code (project rows) |
 | bridge sensitivity (mV per 1 %) | 4.50 | 4.28 | 4.73 | at least 4 (project row) |
 | range check margin, 400 ohm inside and 240 or 560 ohm outside (mV) | 194, 101 | 153, 85 | 182, 64 | at least 30 (project rows) |
-| sensor slope (mV per ps of UI difference) | 2.82 | 2.69 | 2.96 | |
-| sensor ripple (mV), settling to 1 mV (ns) | 0.13, 149 | 0.08, 191 | 0.21, 102 | at most 2, at most 400 (project rows) |
-| dcc code where avgp = avgn | 28.1 | 33.9 | 31.0 | |
+| sensor slope (mV per ps of UI difference) | 2.90 | 2.77 | 3.03 | |
+| sensor ripple (mV), settling to 1 mV (ns) | 0.11, 119 | 0.06, 160 | 0.21, 84 | at most 2, at most 400 (project rows) |
+| dcc code where avgp = avgn | 26.7 | 33.3 | 28.5 | |
 
 At 3 sigma the comparator's offset over 20 mismatch samples at tt reads 13.3 mV (strongarm_offset)
 and the bridge's balance error over 10 reads 0.93 % (zrep_mismatch), both met. The bridge settles in
@@ -622,7 +636,7 @@ for the new benches beyond the choice of the sweep's 4 ps step (design notes, si
 
 ## Open items
 
-`signoff/pending` holds the project's open items: dcc_step (2.07 ps at ss, finding R25),
+`signoff/pending` holds the project's open items: dcc_step (2.13 ps at ss, finding R25),
 clock_duty_range (finding R25), clock_tree_roots (the decks load the synthesised clock pins, not the
 routed clock tree's roots), ci_cpu, ci_wall, return_loss (finding R26), window_retime_drawn and
 window_predrv_drawn (retime and predrv are drawn, DRC clean and matched in LVS, but the slice still simulates their schematics: the drawn retime does not run in the slice and the drawn predrv leaves setup at 71.1 ps at ss) and dcc_carry_step (the dcc step across

@@ -240,6 +240,9 @@ devices add no noise in transient, so the only error rate given is the model's e
 | energy (pJ/bit) | 14.2 | 13.1 | 15.2 | at most 30 at tt, stretch 22 at tt | extracted |
 | tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
 
+The full rate figures come from a CI run before the duty sensor's repair, on dcc 28, 33 and 30. The
+model now trains dcc 26, 33 and 28, and the lane has not been run on those codes outside CI.
+
 The energy counts every block of the slice and its clock buffers. It leaves out the kit buffers at
 the logic boundary and the logic itself.
 
@@ -265,23 +268,31 @@ bench also runs five mismatch samples at tt against the de-emphasis step limits.
 no figure from them, so none is given here.
 
 The trained bench trains the link model from reset, then measures the output impedance at the trim
-code found and the difference between even and odd UIs at the pad at the dcc code found, with the
-input clock high for 45 % of its period.
+code found and the difference between even and odd UIs at the pad at the dcc code found, read 10 to
+15 ns after the clock starts with the duty sensor started at mid-rail, and with the input clock high
+for 45 % of its period. The figures of this table and the next are from `signoff sim` of trained at
+each corner on 2026-12-23, not from a CI run.
 
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
 | output impedance at the trim code found (ohm) | 50.03 | 49.36 | 50.41 | 45 to 55 | extracted |
-| even against odd UI at the pad at the dcc code found (ps) | 2.45 | 3.67 | 2.60 | at most 10 | extracted |
-| trim and dcc codes found with the comparator offset at +20 and -20 mV | 13, 28 both | 23, 33 both | 4, 31 both | | model |
+| even against odd UI at the pad at the dcc code found (ps) | 3.77 | 1.22 | 1.13 | at most 10 | extracted |
+| trim and dcc codes found, also with the comparator offset at +20 and -20 mV | 13, 26 | 23, 33 | 4, 28 | | model |
+| UI difference at the mux clock pins at the duty sensor's zero (ps) | -0.25 | -0.09 | -0.21 | | extracted |
 | rext at 240 and 560 ohm ending in zcal_timeout with trim 16 | 2 | 2 | 2 | at least 2 | model |
-| word clocks from reset release to DATA | 1792 | 1675 | 1711 | | model, on the tables of the CI run of a0f5baf with the 80 wclk wait |
-| estimated error rate, log10 | -322 | -288 | -343 | at most -12 (stretch row) | model, estimate |
+| word clocks from reset release to DATA | 1954 | 1675 | 1873 | | model |
+| estimated error rate, log10 | -324 | -293 | -339 | at most -12 (stretch row) | model, estimate |
 
-In five mismatch samples at tt the output impedance at the trim code found read 49.87 to 50.12 ohm,
-and the UI difference at the pad read 4.87, 6.72, 1.07, 4.27 and 1.07 ps, against the same limits
-(extracted). Sample 2 ended DCC in its time-out with dcc_timeout set and ran on code 32. The error
+In five mismatch samples at tt the output impedance at the trim code found read 49.92 to 50.07 ohm,
+and the UI difference at the pad read 1.80, 0.47, 4.18, 0.68 and 4.48 ps at dcc codes 28, 30, 23, 26
+and 27, against the same limits (extracted). No loop ended in its time-out. The error
 rate is estimated from the pulse responses over 4096 bits with 2 ps rms random jitter and 2 mV rms
 differential noise at the far end assumed.
+
+The duty sensor's zero lies where the clock means at the mux pins are equal. Held 20 ns at each of
+the two dcc codes around that zero on the settled clock path, the pad reads at most 3.71 ps at tt,
+2.21 ps at ss, 1.67 ps at ff, 2.21 ps slow and cold (ss, 1.71 V, -40 C) and 3.22 ps fast and hot (ff,
+1.89 V, 110 C) (dccsettle, `signoff sim` at each corner, 2026-12-23, extracted).
 
 The trained bench then makes the calibration tables again at the other end of the junction range
 (110 C at tt and ff, -40 C at ss), moves the model's die there as a step in DATA, lets the loops
@@ -291,32 +302,33 @@ reached and at the trained codes held.
 | Figure | tt | ss | ff | Limit | View |
 |---|---|---|---|---|---|
 | junction temperature moved to (C) | 110 | -40 | 110 | | |
-| trim and dcc held, then reached by tracking | 13, 28 to 16, 31 | 23, 33 to 19, 29 | 4, 30 to 8, 27 | | model |
+| trim and dcc held, then reached by tracking | 13, 26 to 16, 29 | 23, 33 to 19, 28 | 4, 28 to 8, 25 | | model |
 | word clocks from the step to the last move | 24589 | 32781 | 32781 | | model |
 | output impedance at the trim reached (ohm) | 49.03 | 50.04 | 49.07 | 45 to 55 | extracted |
 | output impedance at the trim held (ohm) | 51.70 | 46.88 | 53.28 | | extracted |
-| even against odd UI at the pad at the dcc reached (ps) | 5.61 | 0.95 | 5.22 | at most 10 | extracted |
-| even against odd UI at the pad at the dcc held (ps) | 5.54 | 13.71 | 15.50 | | extracted |
+| even against odd UI at the pad at the dcc reached (ps) | 0.04 | 2.29 | 0.21 | at most 10 | extracted |
+| even against odd UI at the pad at the dcc held (ps) | 10.33 | 17.04 | 9.66 | | extracted |
 
-At ss tracking steps dcc from 33 to 29 and so crosses the carry between 32 and 31 (see Known
+At ss tracking steps dcc from 33 to 28 and so crosses the carry between 32 and 31 (see Known
 limitations).
 
 ### Duty corrector and divider
 
 The dccsweep bench holds every dcc code from 0 to 63 in place in the slice's clock path, with the
-bias block and the real loads, and reads every high and low pulse at mid-rail on the nets of dcc and
+bias block, the whole divider and the real loads, and reads every high and low pulse at mid-rail on the nets of dcc and
 clkbuf that toggle. At ss it runs the sweep again slow and cold (ss models, 1.71 V, -40 C). The
 clkdiv bench starts the divider from each of its 16 states, asserts div_reset while it runs and
-releases it on ck.
+releases it on ck. The dccsweep figures are from `signoff sim` at each corner on 2026-12-23, the
+clkdiv figures from the CI run.
 
 | Figure | tt | ss | ff | Slow and cold | Limit | View |
 |---|---|---|---|---|---|---|
-| largest step of the ckm or ckmb high time per dcc code (ps) | 1.96 | 2.07 | 1.61 | 2.56 | at most 2 at tt, ss and ff (project row) | extracted |
-| narrowest pulse on a net of dcc or clkbuf, at code 0 (ps) | 192.23 | 206.80 | 212.64 | 189.67 | at least 150 slow and cold (project row) | extracted |
+| largest step of the ckm or ckmb high time per dcc code (ps) | 1.98 | 2.13 | 1.63 | 2.53 | at most 2 at tt, ss and ff (project row) | extracted |
+| narrowest pulse on a net of dcc or clkbuf, at code 0 (ps) | 192.04 | 196.88 | 212.50 | 188.39 | at least 150 slow and cold (project row) | extracted |
 | codes that lose a clock phase | 0 | 0 | 0 | 0 | | extracted |
-| ckm high-time reach from code 32, up and down (ps) | 57.21, 57.96 | 59.02, 58.03 | 47.86, 49.15 | 70.28, 65.42 | | extracted |
-| ckmb high-time reach from code 32, up and down (ps) | 56.80, 57.94 | 56.51, 60.76 | 47.60, 48.70 | 65.49, 67.17 | | extracted |
-| code of equal ckm and ckmb high times | 25 | 31 | 27 | 27 | | extracted |
+| ckm high-time reach from code 32, up and down (ps) | 57.67, 57.99 | 58.37, 58.29 | 47.91, 49.16 | 69.69, 65.77 | | extracted |
+| ckmb high-time reach from code 32, up and down (ps) | 56.44, 58.41 | 56.17, 62.35 | 47.52, 48.71 | 64.62, 69.09 | | extracted |
+| code of equal ckm and ckmb high times | 27 | 34 | 29 | 30 | | extracted |
 | spread of the first clk200 and wclk rises over the 16 start states (ps) | 0 | 0 | 0 | | 0, to the nearest ps (project row) | schematic |
 | first clk200 rise, div_reset released at 1.5 ns (ns) | 3.90 | 4.10 | 3.76 | | | schematic |
 
@@ -425,16 +437,16 @@ return_loss, which no bench prints yet.
 
 The following stand open on the project's pending list:
 
-- Duty corrector step. At ss the high times at the mux clock pins step by 2.07 ps at code 1,
-  against 2 ps, where clkbuf stretches the step of ckmb's shortest low pulse by about 1.17
-  (dccsweep, CI run). tt and ff meet it. More fixed units on b1 lower that step but move the code of
+- Duty corrector step. At ss the high times at the mux clock pins step by 2.13 ps at code 1,
+  against 2 ps, where clkbuf stretches the step of ckmb's shortest low pulse (dccsweep at ss,
+  2026-12-23). tt and ff meet it. More fixed units on b1 lower that step but move the code of
   equal high times down, against the input duty range.
 - Input clock duty. The slice is specified for clk_p high 40 to 50 % of the period. 40 to 55 % is
   out of reach with 64 codes of at most 2 ps (see Operating conditions).
 - dcc carry step. The dcc bits leave the logic's flops about 21 ps apart at tt (clock to q 185.7
   ps falling against 207.0 ps rising), so a step from 31 to 32 shows the corrector code 0 for that
   long. With the corrector before its redesign this put one 250 ps UI on the mux at tt, with no bit
-  error (`make step`, 2026-12-21, outside CI). The present corrector settles at codes 28 to 33 with
+  error (`make step`, 2026-12-21, outside CI). The present corrector settles at codes 26 to 33 with
   the 45 % clock, so tracking can cross that carry in normal operation, and at ss the model's
   tracking crossed it in the CI run. `make step` has not been run on the present corrector.
 - DCC loop limit cycle. A code whose sensor reading lies within about 0.05 mV of the comparator's

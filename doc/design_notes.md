@@ -57,6 +57,7 @@ On the kit's binned models slow and cold, attempt 2 keeps both phases at every c
 | Failure | Cause | Fix |
 |---|---|---|
 | With attempt 2 the loop settled where the pad's UIs differed by 12.63 (tt), 14.57 (ss) and 9.13 ps (ff), against 10 ps, while the mux clock pins read -0.3, -0.1 and -0.2 ps at the sensor's zero (trained at each corner, 2026-12-22) | The pad's UIs are equal about 13 ps away from equal high times at the pins, and the old corrector's sensor zero sat 3 to 6 ps off the pins' zero, which had hidden part of it | A 0.99 Mohm resistor from avgp to vss in dccsense moves the sensor's zero by about 35 mV, a ratio against rp1 and rp2 that holds over corners. The duty sweep and the window search read the sensor through its dc transfer, taken from an operating point of a copy held at mid-rail. ui_skew then read 2.45, 3.67 and 2.60 ps and ui_skew_drift 5.61, 0.95 and 5.22 ps (trained at each corner, 2026-12-22) |
+| With the 0.99 Mohm resistor on avgp the loop settled where the pad's UIs differed by 10.9 to 14.4 ps at tt, 13.1 to 16.7 ps at ss, 11.3 to 14.2 ps at ff, 13.3 to 17.1 ps slow and cold and 10.0 to 13.4 ps fast and hot, at the two codes around the sensor's settled zero (dccsettle, each code held 20 ns, 2026-12-23) | The duty sweep, the window search and the dccsweep bench loaded ck with clkdiv's first divider alone, while the slice's clkdiv also has its clear device and the two release flops of its reset. With the divider alone the ckm high time came out about 8 ps longer against ckmb at tt (ckm less ckmb mean 35.8 mV against 11.5 mV, code 28 held 20 ns), so the resistor's 13 ps came from the sweep deck and not from the pad. A held code settles within about 10 ns once the sensor starts near its running level, and the dcc bias bl moved by under 1.5 mV over 60 ns at tt. The pad deck started the sensor at the rails, which read about 1.5 ps low within 10 ns | The resistor is removed, every deck that reads the clock path's duty places the whole clkdiv with div_reset released at 1.5 ns, and the pad deck starts the sensor at mid-rail and reads 10 to 15 ns. dccsettle then reads 3.71, 2.21 and 1.67 ps at tt, ss and ff and 2.21 and 3.22 ps slow and cold and fast and hot, with the mux clock pins within 1 ps of equal UIs at the zero, and the duty table's zero at tt (26.71) lies within 0.2 code of the settled one (26.88) |
 | The lane and trained stopped: the model asked for dcc code 45, outside the new table window | The trained build of the logic has dcc 45 as its override reset value, which reaches the plant for the two wclk before the overrides are written | The override reset value is 30, inside the window of codes 16 to 42 |
 | The duty sweep's window of codes 28 to 52 no longer held the codes found (24 to 30 before the sensor change) | The new corrector moves equal high times to codes 25 to 31 at the 45 % clock | The window is codes 16 to 42 |
 
