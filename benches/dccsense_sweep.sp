@@ -15,8 +15,7 @@ xpath clk_p clk_n park de do dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 tap3 tap2 tap1 tap0 t
 + iref ck ckm ckmb txp txn vdd vss clocked_tx
 
 * the rest after it: the whole clkdiv on ck and the sensor on the mux clock pins, as in the slice.
-* The first divider alone, without the release flops and its clear device, moved the ckm high time by about
-* 8 ps against ckmb at tt
+* The release flops and the clear device of clkdiv load ck too, and set the ckm high time against ckmb by about 8 ps at tt
 .include @ROOT@/spice/clkdiv.sp
 xclkdiv ck div_reset ck800 ck400 ck200 ck100 ck800b ck400b ck200b ck100b vdd vss clkdiv
 xsense ckm ckmb avgp avgn vdd vss dccsense

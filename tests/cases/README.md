@@ -6,7 +6,7 @@ generate.sh runs the table writers of the comparator, the bridge and range check
 
 With `--temp T` generate.sh writes its own copy of the corner's header with the `.temp` line replaced by T, and the table writers run on that copy, so the corner's models, resistors, capacitors and supply stay as they are. The pulse responses and levels.txt are left out, because the drift cases need only the loops' tables.
 
-The committed tables were made on 2026-12-22 by `make tables` (trim 13 and dcc 28 found, 481 s of wall time for the whole run), after the duty corrector that takes each edge from its own starved path, the sensor's resistor to vss and the divider's reset.
+The committed tables were made on 2026-12-22 by `make tables` (trim 13 and dcc 28 found, 481 s of wall time for the whole run), after the duty corrector that takes each edge from its own starved path, the sensor's resistor to vss and the divider's reset. They hold the duty sensor with its resistor from avgp to vss and a duty sweep with clkdiv's first divider alone on ck, which the present sensor and sweep deck no longer have, and they have not been made again since, so their dcc codes sit about two codes above the present circuit's.
 
 The tables in tt_hot were made on 2026-12-22 by `signoff sim tests/cases/tables.toml tables_hot --corner tt`, the command of `make tables-hot`, on the same circuits as the tt tables (trim 15 and dcc 30 found at 110 C, 3 minutes of wall time).
 
