@@ -230,17 +230,16 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
-The lane, training, window and output stage tables are from `.ci/run` on a clean clone of commit
-a0f5baf (2026-12-22 and 23, 111 minutes of wall time and 375.9 CPU minutes, signoff on 4 of 8 cores
-while other simulations shared the machine for its first 40 minutes, exit 1), called the CI run of
-a0f5baf. Its lane configuration ended SIGNOFF FAIL on ui_skew_mismatch, because two of the five
-mismatch samples at tt ended the duty loop in its time-out (20.41 and 11.96 ps). The duty loop's
-longer wait that mends it (commit 87daae3) was run on the model over that run's tables, the logic
-bench, the smoke test, the flow and the trained bench with its samples at tt, but not through a
-whole CI run. Every other row of that run was met or is on the pending list, the four faults were
-caught, and the tx_out configuration ended SIGNOFF PASS, predrv and retime SIGNOFF OPEN. Tables
-that do not name that run quote the CI run of 4692988 (2026-12-22, 36 minutes 52 seconds of wall
-time, 138.7 CPU minutes, exit 0), before predrv was drawn into the lane. Each figure is marked
+The lane table is from `.ci/run` on a clean clone of commit cd9e4cc (2026-12-23, 108 minutes of
+wall time and 380.4 CPU minutes, signoff on 4 of 8 cores with nothing else running, exit 0), called
+the CI run of cd9e4cc, which repaired the duty sensor. Its lane configuration ended SIGNOFF OPEN,
+with every failed row on the pending list and the four faults caught, the tx_out configuration
+SIGNOFF PASS and predrv and retime SIGNOFF OPEN. The training, tracking, window and dccsweep tables
+are from `signoff sim` runs of the same circuits and benches on 2026-12-23, each named where it
+stands, and the output stage table is from the CI run of a0f5baf (2026-12-22 and 23), whose output
+stage the repair did not touch. Tables that name neither quote the CI run of 4692988 (2026-12-22,
+36 minutes 52 seconds of wall time, 138.7 CPU minutes, exit 0), before predrv was drawn into the
+lane. Each figure is marked
 schematic, extracted (tx_out and predrv from their capacitance extractions in place of their
 schematics) or model. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A run this
 short proves no low error rate, and ngspice's devices are silent in transient.
@@ -255,19 +254,18 @@ word clock on. The model's eye is the link model on the same block runs and PRBS
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | extracted |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted |
-| eye height at the far-end pads (mVppd) | 163.4 | 154.4 | 168.7 | at least 60 at ss, extracted (stretch 100) | extracted |
+| eye height at the far-end pads (mVppd) | 161.9 | 154.4 | 167.1 | at least 60 at ss, extracted (stretch 100) | extracted |
 | eye width (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss, extracted | extracted |
-| eye height of the model (mVppd) | 157.7 | 151.9 | 164.4 | | model |
-| model against transistors (%) | 3.5 | 1.6 | 2.6 | at most 20 | both |
+| eye height of the model (mVppd) | 161.7 | 152.1 | 165.5 | | model |
+| model against transistors (%) | 0.1 | 1.5 | 0.9 | at most 20 | both |
 | energy (pJ/bit) | 14.3 | 13.2 | 15.3 | at most 30 at tt (stretch 22) | extracted |
-| energy with the routed logic (pJ/bit) | 15.8 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
-| tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
+| energy with the routed logic (pJ/bit) | 15.9 | | | at most 30 at tt (goal) | extracted tx_out and flow estimate |
+| tap, trim and dcc codes | 13, 13, 26 | 13, 23, 33 | 13, 4, 28 | | model |
 | clock to q of the gearbox register, data rising and falling (ps) | 208, 186 | 295, 267 | 148, 137 | | schematic (kit cells) |
 | clk200 20 to 80 % rise at the logic (ps) | 96 | 114 | 82 | | schematic |
-| UIs simulated, CPU seconds of the bench | 334, 1246 | 335, 1218 | 333, 1710 | at most 450 UIs (project row) | |
+| UIs simulated, CPU seconds of the bench | 334, 1214 | 335, 1187 | 333, 1550 | at most 450 UIs (project row) | |
 
-The lane figures are from the CI run of a0f5baf, before the duty sensor's repair. The model now
-trains dcc 26, 33 and 28 at tt, ss and ff, and the lane has not been run on those codes outside CI.
+The lane figures are from the CI run of cd9e4cc, after the duty sensor's repair.
 
 Each lane run checks that clk200 first rises within 20 ps of its prerun, which runs at the reset
 codes. `make phase` runs the lane at tap 8 on the bench channel made 30 % shorter, and at tt, ss and
@@ -601,10 +599,17 @@ slow and cold.
 
 ### Cost of the sign-off
 
-The CI run of a0f5baf cost 375.9 CPU minutes in 111 minutes of wall time on a slower 8-core
-machine, where the yardstick (the trained bench of 49908d5 alone at tt) read 662.8 CPU s in 408 s,
-about 2.6 times the 258.0 s below, and other simulations shared the machine for its first 40
-minutes. The table below is from the run of 4692988.
+The CI run of cd9e4cc cost 380.4 CPU minutes (22826 s) in 108 minutes of wall time, alone on an
+8-core machine. On the same machine the yardstick, the trained bench of the landed f006f42 alone at tt
+(`signoff sim signoff/lane.toml trained --corner tt --samples 0`), read 620.0 CPU s in 359 s, about
+2.4 times the 258.0 s below. The landed main was not run through CI on this machine, so the change in
+cost against it is not measured. The run's lane configuration took 4333 s of wall for its spec
+stage and 1393 s for its faults. The new dccsettle bench cost 690 CPU s (125, 254 and 311 at tt, ss
+and ff), the pad runs of trained read 15 ns in place of 10, and the duty decks carry the whole
+clkdiv, which cost 4.5 % more than the first divider alone on a 20 ns run of the sweep deck at tt.
+The CI run of a0f5baf cost 375.9 CPU minutes in 111 minutes on a slower 8-core machine, where the
+same yardstick of 49908d5 read 662.8 CPU s, while other simulations shared the machine for its first
+40 minutes. The table below is from the run of 4692988.
 
 The CI run of 4692988 cost 138.7 CPU minutes (8324 s) in 36 minutes 52 seconds of wall time, the
 user and system time of every child that `.ci/run` waited for, with signoff on 4 of the 8 cores
