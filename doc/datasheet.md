@@ -233,15 +233,16 @@ devices add no noise in transient, so the only error rate given is the model's e
 |---|---|---|---|---|---|
 | bit errors at the far-end pads | 0 | 0 | 0 | 0 | extracted |
 | bits compared | 192 | 192 | 192 | at least 127 | extracted |
-| eye height at the far-end pads (mVppd) | 163.9 | 154.3 | 169.2 | at least 60 at ss, stretch 100 at ss | extracted |
+| eye height at the far-end pads (mVppd) | 161.9 | 154.4 | 167.1 | at least 60 at ss, stretch 100 at ss | extracted |
 | eye width at the far-end pads (UI) | 0.84 | 0.84 | 0.84 | at least 0.5 at ss | extracted |
-| eye height of the model (mVppd) | 158.9 | 152.4 | 165.3 | | model |
-| model against transistors (%) | 3.1 | 1.2 | 2.3 | at most 20 | model and extracted |
-| energy (pJ/bit) | 14.2 | 13.1 | 15.2 | at most 30 at tt, stretch 22 at tt | extracted |
-| tap, trim and dcc codes | 13, 13, 28 | 13, 23, 33 | 13, 4, 30 | | model |
+| eye height of the model (mVppd) | 161.7 | 152.1 | 165.5 | | model |
+| model against transistors (%) | 0.1 | 1.5 | 0.9 | at most 20 | model and extracted |
+| energy (pJ/bit) | 14.3 | 13.2 | 15.3 | at most 30 at tt, stretch 22 at tt | extracted |
+| tap, trim and dcc codes | 13, 13, 26 | 13, 23, 33 | 13, 4, 28 | | model |
 
-The full rate figures come from a CI run before the duty sensor's repair, on dcc 28, 33 and 30. The
-model now trains dcc 26, 33 and 28, and the lane has not been run on those codes outside CI.
+These lane figures are from `.ci/run` on a clean clone of commit cd9e4cc (2026-12-23, exit 0), after
+the duty sensor's repair. Its lane configuration ended SIGNOFF OPEN with every failed row on the
+pending list and the tx_out configuration SIGNOFF PASS.
 
 The energy counts every block of the slice and its clock buffers. It leaves out the kit buffers at
 the logic boundary and the logic itself.
